@@ -1,13 +1,11 @@
 # leitho make targets
 
 VENV := build/venv
-PYTHON ?= $(if $(wildcard $(VENV)/bin/python),$(VENV)/bin/python,python3)
+PYTHON := $(VENV)/bin/python
 CONFIG := signoff/leitho.toml
 
 # benches and post scripts run python3 from PATH, so put the project's own first
-ifneq ($(wildcard $(VENV)/bin/python),)
 export PATH := $(abspath $(VENV))/bin:$(PATH)
-endif
 CORNERS := typical slow_cold fast_hot
 SEEDS ?= 20
 
@@ -15,21 +13,25 @@ SEEDS ?= 20
 
 all: check
 
-# project Python with numpy and pytest
-setup:
-	python3 -m venv $(VENV)
+# project Python with numpy and pytest, built on first use
+setup: $(PYTHON)
+
+$(PYTHON): requirements.txt
+	@echo "building $(VENV)"
+	/usr/bin/env -u VIRTUAL_ENV python3 -m venv $(VENV)
 	$(VENV)/bin/pip install --no-cache-dir -q -r requirements.txt
+	@touch $(PYTHON)
 	@echo "set up $(VENV); the make targets use it"
 
 # fail early on a missing kit or simulator
-tools:
+tools: $(PYTHON)
 	@test -n "$(PDK_ROOT)" || { echo "error: PDK_ROOT is not set"; exit 1; }
 	@test -d "$(PDK_ROOT)/sky130A" || { echo "error: no sky130A under PDK_ROOT=$(PDK_ROOT)"; exit 1; }
 	@command -v ngspice >/dev/null || { echo "error: ngspice is not on PATH"; exit 1; }
 	@command -v signoff >/dev/null || { echo "error: signoff is not on PATH"; exit 1; }
 
 # rebuild the generated netlists and check them against the committed ones
-netlists:
+netlists: $(PYTHON)
 	@echo "checking generated netlists"
 	@mkdir -p build/netlists
 	$(PYTHON) -m leitho.ladder build/netlists/trim_ladder.spice
@@ -62,7 +64,7 @@ mismatch: tools
 	@mkdir -p runs
 	signoff sim $(CONFIG) sensor --corner typical --samples $(SEEDS) 2>&1 | tee runs/mismatch.txt
 
-test:
+test: $(PYTHON)
 	$(PYTHON) -m pytest tests
 
 signoff: tools
@@ -73,7 +75,7 @@ pending:
 	@cat signoff/pending
 
 # every stage in order, each timed
-check:
+check: $(PYTHON)
 	@for stage in tools netlists test signoff pending; do \
 	  start=$$(date +%s); \
 	  $(MAKE) --no-print-directory $$stage || exit 1; \

@@ -82,20 +82,16 @@ failed is listed in `signoff/pending`.
 
 ## Getting started
 
-On a fresh machine, these two commands do all the set-up (the second makes `build/venv` with numpy and
-pytest):
-
-```
-apt-get install -y make patch
-make setup
-```
-
-Then run the whole sensor at 27 C for 256 clocks, and the whole check that CI runs:
+Once GNU make and patch are on the machine (`apt-get install -y make patch`), two commands run the whole
+sensor at 27 C for 256 clocks and the whole check that CI runs:
 
 ```
 make typ
 make check
 ```
+
+The first make target that needs Python builds `build/venv` with numpy and pytest from
+`requirements.txt`, so no separate set-up step is needed. `make setup` builds it alone.
 
 `make check` rebuilds the generated netlists, runs pytest, runs `signoff run signoff/leitho.toml` whole
 and prints `signoff/pending`, with the time of each stage. CI runs `.ci/run`, which installs what it needs
