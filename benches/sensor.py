@@ -84,6 +84,49 @@ def deck(header, netlist, vdd, clocks):
     return "\n".join(lines) + "\n"
 
 
+def dc_deck(header, netlist, vdd):
+    lines = [
+        "* bias and core operating point",
+        f".include {header}",
+        f".include {netlist}",
+        "",
+        f"vsup vsup 0 {vdd}",
+        "rsup vsup vdd 1",
+        "xbias vdd 0 pbias pcasc nbias ncasc vcm loop loop ptat_bias",
+        "xcore vdd 0 pbias pcasc ve1 ve8 bipolar_core",
+        "",
+        ".control",
+        "set num_threads=1",
+        "save v(ve1) v(ve8)",
+        "op",
+        "let dvbe = v(ve1) - v(ve8)",
+        "echo \"vbe_v = $&v(ve1)\"",
+        "echo \"dvbe_v = $&dvbe\"",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def dc_prediction(folder, header, netlist, vdd):
+    """VBE and dVBE of the bias and core alone, solved at the bench's corner."""
+    (folder / "sensor_dc.sp").write_text(dc_deck(header, netlist, vdd))
+    run = subprocess.run(["ngspice", "-b", "sensor_dc.sp"], cwd=folder, capture_output=True, text=True)
+    log = run.stdout + run.stderr
+    (folder / "sensor_dc.log").write_text(log)
+    values = {}
+    for line in log.splitlines():
+        fields = line.replace("=", " ").split()
+        if len(fields) >= 2 and fields[0] in ("vbe_v", "dvbe_v"):
+            try:
+                values[fields[0]] = float(fields[1])
+            except ValueError:
+                sys.exit(f"sensor: unreadable line in {folder / 'sensor_dc.log'}: {line!r}")
+    if run.returncode != 0 or "Error" in log or set(values) != {"vbe_v", "dvbe_v"}:
+        sys.exit(f"sensor: the operating point failed, see {folder / 'sensor_dc.log'}")
+    return values["vbe_v"], values["dvbe_v"]
+
+
 def main():
     header = env("SIGNOFF_HEADER")
     netlist = env("SIGNOFF_NETLIST")
@@ -91,6 +134,11 @@ def main():
     vdd = float(env("SIGNOFF_VDD"))
     temp = float(env("SIGNOFF_TEMP"))
     clocks = int(os.environ.get("LEITHO_CLOCKS", "256"))
+
+    print(f"solving the bias and core operating point at {env('SIGNOFF_CORNER')}")
+    vbe, dvbe = dc_prediction(folder, header, netlist, vdd)
+    print(f"vbe_v = {vbe:.6f}")
+    print(f"dvbe_mv = {dvbe * 1e3:.5f}")
 
     print(f"writing the sensor deck for {clocks} clocks at {env('SIGNOFF_CORNER')}")
     (folder / "sensor.sp").write_text(deck(header, netlist, vdd, clocks))
@@ -109,7 +157,8 @@ def main():
     bits = measure.decisions(t, bs, PERIOD, 1, clocks, vdd / 2)
     mu = measure.sinc2_mean(bits)
     try:
-        a, b = fit.load_fit()
+        a, b, alpha = fit.load_fit(with_alpha=True)
+        predicted = measure.reading(measure.dc_mu(vbe, dvbe, alpha), a, b)
     except (OSError, ValueError) as problem:
         sys.exit(f"sensor: {problem}")
     value = measure.reading(mu, a, b)
@@ -120,6 +169,8 @@ def main():
     print(f"mu = {mu:.6f}")
     print(f"reading_c = {value:.4f}")
     print(f"error_c = {value - temp:.4f}")
+    print(f"dc_reading_c = {predicted:.4f}")
+    print(f"transient_less_dc_c = {value - predicted:.4f}")
     print(f"idd_ua = {idd * 1e6:.3f}")
 
 

@@ -70,12 +70,13 @@ def fit_reading(sweep, alpha):
     return float(a), float(b)
 
 
-def load_fit(path=READING_FIT):
+def load_fit(path=READING_FIT, with_alpha=False):
     path = Path(path)
     with open(path, "rb") as file:
         table = tomllib.load(file)
+    names = ("a_c", "b_c", "alpha") if with_alpha else ("a_c", "b_c")
     try:
-        return float(table["a_c"]), float(table["b_c"])
+        return tuple(float(table[name]) for name in names)
     except KeyError as missing:
         raise ValueError(f"{path} has no {missing}") from None
 

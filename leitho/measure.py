@@ -33,6 +33,13 @@ def sinc2_mean(bits):
     return float(np.dot(sinc2_window(bits.size), bits))
 
 
+def dc_mu(vbe, dvbe, alpha):
+    """Bitstream mean that the charge balance of alpha*dVBE against VBE predicts, at trim word zero."""
+    if vbe <= 0 or dvbe <= 0 or alpha <= 0:
+        raise ValueError(f"a DC prediction needs positive VBE, dVBE and alpha, not {vbe}, {dvbe}, {alpha}")
+    return alpha * dvbe / (alpha * dvbe + vbe)
+
+
 def reading(mu, a, b):
     return a * mu + b
 

@@ -292,3 +292,15 @@ def test_mean_current_rejects_a_window_outside_the_trace():
     t = np.linspace(0, 1e-6, 11)
     with pytest.raises(ValueError):
         measure.mean_current(t, np.zeros(11), 0.5e-6, 2e-6)
+
+
+def test_dc_mu_known_balance():
+    # 10 * 50 mV against 0.5 V of VBE balances at one half
+    assert measure.dc_mu(0.5, 0.05, 10.0) == pytest.approx(0.5)
+    assert measure.dc_mu(0.6, 0.05, 10.0) == pytest.approx(0.5 / 1.1)
+
+
+def test_dc_mu_refuses_a_non_positive_input():
+    for args in ((0.0, 0.05, 10.0), (0.6, -0.05, 10.0), (0.6, 0.05, 0.0)):
+        with pytest.raises(ValueError):
+            measure.dc_mu(*args)
