@@ -40,7 +40,9 @@ class Errors:
     ota2_offset: float = 0.0
     ota2_gain: float = math.inf
     comparator_offset: float = 0.0    # V, at the CIFF sum
+    sum_offset: float = 0.0           # V, a threshold tied to the sum node (kickback, reset charge)
     plate_swap: bool = True           # off only to show what the swap is for
+    exchange_inputs: bool = False     # chop the comparator at its inputs, not after its outputs
 
 
 @dataclass(frozen=True)
@@ -60,10 +62,21 @@ class State:
     bs: int = 0         # decision held for the next clock
 
 
+def decide(total, chopped, errors):
+    """Branch for the next clock from the CIFF sum about vcm.
+
+    After the chop boundary the loop runs on negated states. With the inputs exchanged, the
+    comparator's own offset is negated with them and stays in step with the loop. A threshold tied
+    to the sum node never is.
+    """
+    if errors.exchange_inputs and chopped:
+        return int(-(total - errors.sum_offset) > errors.comparator_offset)
+    return int(total - errors.sum_offset > errors.comparator_offset) ^ int(chopped)
+
+
 def reset_state(caps, errors):
     """Cleared integrators and the decision that the reset clock leaves on them."""
-    decision = ciff_sum(0.0, 0.0, caps, errors) > errors.comparator_offset
-    return State(0.0, 0.0, int(decision))
+    return State(0.0, 0.0, decide(ciff_sum(0.0, 0.0, caps, errors), False, errors))
 
 
 def random_start(seed, spread=0.2):
@@ -139,9 +152,7 @@ def run(inputs, caps, clocks=256, errors=Errors(), start=None, trace=False):
         bits[n] = state.bs
         state.x1, state.x2 = clock(state, inputs, chopped, caps, errors)
 
-        # decide at the end of phi2, inverted after the boundary
-        decision = int(ciff_sum(state.x1, state.x2, caps, errors) > errors.comparator_offset)
-        state.bs = decision ^ int(chopped)
+        state.bs = decide(ciff_sum(state.x1, state.x2, caps, errors), chopped, errors)
         if trace:
             outputs[n] = (output(state.x1, errors.ota1_gain, errors.ota1_offset),
                           output(state.x2, errors.ota2_gain, errors.ota2_offset))

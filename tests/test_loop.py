@@ -104,3 +104,21 @@ def test_states_stay_within_the_swing(caps):
     low, high = loop.state_ranges(caps, loop.input_grid(caps.alpha, step=0.05), 1024)
     assert np.all(low > -0.25) and np.all(high < 0.25)
     assert max(-low[0], high[0]) > 0.1
+
+
+def test_exchanged_inputs_keep_the_comparator_offset_in_step(caps):
+    inputs = loop.Inputs(vbe=0.7037, dvbe=0.054467)
+    ideal = inputs.mu(caps.alpha)
+
+    def error(**errors):
+        return sinc2_mean(loop.run(inputs, caps, errors=loop.Errors(**errors))) - ideal
+
+    # a 50 mV offset after the outputs moves the reading several times as far as at the inputs
+    inverted = error(comparator_offset=0.05)
+    exchanged = error(comparator_offset=0.05, exchange_inputs=True)
+    assert inverted > 2.5e-4
+    assert abs(exchanged) < 0.5 * inverted
+    assert error(comparator_offset=-0.05) < -2.5e-4
+
+    # a threshold on the sum node is not helped by the exchange
+    assert error(sum_offset=0.05, exchange_inputs=True) == pytest.approx(inverted)
