@@ -25,12 +25,13 @@ rref ref_src ref {rsum}
 cref ref 0 {csum}
 
 * power the quantizer and the phase generator from their own source
-xlatch vdd_dut 0 latch_clk sum ref outp outn strongarm_latch
+xex vdd_dut 0 sum ref swap swap_b cmp_p cmp_n input_exchange
+xlatch vdd_dut 0 latch_clk cmp_p cmp_n outp outn strongarm_latch
 xsr vdd_dut 0 s_n r_n q qb sr_latch
 xdut vdd_dut 0 clk chop reset_n outp outn q latch_clk s_n r_n
 + phi1 phi1_b phi1a phi1a_b phi2 phi2_b phi2a phi2a_b
 + ptat_1 ptat_1_b ptat_2 ptat_2_b vbe_1 vbe_1_b vbe_2 vbe_2_b
-+ swap0 swap0_b swap1 swap1_b rst rst_b bs phase_generator
++ swap0 swap0_b swap1 swap1_b rst rst_b bs swap swap_b phase_generator
 
 * start the SR latch from a decision, not from its balance point
 .ic v(q)=0
@@ -68,7 +69,7 @@ cbs bs 0 20f
 
 .control
 save v(vdd) v(phi1) v(phi2) v(phi1a) v(phi2a) v(ptat_1) v(ptat_1_b) v(ptat_2) v(ptat_2_b)
-+ v(vbe_1) v(vbe_1_b) v(vbe_2) v(vbe_2_b) v(xdut.chop_r) v(swap0) v(swap1) v(rst) v(bs) v(q) v(latch_clk) v(xdut.swap) i(vdut)
++ v(vbe_1) v(vbe_1_b) v(vbe_2) v(vbe_2_b) v(xdut.chop_r) v(swap0) v(swap1) v(rst) v(bs) v(q) v(latch_clk) v(swap) i(vdut)
 run
 let half = mean(v(vdd))/2
 let ok = 1
@@ -148,7 +149,7 @@ let tsw = -1
 let tlc = -1
 let tq7 = -1
 let t72f = -1
-meas tran tsw when v(xdut.swap)=$&half rise=1 td=1u
+meas tran tsw when v(swap)=$&half rise=1 td=1u
 meas tran tlc when v(latch_clk)=$&half fall=1 td=7.45u
 meas tran t72f when v(phi2)=$&half fall=1 td=7.45u
 meas tran tq7 when v(q)=$&half fall=1 td=7.45u

@@ -3,7 +3,7 @@
 .subckt phase_generator vdd vss clk chop reset_n outp outn q latch_clk s_n r_n
 + phi1 phi1_b phi1a phi1a_b phi2 phi2_b phi2a phi2a_b
 + ptat_1 ptat_1_b ptat_2 ptat_2_b vbe_1 vbe_1_b vbe_2 vbe_2_b
-+ swap0 swap0_b swap1 swap1_b rst rst_b bs
++ swap0 swap0_b swap1 swap1_b rst rst_b bs swap swap_b
 
 * buffer the clock
 xclkbuf clk vss vss vdd vdd c0 sky130_fd_sc_hd__buf_2
@@ -56,14 +56,16 @@ xswap0_b swap0 vss vss vdd vdd swap0_b sky130_fd_sc_hd__inv_2
 xrstreg mid reset_n vss vss vdd vdd rst_b sky130_fd_sc_hd__dfxtp_1
 xrstinv rst_b vss vss vdd vdd rst sky130_fd_sc_hd__inv_2
 
-* swap the comparator outputs into the SR latch
-* The swap moves at the clock rise while the comparator is still in reset, so the decision
-* held when chop_r changes is kept and every later one is inverted.
+* exchange the comparator inputs
+* The exchange moves at the clock rise while the comparator is still in reset, so the decision
+* held when chop_r changes is kept and every later one is inverted. Exchanging the inputs rather
+* than the outputs inverts the comparator's own offset with the loop's states.
 xswapreg c0 chop_r vss vss vdd vdd swap sky130_fd_sc_hd__dfxtp_1
-xoutp_inv outp vss vss vdd vdd outp_b sky130_fd_sc_hd__inv_1
-xoutn_inv outn vss vss vdd vdd outn_b sky130_fd_sc_hd__inv_1
-xswap_s outp_b outn_b swap vss vss vdd vdd s_n sky130_fd_sc_hd__mux2_1
-xswap_r outn_b outp_b swap vss vss vdd vdd r_n sky130_fd_sc_hd__mux2_1
+xswapinv swap vss vss vdd vdd swap_b sky130_fd_sc_hd__inv_1
+
+* set the SR latch from the comparator
+xoutp_inv outp vss vss vdd vdd s_n sky130_fd_sc_hd__inv_1
+xoutn_inv outn vss vss vdd vdd r_n sky130_fd_sc_hd__inv_1
 
 * select the branch from BS, with every first and second node exchanged under chop_r
 xsel_b q chop_r vss vss vdd vdd sel_b sky130_fd_sc_hd__xnor2_1

@@ -2,7 +2,7 @@
 
 * written by leitho/scnet.py, do not edit by hand
 
-.subckt sc_network vdd vss ve1 ve8 cal_p cal_n vcm vg1 x1 vg2 x2 sum phi1 phi1_b phi1a phi1a_b phi2 phi2_b phi2a phi2a_b ptat_1 ptat_1_b ptat_2 ptat_2_b vbe_1 vbe_1_b vbe_2 vbe_2_b swap0 swap0_b swap1 swap1_b rst rst_b
+.subckt sc_network vdd vss ve1 ve8 cal_p cal_n vcm vg1 x1 vg2 x2 sum ref phi1 phi1_b phi1a phi1a_b phi2 phi2_b phi2a phi2a_b ptat_1 ptat_1_b ptat_2 ptat_2_b vbe_1 vbe_1_b vbe_2 vbe_2_b swap0 swap0_b swap1 swap1_b rst rst_b
 
 * Every transmission gate pairs nfet_01v8 with pfet_01v8_lvt, because a standard pfet leaves
 * a dead zone near 0.9 V at ss, -40 C and 1.62 V, where the gate measured 0.8 MOhm.
@@ -110,6 +110,25 @@ xp_ba2x ba2 phi2_b x2 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 as=0.58 ad=0.58
 xn_sumr sum phi1a vcm vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xp_sumr sum phi1a_b vcm vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 as=0.58 ad=0.58 ps=4.58 pd=4.58
 
+* comparator reference, a copy of the sum with its bottom plates on vcm
+* The latch decides after phi2 has opened, while both nodes float. Their kickback and switch
+* charge are then common mode, which the stiff vcm net alone left as 10 to 90 mV of offset.
+xc_ref10 ref bb1 sky130_fd_pr__cap_mim_m3_1 w=4.3 l=4.3
+xc_ref11 ref bb1 sky130_fd_pr__cap_mim_m3_1 w=4.3 l=2.15
+xc_ref20 ref bb2 sky130_fd_pr__cap_mim_m3_1 w=4.3 l=4.3
+xc_ref21 ref bb2 sky130_fd_pr__cap_mim_m3_1 w=4.3 l=4.3
+xc_ref22 ref bb2 sky130_fd_pr__cap_mim_m3_1 w=4.3 l=4.3
+xn_bb1r bb1 phi1 vcm vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xp_bb1r bb1 phi1_b vcm vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xn_bb1x bb1 phi2 vcm vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xp_bb1x bb1 phi2_b vcm vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xn_bb2r bb2 phi1 vcm vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xp_bb2r bb2 phi1_b vcm vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xn_bb2x bb2 phi2 vcm vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xp_bb2x bb2 phi2_b vcm vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xn_refr ref phi1a vcm vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xp_refr ref phi1a_b vcm vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 as=0.58 ad=0.58 ps=4.58 pd=4.58
+
 * wire estimates
 cw_top1 top1 vss 15f   ; wire estimate
 cw_vg1 vg1 vss 5f   ; wire estimate
@@ -118,5 +137,6 @@ cw_top2 top2 vss 5f   ; wire estimate
 cw_vg2 vg2 vss 5f   ; wire estimate
 cw_x2 x2 vss 10f   ; wire estimate
 cw_sum sum vss 10f   ; wire estimate
+cw_ref ref vss 10f   ; wire estimate
 cw_bp bp vss 10f   ; wire estimate
 .ends

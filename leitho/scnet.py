@@ -13,7 +13,7 @@ INT2_UNITS = 6
 SUM1_UNITS = 1.5
 SUM2_UNITS = 3
 
-PORTS = ("vdd vss ve1 ve8 cal_p cal_n vcm vg1 x1 vg2 x2 sum "
+PORTS = ("vdd vss ve1 ve8 cal_p cal_n vcm vg1 x1 vg2 x2 sum ref "
          "phi1 phi1_b phi1a phi1a_b phi2 phi2_b phi2a phi2a_b "
          "ptat_1 ptat_1_b ptat_2 ptat_2_b vbe_1 vbe_1_b vbe_2 vbe_2_b "
          "swap0 swap0_b swap1 swap1_b rst rst_b")
@@ -104,9 +104,21 @@ def netlist():
     out += gate("sumr", "sum", "vcm", "phi1a", "phi1a_b")
     out.append("")
 
+    out.append("* comparator reference, a copy of the sum with its bottom plates on vcm")
+    out.append("* The latch decides after phi2 has opened, while both nodes float. Their kickback and switch")
+    out.append("* charge are then common mode, which the stiff vcm net alone left as 10 to 90 mV of offset.")
+    out += cap("ref1", "ref", "bb1", SUM1_UNITS)
+    out += cap("ref2", "ref", "bb2", SUM2_UNITS)
+    out += gate("bb1r", "bb1", "vcm", "phi1", "phi1_b")
+    out += gate("bb1x", "bb1", "vcm", "phi2", "phi2_b")
+    out += gate("bb2r", "bb2", "vcm", "phi1", "phi1_b")
+    out += gate("bb2x", "bb2", "vcm", "phi2", "phi2_b")
+    out += gate("refr", "ref", "vcm", "phi1a", "phi1a_b")
+    out.append("")
+
     out.append("* wire estimates")
     for net, farads in (("top1", "15f"), ("vg1", "5f"), ("x1", "15f"), ("top2", "5f"),
-                        ("vg2", "5f"), ("x2", "10f"), ("sum", "10f"), ("bp", "10f")):
+                        ("vg2", "5f"), ("x2", "10f"), ("sum", "10f"), ("ref", "10f"), ("bp", "10f")):
         out.append(f"cw_{net} {net} vss {farads}   ; wire estimate")
     out.append(".ends")
     return "\n".join(out) + "\n"

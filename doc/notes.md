@@ -40,6 +40,17 @@ circuit departs from the architecture, and why.
 
 - **alpha.** The architecture's hand figure was near 11.3. The sizing script on this core's DC sweeps at the three corners (`python3 -m leitho.alpha`) puts the optimum at 10.69. The PTAT capacitor is 10.75 units, an alpha of 10.76 once the kit's 0.15 um edge growth is counted.
 
+## Error budget
+
+Two lines are added to the architecture's budget for the error after trim. Both are set by a sigma row.
+
+| source | C | row |
+|---|---|---|
+| C_PTAT/Cu mismatch of the MIM units, 3 sigma | 0.3 | trim_error over 20 seeds, once the model reads the ratio of each seed |
+| OTA2's offset step at the chop, 3 sigma of 1.33 mV at 0.075 C per mV | 0.3 | ota2_offset |
+
+OTA2's offset is not inverted by the plate swap, so at the chop the first integrator must move by twice the offset to hold the second one in balance, and it does so at the peak of the sinc2 window. The behavioural loop gives 0.075 C per mV for a 256-clock reading and 0.002 C per mV for an 8,192-clock count, so the trim does not remove it. The row is a listed miss (5.6 mV sigma).
+
 ## Departures from the architecture
 
 - **ptat_bias has two more ports, loop_o and loop_i.** They are the amplifier's output and the driver's gate, joined by a wire in `leitho.spice`. The bias_loop bench breaks the loop there, because the loop is otherwise wholly inside the cell.
