@@ -3,13 +3,14 @@
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
 CONFIG := signoff/leitho.toml
+LAYOUT := build/layout/bipolar_core.gds
 
 # benches and post scripts run python3 from PATH, so put the project's own first
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 CORNERS := typical slow_cold fast_hot
 SEEDS ?= 20
 
-.PHONY: all setup netlists tables sweeps alpha fit typ corners mismatch test signoff pending check layout trim datasheet clean tools
+.PHONY: all setup netlists tables sweeps alpha fit typ corners mismatch test signoff pending check layout layout-gds layout-plot trim datasheet clean tools
 
 all: check
 
@@ -67,7 +68,7 @@ mismatch: tools
 test: $(PYTHON)
 	$(PYTHON) -m pytest tests
 
-signoff: tools
+signoff: tools layout-gds
 	signoff run $(CONFIG)
 
 pending:
@@ -76,14 +77,27 @@ pending:
 
 # every stage in order, each timed
 check: $(PYTHON)
-	@for stage in tools netlists test signoff pending; do \
+	@for stage in tools netlists test layout signoff pending; do \
 	  start=$$(date +%s); \
 	  $(MAKE) --no-print-directory $$stage || exit 1; \
 	  echo "stage $$stage took $$(( $$(date +%s) - start )) s"; \
 	done
 
-layout:
-	@echo "make layout: the drawn bipolar core is not built yet (listed in signoff/pending)"; exit 2
+# draw the bipolar core
+# The venv is an order-only prerequisite, so a fault's copy of the build is never reinstalled.
+layout-gds: | $(PYTHON)
+	$(PYTHON) layout/bipolar_core.py $(LAYOUT)
+
+# check the drawn core whole and print its DRC, LVS and wiring
+layout: tools layout-gds
+	@status=0; signoff run signoff/core.toml -v || status=$$?; \
+	$(PYTHON) layout/summary.py build/signoff/core/report.json bipolar_core || status=1; \
+	exit $$status
+
+# render the drawn core for the docs
+layout-plot: layout-gds
+	@test -n "$(PYTHON_EXE)" || { echo "error: PYTHON_EXE, a Python with the klayout module, is not set"; exit 1; }
+	$(PYTHON_EXE) layout/render.py $(LAYOUT) doc/plots/bipolar_core.png
 
 trim:
 	@echo "make trim: the real-number model and the trim controller are not built yet (listed in signoff/pending)"; exit 2
