@@ -36,7 +36,7 @@ PNP_GDS = "libs.tech/klayout/pymacros/cells/fixed_devices/bjt/pnp/" + PNP + ".gd
 PNP_PITCH = 6.44   # outer collector rings abut, and the base wells keep 1.27 um apart
 EMITTER = (1.825, 4.875)
 
-# MOS rules used below
+# MOS geometry
 SD = 0.29          # contacted source or drain, gate to gate
 ISLAND_GAP = 0.5
 GATE_CONTACT = 0.25   # poly contact above the diffusion, clear of p+ by 0.235
@@ -164,12 +164,17 @@ def mos_row(drawing, x, y, width, length, islands):
     return columns, gates
 
 
-def bus(drawing, columns, net, y0, y1, x0=None, x1=None, layer="met2"):
-    # run a metal2 bus across the row and drop vias onto the net's columns
+def row_length(islands, length):
+    return sum(len(nets) * SD + len(gate_nets) * length for nets, gate_nets in islands) \
+        + (len(islands) - 1) * ISLAND_GAP
+
+
+def bus(drawing, columns, net, y0, y1, x0=None, x1=None):
+    # run a metal2 bus across the columns and drop vias onto the net's own
     centres = [centre for column_net, centre in columns if column_net == net]
     left = min(centres) - STRIP / 2 if x0 is None else x0
     right = max(centres) + STRIP / 2 if x1 is None else x1
-    drawing.box(layer, left, y0, right, y1)
+    drawing.box("met2", left, y0, right, y1)
     for centre in centres:
         drawing.via1(centre - STRIP / 2, y0, centre + STRIP / 2, y1)
 
@@ -186,16 +191,9 @@ def draw_pnp_array(drawing, kit_cell):
             net = "ve1" if (row, column) == (1, 1) else "ve8"
             emitters[(row, column)] = (net, x, y)
 
-            # tie each base ring to the collector ring on all four sides
-            for side in range(4):
-                if side == 0:
-                    drawing.box("li", x + 0.5, y + 3.1, x + 1.0, y + 3.6)
-                elif side == 1:
-                    drawing.box("li", x + 5.7, y + 3.1, x + 6.2, y + 3.6)
-                elif side == 2:
-                    drawing.box("li", x + 3.1, y + 0.5, x + 3.6, y + 1.0)
-                else:
-                    drawing.box("li", x + 3.1, y + 5.7, x + 3.6, y + 6.2)
+            # tie the base ring to the collector ring on all four sides
+            for left, bottom in [(0.5, 3.1), (5.7, 3.1), (3.1, 0.5), (3.1, 5.7)]:
+                drawing.box("li", x + left, y + bottom, x + left + 0.5, y + bottom + 0.5)
 
     # lift every emitter to metal2
     low, high = EMITTER
@@ -230,17 +228,16 @@ def draw_pnp_array(drawing, kit_cell):
 def draw_mos(drawing, x, array_size):
     # place the rows inside one n-well with its tap ring
     print("drawing the source pair and cascodes with dummies")
-    ptap = (x, 0.13)
     nwell_left = x + 1.0
     ntap_left = nwell_left + 0.3
     row_x = ntap_left + 0.5 + 0.6
 
-    channel = 2.5                   # lowest metal2 bus in the channel
-    pitch = 0.8
-    buses = {"ve1": 0, "ve8": 1, "vdd": 2, "s8": 3, "s1": 4}
-    bus_y = {net: channel + pitch * slot for net, slot in buses.items()}
-    cascode_y = channel + pitch * len(buses) + 0.4
-    source_y = cascode_y + 3.5
+    # metal2 channel under the cascodes, then the cascode and source rows
+    channel = 2.5
+    buses = ["ve1", "ve8", "vdd", "s8", "s1"]
+    bus_y = {net: channel + 0.8 * slot for slot, net in enumerate(buses)}
+    cascode_y = channel + 0.8 * len(buses) + 0.4
+    source_y = cascode_y + 3.5   # keeps the source gates 0.75 um clear of lvtn
 
     # source pair: dummy, A | B, B | A, dummy, with l=16 gates of w=8
     source_islands = [
@@ -249,8 +246,8 @@ def draw_mos(drawing, x, array_size):
         (["s1", "vdd", "vdd"], ["pbias", "vdd"]),
     ]
     source_columns, source_gates = mos_row(drawing, row_x, source_y, 8, 16, source_islands)
-    source_right = source_columns[-1][1] + SD / 2
-    source_width = source_right - row_x
+    source_width = row_length(source_islands, 16)
+    source_right = row_x + source_width
 
     # cascodes: dummy | c1 | c8 | c8 | c1 | dummy, one l=1 gate of w=2 an island
     cascode_islands = [
@@ -261,21 +258,23 @@ def draw_mos(drawing, x, array_size):
         (["ve1", "s1"], ["pcasc"]),
         (["vdd", "vdd"], ["vdd"]),
     ]
-    cascode_width = 6 * (2 * SD + 1) + 5 * ISLAND_GAP
+    cascode_width = row_length(cascode_islands, 1)
     cascode_x = snap(row_x + (source_width - cascode_width) / 2)
+    cascode_right = cascode_x + cascode_width
     cascode_columns, cascode_gates = mos_row(drawing, cascode_x, cascode_y, 2, 1, cascode_islands)
 
     # implants and well
     top = source_y + 8 + GATE_CONTACT + 0.17 + 0.08
     drawing.box("psdm", row_x - 0.125, source_y - 0.125, source_right + 0.125, source_y + 8.125)
-    cascode_right = cascode_columns[-1][1] + SD / 2
     drawing.box("psdm", cascode_x - 0.125, cascode_y - 0.125, cascode_right + 0.125, cascode_y + 2.125)
     drawing.box("lvtn", cascode_x - 0.4, cascode_y - 0.4, cascode_right + 0.4, cascode_y + 2.75)
     ntap_right = source_right + 0.6 + 0.5
     ntap_top = top + 1.0
     drawing.tap_ring("n", ntap_left, 1.43, ntap_right, ntap_top)
     drawing.box("nwell", nwell_left, 1.13, ntap_right + 0.3, ntap_top + 0.3)
-    drawing.tap_ring("p", ptap[0], ptap[1], ntap_right + 0.8 + 0.5, ntap_top + 0.8 + 0.5)
+    drawing.tap_ring("p", x, 0.13, ntap_right + 0.8 + 0.5, ntap_top + 0.8 + 0.5)
+
+    # join the substrate ring to the array's collector strap
     drawing.box("met1", array_size - 0.3, 0.13, x + 0.3, 0.625)
 
     # gate buses on metal1
@@ -307,7 +306,7 @@ def draw_mos(drawing, x, array_size):
         drawing.via1(centre - STRIP / 2, row_bus, centre + STRIP / 2, row_bus + 1.0)
         cascode_columns.append((net, centre))
 
-    # channel buses
+    # channel buses, ve1 and ve8 out to the array
     bus(drawing, cascode_columns, "s1", bus_y["s1"], bus_y["s1"] + 0.5)
     bus(drawing, cascode_columns, "s8", bus_y["s8"], bus_y["s8"] + 0.5)
     bus(drawing, cascode_columns, "vdd", bus_y["vdd"], bus_y["vdd"] + 0.5, ntap_left, ntap_right)

@@ -36,6 +36,11 @@ circuit departs from the architecture, and why.
 
 - **LSB of 0.65 mV.** With a 0.31 uA ladder current, the four-square unit of 2.1 kOhm (body and head) gave 0.65 mV a code. The ladder now runs at 0.2 uA (source w=1.25 l=16), which gives 0.47 mV at typical.
 
+## Bipolar core layout
+
+- **Wire estimates refused by LVS.** The first `signoff run signoff/core.toml` failed LVS, because circuit/bipolar_core.spice still held cw_ve1 and cw_ve8, the 10 fF and 20 fF wire estimates, and an ideal capacitor can't be drawn. They are removed, and the extracted netlist now carries the wiring: 15.0 fF on ve1 and 23.2 fF on ve8 (`make layout`).
+- **Unequal cascode sources.** The first cascode row put both c8 fingers on one island around a shared s8 column, while each c1 finger had its own island. Extraction then gave c8 half the source junction of c1 (0.58 against 1.16 um2). Each cascode finger now has its own island (dummy, c1, c8, c8, c1, dummy), so the two cascodes extract alike, and the schematic's as, ad, ps and pd follow the drawn fingers.
+
 ## Reading
 
 - **alpha.** The architecture's hand figure was near 11.3. The sizing script on this core's DC sweeps at the three corners (`python3 -m leitho.alpha`) puts the optimum at 10.69. The PTAT capacitor is 10.75 units, an alpha of 10.76 once the kit's 0.15 um edge growth is counted.
