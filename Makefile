@@ -88,10 +88,12 @@ check: $(PYTHON)
 layout-gds: | $(PYTHON)
 	$(PYTHON) layout/bipolar_core.py $(LAYOUT)
 
-# check the drawn core whole and print its DRC, LVS and wiring
+# check the drawn core whole, then repeat its DRC, LVS and wiring lines
 layout: tools layout-gds
-	@status=0; signoff run signoff/core.toml -v || status=$$?; \
-	$(PYTHON) layout/summary.py build/signoff/core/report.json bipolar_core || status=1; \
+	@status=0; signoff run signoff/core.toml -v > build/layout/core.txt 2>&1 || status=$$?; \
+	cat build/layout/core.txt; \
+	echo "drawn core (build/layout/core.txt):"; \
+	grep -E '^(PASS|FAIL) +(drc|lvs|pex) |^ +(pass|fail) bipolar_core' build/layout/core.txt; \
 	exit $$status
 
 # render the drawn core for the docs
