@@ -287,9 +287,9 @@ def draw_mos(drawing, x, array_size):
     drawing.box("met1", active[0][1], cascode_gate_bottom, active[-1][2], cascode_gate_bottom + 0.4)
     drawing.label("met1", "pcasc", (active[0][1] + active[-1][2]) / 2, cascode_gate_bottom + 0.2)
 
-    # source row buses over the diffusion, vdd out to the tap ring
-    bus(drawing, source_columns, "s1", source_y + 0.5, source_y + 1.5)
-    bus(drawing, source_columns, "s8", source_y + 2.0, source_y + 3.0)
+    # run the source row buses the whole length to give every gate the same metal above it
+    bus(drawing, source_columns, "s1", source_y + 0.5, source_y + 1.5, row_x, source_right)
+    bus(drawing, source_columns, "s8", source_y + 2.0, source_y + 3.0, row_x, source_right)
     bus(drawing, source_columns, "vdd", source_y + 5.0, source_y + 7.0, ntap_left, ntap_right)
     for ring_x in (ntap_left, ntap_right - 0.5):
         drawing.via1(ring_x, source_y + 5.0, ring_x + 0.5, source_y + 7.0)
