@@ -31,6 +31,7 @@ circuit departs from the architecture, and why.
 - **Latch hysteresis.** mux2i cells driven straight from the StrongARM outputs loaded them differently after each decision, which gave more than 1 mV of hysteresis at fast_hot. Inverters now buffer the outputs ahead of a non-inverting mux2.
 - **Flip-flop upset in simulation.** At reltol 1e-3 a kit dfxtp's master latch flipped while its clock was high at fast_hot, which moved the decision swap by half a clock. At reltol 3e-4 (Gear) the phase generator deck passes at every corner, and the benches that run the kit's flip-flops use that setting.
 - **Sensor transient too slow.** With 21 delay cells the phase generator had 412 transistors, and a 16-clock slow_cold run of the whole sensor took 115 s of CPU, which scales to 29 minutes for 257 clocks. The delay chains are now three RC stages (res_high_po into a 40 fF MIM capacitor between kit inverters), and the same run takes 46 s, about 12 minutes for 257 clocks.
+- **Offset outside the bisection.** The first offset bench bisected within +-40 mV, and one sample's offset was 41 mV. The kit's pfet_01v8_lvt matching constant (10.9 mV um) gives each device of the w=2 l=0.35 input pair about 13 mV, so the StrongARM's offset is 14.5 mV sigma at typical (`signoff sim signoff/leitho.toml latch_offset --corner typical`, 30 samples). The bracket is now +-200 mV. The offset misses the comparator_offset row's 4.0 mV, which is listed in signoff/pending.
 
 ## Trim ladder
 
