@@ -33,6 +33,11 @@ circuit departs from the architecture, and why.
 - **Sensor transient too slow.** With 21 delay cells the phase generator had 412 transistors, and a 16-clock slow_cold run of the whole sensor took 115 s of CPU, which scales to 29 minutes for 257 clocks. The delay chains are now three RC stages (res_high_po into a 40 fF MIM capacitor between kit inverters), and the same run takes 46 s, about 12 minutes for 257 clocks.
 - **Offset outside the bisection.** The first offset bench bisected within +-40 mV, and one sample's offset was 41 mV. The kit's pfet_01v8_lvt matching constant (10.9 mV um) gives each device of the w=2 l=0.35 input pair about 13 mV, so the StrongARM's offset is 14.5 mV sigma at typical (`signoff sim signoff/leitho.toml latch_offset --corner typical`, 30 samples). The bracket is now +-200 mV. The offset misses the comparator_offset row's 4.0 mV, which is listed in signoff/pending.
 
+## Noise estimate
+
+- **Noise analysis with no output.** ngspice stopped every noise analysis with "no data saved for Noise analysis" while the deck had a save list. The noise deck has no save list.
+- **Switch noise counted as charge.** A phi2 probe across x1 and vg1 included the noise voltage of the plate-swap switches in series with Cint1, which put the switches' share at 2.3e-3 Cu V instead of 0.46e-3. The probe now reads across Cint1's own plates (a1 and b1).
+
 ## Trim ladder
 
 - **LSB of 0.65 mV.** With a 0.31 uA ladder current, the four-square unit of 2.1 kOhm (body and head) gave 0.65 mV a code. The ladder now runs at 0.2 uA (source w=1.25 l=16), which gives 0.47 mV at typical.
