@@ -10,7 +10,7 @@ export PATH := $(abspath $(VENV))/bin:$(PATH)
 CORNERS := typical slow_cold fast_hot
 SEEDS ?= 20
 
-.PHONY: all setup netlists tables sweeps alpha fit typ corners mismatch test signoff pending check layout layout-gds layout-plot trim datasheet clean tools
+.PHONY: all setup netlists tables sweeps alpha fit typ corners crossings mismatch test signoff pending check layout layout-gds layout-plot trim datasheet clean tools
 
 all: check
 
@@ -55,15 +55,28 @@ fit: sweeps
 typ: tools
 	signoff sim $(CONFIG) sensor --corner typical
 
-corners: tools
+corners: tools layout-gds
 	@mkdir -p runs
-	@for corner in $(CORNERS); do \
-	  signoff sim $(CONFIG) sensor --corner $$corner || exit 1; \
-	done 2>&1 | tee runs/corners.txt
+	@echo "make corners of commit $$(git rev-parse --short HEAD)" > runs/corners.txt
+	signoff sim $(CONFIG) sensor --corner $$(echo $(CORNERS) | tr ' ' ,) -j 3 --out build/corners 2>&1 | tee -a runs/corners.txt
 
-mismatch: tools
+# each block's shortest bench at the four crossings, outside CI
+CROSSING_BENCHES := bias_loop bias_startup core_dvbe ota1_ac ota2_ac latch phase_generator trim_step sensor
+crossings: tools layout-gds
 	@mkdir -p runs
-	signoff sim $(CONFIG) sensor --corner typical --samples $(SEEDS) 2>&1 | tee runs/mismatch.txt
+	@echo "make crossings of commit $$(git rev-parse --short HEAD), sensor for 16 clocks" > runs/crossings.txt
+	@for crossing in "slow_cold vdd=1.98" "fast_hot vdd=1.62" "ss_passives_low" "ff_passives_high"; do \
+	  set -- $$crossing; \
+	  echo "== crossing $$crossing" | tee -a runs/crossings.txt; \
+	  LEITHO_CLOCKS=16 signoff sim benches/studies.toml $(CROSSING_BENCHES) --corner $$1 \
+	    $${2:+--at $$2} --samples 0 -j 3 --out build/crossings/$$1 2>&1 | tee -a runs/crossings.txt; \
+	done
+
+mismatch: tools layout-gds
+	@mkdir -p runs
+	@echo "make mismatch of commit $$(git rev-parse --short HEAD), sensor at typical over $(SEEDS) seeds" > runs/mismatch.txt
+	signoff sim benches/studies.toml sensor --corner typical --samples $(SEEDS) -j 6 --out build/mismatch 2>&1 | tee -a runs/mismatch.txt
+	$(PYTHON) -m leitho.runs build/mismatch | tee -a runs/mismatch.txt
 
 test: $(PYTHON)
 	$(PYTHON) -m pytest tests
