@@ -52,7 +52,7 @@ alpha: sweeps
 fit: sweeps
 	$(PYTHON) -m leitho.fit build/sweeps/typical.csv --alpha $$($(PYTHON) -m leitho.scnet --alpha)
 
-typ: tools
+typ: tools layout-gds
 	signoff sim $(CONFIG) sensor --corner typical
 
 corners: tools layout-gds

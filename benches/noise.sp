@@ -17,31 +17,31 @@ rlo lo_s lo 100
 xbias_1 vdd 0 pbias_1 pcasc_1 nbias_1 ncasc_1 vcm_1 loop_1 loop_1 ptat_bias
 xcore_1 vdd 0 pbias_1 pcasc_1 ve1_1 ve8_1 bipolar_core
 xtrim_1 vdd 0 pbias_1 pcasc_1 lo lo lo lo lo lo lo lo cal_p_1 cal_n_1 trim_ladder
-xsc_1 vdd 0 ve1_1 ve8_1 cal_p_1 cal_n_1 vcm_1 vg1_1 x1_1 vg2_1 x2_1 sum_1
+xsc_1 vdd 0 ve1_1 ve8_1 cal_p_1 cal_n_1 vcm_1 vg1_1 x1_1 vg2_1 x2_1 sum_1 ref_1
 + hi lo hi lo lo hi lo hi hi lo lo hi hi lo lo hi hi lo lo hi lo hi sc_network
 xota1_1 vdd 0 vcm_1 vg1_1 x1_1 nbias_1 ncasc_1 pbias_1 pcasc_1 folded_cascode
 xota2_1 vdd 0 vcm_1 vg2_1 x2_1 nbias_1 ncasc_1 pbias_1 pcasc_1 folded_cascode
-xcmp_1 vdd 0 hi vcm_1 sum_1 outp_1 outn_1 strongarm_latch
+xcmp_1 vdd 0 hi ref_1 sum_1 outp_1 outn_1 strongarm_latch
 
 * phi2 setup with BS = 0: the PTAT capacitor moves to ve1, the others stay
 xbias_2 vdd 0 pbias_2 pcasc_2 nbias_2 ncasc_2 vcm_2 loop_2 loop_2 ptat_bias
 xcore_2 vdd 0 pbias_2 pcasc_2 ve1_2 ve8_2 bipolar_core
 xtrim_2 vdd 0 pbias_2 pcasc_2 lo lo lo lo lo lo lo lo cal_p_2 cal_n_2 trim_ladder
-xsc_2 vdd 0 ve1_2 ve8_2 cal_p_2 cal_n_2 vcm_2 vg1_2 x1_2 vg2_2 x2_2 sum_2
+xsc_2 vdd 0 ve1_2 ve8_2 cal_p_2 cal_n_2 vcm_2 vg1_2 x1_2 vg2_2 x2_2 sum_2 ref_2
 + lo hi lo hi hi lo hi lo lo hi hi lo hi lo lo hi hi lo lo hi lo hi sc_network
 xota1_2 vdd 0 vcm_2 vg1_2 x1_2 nbias_2 ncasc_2 pbias_2 pcasc_2 folded_cascode
 xota2_2 vdd 0 vcm_2 vg2_2 x2_2 nbias_2 ncasc_2 pbias_2 pcasc_2 folded_cascode
-xcmp_2 vdd 0 hi vcm_2 sum_2 outp_2 outn_2 strongarm_latch
+xcmp_2 vdd 0 hi ref_2 sum_2 outp_2 outn_2 strongarm_latch
 
 * phi2 setup with BS = 1: Cu moves to ground and the calibration capacitor to cal_n
 xbias_3 vdd 0 pbias_3 pcasc_3 nbias_3 ncasc_3 vcm_3 loop_3 loop_3 ptat_bias
 xcore_3 vdd 0 pbias_3 pcasc_3 ve1_3 ve8_3 bipolar_core
 xtrim_3 vdd 0 pbias_3 pcasc_3 lo lo lo lo lo lo lo lo cal_p_3 cal_n_3 trim_ladder
-xsc_3 vdd 0 ve1_3 ve8_3 cal_p_3 cal_n_3 vcm_3 vg1_3 x1_3 vg2_3 x2_3 sum_3
+xsc_3 vdd 0 ve1_3 ve8_3 cal_p_3 cal_n_3 vcm_3 vg1_3 x1_3 vg2_3 x2_3 sum_3 ref_3
 + lo hi lo hi hi lo hi lo hi lo lo hi lo hi hi lo hi lo lo hi lo hi sc_network
 xota1_3 vdd 0 vcm_3 vg1_3 x1_3 nbias_3 ncasc_3 pbias_3 pcasc_3 folded_cascode
 xota2_3 vdd 0 vcm_3 vg2_3 x2_3 nbias_3 ncasc_3 pbias_3 pcasc_3 folded_cascode
-xcmp_3 vdd 0 hi vcm_3 sum_3 outp_3 outn_3 strongarm_latch
+xcmp_3 vdd 0 hi ref_3 sum_3 outp_3 outn_3 strongarm_latch
 
 * The large inductors hold each integrator output at its virtual ground for the operating
 * point only, and are open at every frequency of the noise analysis.

@@ -8,8 +8,8 @@ from leitho.netlist import junction, write
 UNIT_SIDE = 4.3
 PTAT_UNITS = 10.75
 INT1_UNITS = 9
-INT2_SAMPLE_UNITS = 1.5
-INT2_UNITS = 6
+INT2_SAMPLE_UNITS = 3
+INT2_UNITS = 12
 SUM1_UNITS = 1.5
 SUM2_UNITS = 3
 
@@ -78,7 +78,7 @@ def netlist():
     out.append("")
 
     out.append("* second integrator's sampling capacitor")
-    out += cap("smp2", "top2", "bs2", INT2_SAMPLE_UNITS, "c2 = 0.25 holds x2 within 0.05 V of vcm")
+    out += cap("smp2", "top2", "bs2", INT2_SAMPLE_UNITS, "c2 = 0.25 holds x2 within 0.05 V of vcm; 3 units halve the switch charge offset on OTA2")
     out += gate("bs2s", "bs2", "x1", "phi1", "phi1_b")
     out += gate("bs2i", "bs2", "vcm", "phi2", "phi2_b")
     out += gate("t2s", "top2", "vcm", "phi1a", "phi1a_b")

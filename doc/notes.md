@@ -18,11 +18,13 @@ circuit departs from the architecture, and why.
 - **Gain collapse below vcm.** LVT cascodes on ncasc held the fold at 0.3 V, and the gain fell to 23 dB at vcm - 0.3 V. Standard-threshold cascodes put the fold at 0.17 V at slow_cold and give 50 dB there.
 - **Second integrator's phi1 margin of 3 to 20 degrees.** In phi1 the light load and a feedback factor near 0.7 left no margin. A 110 fF output capacitor, small sinks (w=5 l=0.75) and l=2 cascodes bring it to 63 degrees or more.
 - **Swing at 105 C.** At fast_hot the two-device NMOS stack needs about 0.3 V, so the gain falls to 29 dB at vcm - 0.2 V. The integrating capacitors were enlarged (Cint1 = 9 Cu, c2 = 0.25) to hold x1 within 0.15 V and x2 within 0.05 V of vcm, where the gain stays above 58 dB.
+- **Offset over mismatch.** The ota_offset deck (both OTAs as followers of vcm, 30 samples at typical) gives 4.5 mV sigma for OTA1 and 5.6 mV for OTA2, against 1.33 mV for the ota2_offset row. Most of it is the w=5 l=0.75 NMOS mirror. A mirror of w=10 l=1.5 gave 3.5 mV, but the second integrator's phase margin fell to 52.8 degrees at slow_cold, so it was not kept. The row is a listed miss.
 - **Bench artefacts.** Injecting both phase setups in one AC run coupled them through vcm and gave a false 409 degree margin, so each setup is injected alone. Gain is read at 100 Hz, because switch leakage lowers it at 10 Hz.
 
 ## Switched-capacitor network
 
 - **Switch dead zone.** A transmission gate of nfet w=1 and pfet_01v8 w=2 measured 0.8 MOhm at 0.9 V at ss, -40 C and 1.62 V, and that cut the phase margin at vcm + 0.3 V to 17 degrees. Every gate now uses pfet_01v8_lvt (l=0.35), which gives 64 degrees or more there.
+- **Switch charge as an offset of the second integrator.** Fitting each clock's x2 step against the x1 that C2s sampled gave c2 = 0.25 and a constant step of -0.7 mV at fast_hot and -1.4 mV at slow_cold, the same as an OTA2 offset of -2.9 and -5.6 mV (32-clock sensor runs with x1, x2 and vcm saved, not kept). It comes from the top-plate switches of C2s. Like OTA2's own offset it is not inverted by the plate swap, and a 5 mV source in series with OTA2's input moved a 256-clock typical reading by +0.42 C. C2s and Cint2 are now 3 and 12 units, which halves it to -1.7 and -2.9 mV. Minimum-size top-plate switches gave -2.4 and -1.4 mV, so they were not kept.
 - **Plate swap could short the integrating capacitor.** The plate-swap switches were first driven from chop_r and its complement, which overlap for an edge. They now come from break-before-make lines (swap0, swap1) that are both low for one delay cell (0.7 to 1.5 ns).
 
 ## Quantizer and phase generator
@@ -31,7 +33,9 @@ circuit departs from the architecture, and why.
 - **Latch hysteresis.** mux2i cells driven straight from the StrongARM outputs loaded them differently after each decision, which gave more than 1 mV of hysteresis at fast_hot. Inverters now buffer the outputs ahead of a non-inverting mux2.
 - **Flip-flop upset in simulation.** At reltol 1e-3 a kit dfxtp's master latch flipped while its clock was high at fast_hot, which moved the decision swap by half a clock. At reltol 3e-4 (Gear) the phase generator deck passes at every corner, and the benches that run the kit's flip-flops use that setting.
 - **Sensor transient too slow.** With 21 delay cells the phase generator had 412 transistors, and a 16-clock slow_cold run of the whole sensor took 115 s of CPU, which scales to 29 minutes for 257 clocks. The delay chains are now three RC stages (res_high_po into a 40 fF MIM capacitor between kit inverters), and the same run takes 46 s, about 12 minutes for 257 clocks.
-- **Offset outside the bisection.** The first offset bench bisected within +-40 mV, and one sample's offset was 41 mV. The kit's pfet_01v8_lvt matching constant (10.9 mV um) gives each device of the w=2 l=0.35 input pair about 13 mV, so the StrongARM's offset is 14.5 mV sigma at typical (`signoff sim signoff/leitho.toml latch_offset --corner typical`, 30 samples). The bracket is now +-200 mV. The offset misses the comparator_offset row's 4.0 mV, which is listed in signoff/pending.
+- **Offset outside the bisection.** The first offset bench bisected within +-40 mV, and one sample's offset was 41 mV. The bracket is now +-200 mV.
+- **Comparator threshold tied to the sum node.** The sensor read higher than the DC prediction of its own bias and core, more so when hot: +0.25 C at typical and +0.98 C at fast_hot (transient_less_dc_c of the sensor bench). A 64-clock fast_hot run with x1, x2, vcm and the sum saved (a copy of the sensor deck with a longer save list, not kept) showed why. The StrongARM decides after phi2 has opened, while the sum node floats on its bottom plates, so the input pair's turn-on kicked the sum by 0.28 V and left the stiff vcm input alone. The decisions split at -0.12 V on the sum, and because the decision was inverted after the comparator, that threshold changed sign against the loop at the chop. The loop then spent ten clocks at the peak of the sinc2 window moving x2 and x1 (to vcm - 0.28 V). The comparator now compares the sum with a matched reference node, a copy of the sum network with its bottom plates on vcm, and the chop exchanges the comparator's inputs rather than its outputs, so that its own offset stays in step with the loop. In the same run the decisions now split within 2 mV of the reference, x1 stays within 0.1 V and x2 within 0.035 V, and the kick (0.16 V) is the same on both nodes. transient_less_dc_c fell to +0.12 C at typical and +0.52 C at fast_hot (`signoff sim signoff/leitho.toml sensor`, before the two fixes below).
+- **Comparator offset of 14.5 mV.** The kit's pfet_01v8_lvt matching constant (10.9 mV um) gave each device of the w=2 l=0.35 input pair about 13 mV, so the StrongARM's offset was 14.5 mV sigma at typical (`latch_offset`, 30 samples), against the 6.9 mV that the comparator_offset row allows. With the exchanged inputs the loop tolerates 20.7 mV (`python3 -m leitho.tolerance`), where x1 reaches its swing limit. The pair is now w=8 l=0.7, which gives 5.8 mV. Its larger kick (0.6 V at fast_hot, 0.12 V at slow_cold) is common mode on the matched nodes, and the latch resolves in 1.28 ns at slow_cold.
 
 ## Noise estimate
 
