@@ -4,13 +4,13 @@
 
 * steer the tail current
 xt tail pbias vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=16 as=11.6 ad=11.6 ps=80.58 pd=80.58   ; 2.5 bias units, the gm that settles phi2 at ss and -40 C
-x1 f1 inp tail tail sky130_fd_pr__pfet_01v8_lvt w=24 l=1.5 as=6.96 ad=6.96 ps=48.58 pd=48.58   ; weak inversion, wells on the tail leave 0.32 V across the tail at 1.62 V and -40 C
-x2 f2 inn tail tail sky130_fd_pr__pfet_01v8_lvt w=24 l=1.5 as=6.96 ad=6.96 ps=48.58 pd=48.58   ; l=1.5 halves the fold conductance of l=1 for the loop gain
+x1 f1 inp tail tail sky130_fd_pr__pfet_01v8_lvt w=80 l=4 as=23.2 ad=23.2 ps=160.58 pd=160.58   ; 320 um2 for an offset near 1 mV sigma, in weak inversion with its well on the tail
+x2 f2 inn tail tail sky130_fd_pr__pfet_01v8_lvt w=80 l=4 as=23.2 ad=23.2 ps=160.58 pd=160.58
 
 * fold into a cascoded NMOS mirror
 * The sinks take their gate from the mirror node, so nbias is not used here.
-xn1 f1 m vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.75 as=1.45 ad=1.45 ps=10.58 pd=10.58   ; small gate keeps the mirror pole well above the phi1 unity gain, offset is chopped
-xn2 f2 m vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.75 as=1.45 ad=1.45 ps=10.58 pd=10.58
+xn1 f1 m vss vss sky130_fd_pr__nfet_01v8 w=9.6 l=6 as=2.784 ad=2.784 ps=19.78 pd=19.78   ; the mirror's share of the offset falls with L, and the plate swap does not chop it
+xn2 f2 m vss vss sky130_fd_pr__nfet_01v8 w=9.6 l=6 as=2.784 ad=2.784 ps=19.78 pd=19.78
 xc1 m ncasc f1 vss sky130_fd_pr__nfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58   ; standard Vt holds the fold near 0.17 V at ss and -40 C, so out reaches vcm - 0.3 V there
 xc2 out ncasc f2 vss sky130_fd_pr__nfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
 
@@ -21,7 +21,7 @@ xs1 s1 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=16 as=2.32 ad=2.32 ps=16.58 p
 xs2 s2 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=16 as=2.32 ad=2.32 ps=16.58 pd=16.58
 
 * load the output
-xcc out vss sky130_fd_pr__cap_mim_m3_1 w=7.27 l=7.27   ; 110 fF holds the phi1 phase margin above 60 deg where the second integrator's load is lightest
+xcc out vss sky130_fd_pr__cap_mim_m3_1 w=13.2 l=13.2   ; 350 fF holds the phi1 margin above 55 deg over the long mirror's pole, where the second integrator's load is lightest
 
 * wire estimates
 cw_tail tail vss 5f   ; wire estimate

@@ -133,3 +133,62 @@ These cases were also found by reading the plan. Each was checked with the short
        transistor transient of the core and the sampling network, and alpha, A and B are then refitted.
        The rule is in signoff/pending with the model.
      - signoff/pending (model).
+
+Third review
+------------
+
+These cases were found by running the first whole circuit, and each was checked with the shortest run
+that shows it. "Before" figures are the review's own or the first circuit's; "after" figures name their
+run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 30 30 28
+
+   * - #
+     - severity
+     - failing case
+     - fix or status
+     - covered by
+   * - 1
+     - high
+     - The 256-clock reading rose above the DC prediction of the same corner as the die got hotter:
+       +0.07, +0.25 and +0.67 C at typical for -40, 27 and 105 C, and +0.98 C at fast_hot.
+     - Confirmed. The StrongARM decided while the sum node floated, so its kick moved the sum by 0.28 V
+       and left the stiff vcm input alone, and the decisions split 0.12 V below vcm at fast_hot. Because
+       the decision was inverted after the comparator, that threshold changed sign against the loop at
+       the chop, at the peak of the sinc2 window. The behavioural loop gives the same effect (0.25 C for
+       a 50 mV threshold). Fixed at the cause: the comparator compares the sum with a matched reference
+       node, a copy of the sum network with its bottom plates on vcm, and the chop exchanges the
+       comparator's inputs, so its own offset stays in step with the loop. A second cause of the same
+       kind, the top-plate switch charge of C2s, acts as a 3 to 6 mV offset of OTA2; C2s and Cint2 were
+       doubled to halve it. After: +0.14, -0.04 and +0.27 C at typical, slow_cold and fast_hot
+       (``signoff sim signoff/leitho.toml sensor``, commit 78ef4d6), and +0.27 C at typical and 105 C
+       before the last two fixes.
+     - Project row reading_dc_agreement (within 0.5 C at every corner), which the sensor bench solves
+       from the bias and core's own operating point; ``tests/test_loop.py`` for the exchanged inputs.
+   * - 2
+     - medium
+     - The sensor transient's CPU time leaves CI no room: 1470 to 1680 s a run on an 8-core 2.0 GHz
+       machine.
+     - See the README's results for the CPU time of each corner's run and the machine it ran on.
+     - ``make check`` prints each stage's time; the sensor bench prints ngspice's CPU time.
+   * - 3
+     - low
+     - ``make typ`` and ``make check`` failed on a fresh clone until ``make setup`` had been run.
+     - Fixed. Every target that needs Python depends on the environment's interpreter, which is built
+       from ``requirements.txt`` on first use.
+     - ``.ci/run`` calls ``make check`` alone on a fresh clone.
+   * - 4
+     - medium
+     - Four finds of the first circuit were open: vcm_recovery, comparator_reference,
+       budget_ota2_offset and loop_offset_case.
+     - comparator_reference is closed by the matched reference of case 1. vcm_recovery is closed: at
+       slow_cold vcm is within 0.54 mV of its settled value at the end of phi1 and within 40 uV at the
+       end of phi2, and the first integrator's steps give a bitstream mean within 0.0001 of the DC
+       prediction at fast_hot (32-clock sensor runs with vcm and x1 saved, a copy of the sensor deck,
+       not kept). budget_ota2_offset now has a budget line in the design notes and the project row
+       ota2_offset. The OTA's offset was 5.6 mV sigma, and a 5 mV offset moved a transistor reading by
+       +0.42 C. A longer mirror and a larger input pair bring it to 1.14 mV against 1.33 mV. loop_offset_case stays listed: exchanging the comparator's inputs does not move it,
+       because its 0.31 C comes from OTA1's offset with a 0.2 V random start.
+     - Rows comparator_offset and ota2_offset; signoff/pending (loop_offset_case).

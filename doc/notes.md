@@ -18,7 +18,7 @@ circuit departs from the architecture, and why.
 - **Gain collapse below vcm.** LVT cascodes on ncasc held the fold at 0.3 V, and the gain fell to 23 dB at vcm - 0.3 V. Standard-threshold cascodes put the fold at 0.17 V at slow_cold and give 50 dB there.
 - **Second integrator's phi1 margin of 3 to 20 degrees.** In phi1 the light load and a feedback factor near 0.7 left no margin. A 110 fF output capacitor, small sinks (w=5 l=0.75) and l=2 cascodes bring it to 63 degrees or more.
 - **Swing at 105 C.** At fast_hot the two-device NMOS stack needs about 0.3 V, so the gain falls to 29 dB at vcm - 0.2 V. The integrating capacitors were enlarged (Cint1 = 9 Cu, c2 = 0.25) to hold x1 within 0.15 V and x2 within 0.05 V of vcm, where the gain stays above 58 dB.
-- **Offset over mismatch.** The ota_offset deck (both OTAs as followers of vcm, 30 samples at typical) gives 4.5 mV sigma for OTA1 and 5.6 mV for OTA2, against 1.33 mV for the ota2_offset row. Most of it is the w=5 l=0.75 NMOS mirror. A mirror of w=10 l=1.5 gave 3.5 mV, but the second integrator's phase margin fell to 52.8 degrees at slow_cold, so it was not kept. The row is a listed miss.
+- **Offset of 5.6 mV over mismatch.** The ota_offset deck (both OTAs as followers of vcm, 30 samples at typical) gave 4.5 mV sigma for OTA1 and 5.6 mV for OTA2, against 1.33 mV for the ota2_offset row. Most of it was the w=5 l=0.75 NMOS mirror, whose share of the offset falls with its length, and the rest the w=24 l=1.5 input pair. A mirror of w=10 l=1.5 gave 3.5 mV, but the second integrator's phase margin fell to 52.8 degrees at slow_cold. A mirror of w=20 l=3 with a w=48 l=3 pair and 200 fF at the output gave 1.75 mV and 51 degrees. The OTA now has a w=9.6 l=6 mirror, a w=80 l=4 pair and 350 fF at the output, which gives 0.89 and 1.14 mV, 63 and 58 degrees at slow_cold, and the same gain.
 - **Bench artefacts.** Injecting both phase setups in one AC run coupled them through vcm and gave a false 409 degree margin, so each setup is injected alone. Gain is read at 100 Hz, because switch leakage lowers it at 10 Hz.
 
 ## Switched-capacitor network
@@ -64,7 +64,7 @@ Two lines are added to the architecture's budget for the error after trim. Both 
 | C_PTAT/Cu mismatch of the MIM units, 3 sigma | 0.3 | trim_error over 20 seeds, once the model reads the ratio of each seed |
 | OTA2's offset step at the chop, 3 sigma of 1.33 mV at 0.075 C per mV | 0.3 | ota2_offset |
 
-OTA2's offset is not inverted by the plate swap, so at the chop the first integrator must move by twice the offset to hold the second one in balance, and it does so at the peak of the sinc2 window. The behavioural loop gives 0.075 C per mV for a 256-clock reading and 0.002 C per mV for an 8,192-clock count, so the trim does not remove it. The row is a listed miss (5.6 mV sigma).
+OTA2's offset is not inverted by the plate swap, so at the chop the first integrator must move by twice the offset to hold the second one in balance, and it does so at the peak of the sinc2 window. The behavioural loop gives 0.075 C per mV for a 256-clock reading and 0.002 C per mV for an 8,192-clock count, so the trim does not remove it. A 5 mV source in series with OTA2's input moved a 256-clock transistor reading at typical by +0.42 C, or 0.084 C per mV. The top-plate switch charge of C2s adds a systematic part of the same kind (see the switched-capacitor notes).
 
 ## Departures from the architecture
 
