@@ -9,6 +9,7 @@ LAYOUT := build/layout/bipolar_core.gds
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 CORNERS := typical slow_cold fast_hot
 SEEDS ?= 20
+JOBS ?= 6
 
 .PHONY: all setup netlists tables sweeps alpha fit typ corners crossings mismatch test signoff pending check layout layout-gds layout-plot trim datasheet clean tools
 
@@ -75,7 +76,7 @@ crossings: tools layout-gds
 mismatch: tools layout-gds
 	@mkdir -p runs
 	@echo "make mismatch of commit $$(git rev-parse --short HEAD), sensor at typical over $(SEEDS) seeds" > runs/mismatch.txt
-	signoff sim benches/studies.toml sensor --corner typical --samples $(SEEDS) -j 6 --out build/mismatch 2>&1 | tee -a runs/mismatch.txt
+	signoff sim benches/studies.toml sensor --corner typical --samples $(SEEDS) -j $(JOBS) --out build/mismatch 2>&1 | tee -a runs/mismatch.txt
 	$(PYTHON) -m leitho.runs build/mismatch | tee -a runs/mismatch.txt
 
 test: $(PYTHON)
