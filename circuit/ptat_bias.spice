@@ -51,7 +51,7 @@ xvc vcm vss sky130_fd_pr__cap_mim_m3_1 w=40 l=40   ; holds vcm against the sampl
 * start-up
 xs1 sm vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 as=0.12 ad=0.12 ps=1.42 pd=1.42   ; weak pull-up in two, about 0.1 uA
 xs0 sg vss sm vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 as=0.12 ad=0.12 ps=1.42 pd=1.42
-xs2 sg nbias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 as=0.15 ad=0.15 ps=1.58 pd=1.58   ; half the nbias diode, releases sg above a third of the bias current
+xs2 sg nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58   ; a copy of the nbias diode, so sg is released at ss, -40 C and 1.98 V too, where the pull-up is strongest
 xs3 vdd sg loop_o vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 as=0.12 ad=0.12 ps=1.42 pd=1.42   ; follower lifts the driver gate from the zero-current state
 
 * wire estimates

@@ -22,10 +22,15 @@ fed by a copy of the PTAT current, so one trim at 30 C removes the spread of VBE
               ┌── integrator 1 (folded_cascode) ── integrator 2 (folded_cascode)
               │          x1 ──────────── a1 ──┐        x2 ── a2 ──┐
               │                               ▼                   ▼
-              │                        passive CIFF sum ──► strongarm_latch ──► sr_latch ──► BS
-              │                                                                        │
- CLK, CHOP ──► phase_generator (phi1, phi2, advanced phases, latch clock, chop, select) ◄┘
+              │                  passive CIFF sum, matched reference
+              │                               ▼
+              │                        input_exchange ──► strongarm_latch ──► sr_latch ──► BS
+              │                               ▲                                        │
+ CLK, CHOP ──► phase_generator (phi1, phi2, advanced phases, latch clock, swaps, select) ◄┘
 ```
+
+At the chop boundary both integrating capacitors swap plates and the comparator's inputs are exchanged,
+so that every signal charge, every state and the comparator's own offset change sign together.
 
 Each block is one SPICE subcircuit in `circuit/`. `circuit/modulator.spice` and `circuit/leitho.spice`
 are the parents that the benches include.
@@ -93,8 +98,9 @@ make check
 The first make target that needs Python builds `build/venv` with numpy and pytest from
 `requirements.txt`, so no separate set-up step is needed. `make setup` builds it alone.
 
-`make check` rebuilds the generated netlists, runs pytest, runs `signoff run signoff/leitho.toml` whole
-and prints `signoff/pending`, with the time of each stage. CI runs `.ci/run`, which installs what it needs
+`make check` rebuilds the generated netlists, runs pytest, draws the bipolar core and runs
+`signoff run signoff/core.toml` whole, runs `signoff run signoff/leitho.toml` whole and prints
+`signoff/pending`, with the time of each stage. CI runs `.ci/run`, which installs what it needs
 and calls `make check`.
 
 | target | what it does |
@@ -102,18 +108,22 @@ and calls `make check`.
 | `make tables` | DC sweeps of nfet_01v8, pfet_01v8 and pnp_05v5 at the three corners, for the sizing scripts |
 | `make typ` | the whole sensor on transistors at 27 C for 256 clocks, with its sinc2 mean, reading and error |
 | `make corners` | the same at every corner, written to `runs/corners.txt` |
-| `make mismatch` | the same at the typical corner over 20 mismatch seeds, written to `runs/mismatch.txt` |
+| `make mismatch` | the same at the typical corner over 20 mismatch seeds, with a table of the seeds, written to `runs/mismatch.txt` |
+| `make crossings` | each block's shortest bench and a 16-clock sensor at ss, -40 C and 1.98 V, at ff, 105 C and 1.62 V, and with the passives against the transistors, written to `runs/crossings.txt` |
+| `make layout` | draws the bipolar core (`build/layout/bipolar_core.gds`) and runs `signoff run signoff/core.toml`, with its DRC, LVS and wiring lines |
+| `make layout-plot` | renders the drawn core to `doc/plots/bipolar_core.png` with the klayout module of `$PYTHON_EXE` |
 | `make sweeps`, `make alpha`, `make fit` | temperature sweeps of bias, core and ladder, the alpha sizing, and the reading fit `leitho/reading_fit.toml` |
-| `make layout`, `make trim`, `make datasheet` | stop with a message: the drawn core, the model with the trim controller, and the datasheet are not built yet |
+| `make trim`, `make datasheet` | stop with a message: the model with the trim controller, and the datasheet, are not built yet |
 
 ## Files
 
 | folder | contents |
 |---|---|
 | `circuit/` | one subcircuit a block, and the parents `modulator.spice` and `leitho.spice` |
-| `benches/` | ngspice decks, and the sensor's command bench `sensor.py` |
+| `layout/` | the gdstk script that draws the bipolar core, and the script that renders it |
+| `benches/` | ngspice decks, the sensor's command bench `sensor.py`, and `studies.toml`, the configuration of the crossing and mismatch studies |
 | `leitho/` | Python: kit headers, tables, sizing, behavioural loop, measurements, alpha sizing, reading fit, netlist writers |
 | `tests/` | pytest tests of the Python; `tests/faults/` holds the planted faults |
-| `signoff/` | the locked limits, `leitho.toml` and `pending` |
+| `signoff/` | the locked limits, `leitho.toml` (the sensor), `core.toml` (the drawn core) and `pending` |
 | `doc/` | `design_review.rst` and `notes.md` |
-| `runs/` | recorded results of `make corners` and `make mismatch` |
+| `runs/` | recorded results of `make corners`, `make mismatch` and `make crossings` |

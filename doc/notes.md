@@ -9,6 +9,7 @@ circuit departs from the architecture, and why.
 - **Bias loop phase margin of 23 degrees.** The pbias node carries about 20 pF of source gates, so its pole sat near 60 kHz, close to the loop's unity-gain frequency. Three 3.5 pF PMOS gate capacitors on the amplifier output set the dominant pole, and a 165 kOhm res_high_po in series with them puts a zero near the pbias pole. The margin is now 70 degrees or more at every corner (`signoff sim signoff/leitho.toml bias_loop`).
 - **Amplifier driven out of saturation.** A strong-inversion driver (w=0.5 l=8) needed 1.09 V on loop_o, which put the amplifier's output device in triode, and the loop gain fell to 10 dB. The driver is now four times the amplifier's load diode at four times its current, so loop_o sits at the diode's voltage. This also removed a 2.5 mV systematic offset: the voltage across R went from 51.7 mV to 54.8 mV at typical, against 54.5 mV for kT/q ln 8.
 - **Start-up took over 100 us and failed at slow_cold.** The first start-up branch pulled pbias down and let go at 2% of the bias current. The loop then crept up, because the amplifier's tail current, itself a copy of the tiny bias current, had to charge the 10 pF compensation capacitor. The start-up now lifts the driver gate through an NMOS follower and lets go above about a third of the bias current. The worst settling is now 17.5 us (`bias_startup`, all three corners).
+- **Start-up held on at ss, -40 C and 1.98 V.** `make crossings` found the bias loop's phase margin at 45 degrees there. The start-up's weak pull-up is strongest at the highest supply and the coldest ss corner, and the half-size release device (w=0.5) could not pull sg down, so the follower kept feeding loop_o. The unit current was 2.31 uA against 1.78 uA, and the voltage across R 55.1 mV against 42.5 mV. The release device is now a full copy of the nbias diode (w=1 l=4), which gives 1.785 uA, 42.6 mV and 96 degrees there, and a start-up of 19.1 us (`signoff sim signoff/leitho.toml bias_loop bias_startup --corner slow_cold --at vdd=1.98`). The case is kept as the project row bias_phase_margin_high_supply.
 - **ncasc equal to nbias.** The first cascode-gate diode was an LVT device, whose lower threshold cancelled its smaller W/L. It is now a regular nfet_01v8 of w=0.42 l=8, which puts ncasc about 0.2 V above nbias.
 - **pcasc too low.** A pcasc diode of w=0.42 l=20 left 0.75 V across the unit source and too little for the cascode at slow_cold. It is now w=0.6 l=16.
 
