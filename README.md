@@ -46,37 +46,75 @@ are the parents that the benches include.
 
 ## Results
 
-Each figure comes from one `make check` run (its `signoff run signoff/leitho.toml`) on commit 3b8c133,
-on the schematic (transistors) with junction areas and estimated wire loads. "Not judged" marks a corner
-that the row does not judge. Rows that need the real-number model, the trim controller
-or the drawn core are not built yet and stand in `signoff/pending`.
+The block rows come from the `signoff run signoff/leitho.toml` of one `.ci/run` on commit e009df4, in a
+fresh clone with an empty HOME. That run's three sensor transients ran out of time under the load of
+the studies below, so the sensor rows come from `make corners` on commit 6857212 (`runs/corners.txt`),
+whose circuits differ from e009df4 only in the bias start-up's release device, which moves the bias
+current at the three corners by less than 0.1%. Every analog block is simulated as transistors from its
+schematic with junction areas and estimated wire loads, except the bipolar core, which is simulated from
+its extracted layout. "Not judged" marks a corner that the row does not judge.
 
 | row | limit | typical | slow_cold | fast_hot | bench |
 |---|---|---|---|---|---|
-| reading_typical: reading less die temperature, trim word zero (transistors) | -3.0 to 3.0 C at typical | 0.17 | not judged | not judged | sensor |
-| reading_corners: the same before trim (transistors) | -5.0 to 5.0 C | 0.17 | -0.15 | 1.53 | sensor |
-| supply_current (transistors) | 40 uA at typical | 37.4 | not judged | not judged | sensor |
-| dvbe_mismatch: sigma of 30 seeds at 27 C (schematic, until the core is drawn) | 0.1666 mV | 0.106 | not judged | not judged | core_dvbe |
-| ota1_gain (schematic) | 60 dB at slow_cold | not judged | 64.4 | not judged | ota1_ac |
-| ota1_phase_margin, worse phase setup (schematic) | 55 deg | 69.5 | 69.3 | 68.1 | ota1_ac |
-| ota2_gain (schematic) | 60 dB at slow_cold | not judged | 69.0 | not judged | ota2_ac |
-| ota2_phase_margin, worse phase setup (schematic) | 55 deg | 64.4 | 62.9 | 63.7 | ota2_ac |
-| latch_resolve, 1 mV of either sign (schematic) | 20 ns at slow_cold | not judged | 1.17 | not judged | latch |
-| bias_phase_margin (schematic) | 55 deg | 92.1 | 69.8 | 94.3 | bias_loop |
-| bias_startup, worse of a ramp and a zero-current start (schematic) | 50 us | 16.8 | 14.9 | 17.5 | bias_startup |
-| trim_polarity: V_CAL step at +127 and -127, CHOP low (transistors, project row) | 0.8 to 1.2 | 1.10 | 1.05 | 1.08 | trim_step |
-| trim_polarity_chopped: the same, CHOP high (transistors, project row) | 0.8 to 1.2 | 1.00 | 0.99 | 0.98 | trim_step |
-| chop_decision: first inverted decision after CHOP at clock 6 (transistors, project row) | clock 6 | 6 | 6 | 6 | phase_generator |
+| reading_typical: reading less die temperature, trim word zero | -3.0 to 3.0 C at typical | 0.05 | not judged | not judged | sensor |
+| reading_corners: the same before trim | -5.0 to 5.0 C | 0.05 | -0.07 | 0.73 | sensor |
+| supply_current | 40 uA at typical | 37.6 | not judged | not judged | sensor |
+| reading_dc_agreement: transient reading less the DC prediction (project row) | -0.5 to 0.5 C | 0.27 | 0.04 | 0.40 | sensor |
+| dvbe_mismatch: sigma of 30 seeds at 27 C, extracted core | 0.1666 mV | 0.112 | not judged | not judged | core_dvbe |
+| ota1_gain | 60 dB at slow_cold | not judged | 64.9 | not judged | ota1_ac |
+| ota1_phase_margin, worse phase setup | 55 deg | 64.3 | 63.2 | 64.4 | ota1_ac |
+| ota2_gain | 60 dB at slow_cold | not judged | 69.5 | not judged | ota2_ac |
+| ota2_phase_margin, worse phase setup | 55 deg | 59.3 | 57.9 | 59.2 | ota2_ac |
+| latch_resolve, 1 mV of either sign | 20 ns at slow_cold | not judged | 1.28 | not judged | latch |
+| bias_phase_margin | 55 deg | 92.1 | 69.8 | 94.3 | bias_loop |
+| bias_phase_margin_high_supply: at 1.98 V (project row) | 55 deg | not judged | 95.8 | not judged | bias_loop |
+| bias_startup, worse of a ramp and a zero-current start | 50 us | 16.8 | 14.9 | 17.5 | bias_startup |
+| trim_polarity: V_CAL step at +127 and -127, CHOP low (project row) | 0.8 to 1.2 | 1.10 | 1.00 | 1.07 | trim_step |
+| trim_polarity_chopped: the same, CHOP high (project row) | 0.8 to 1.2 | 1.00 | 1.00 | 0.99 | trim_step |
+| chop_decision: first inverted decision after CHOP at clock 6 (project row) | clock 6 | 6 | 6 | 6 | phase_generator |
+| comparator_offset: sigma of 30 seeds (project row) | 6.9 mV | 5.79 | not judged | not judged | latch_offset |
+| ota2_offset: sigma of 30 seeds (project row) | 1.33 mV | 1.14 | not judged | not judged | ota_offset |
+| reading_noise_estimate: rms noise of one reading, an estimate from .noise (stretch, no limit) | none | 0.137 C | not judged | not judged | noise |
 
-The bitstream means were 0.4547 (typical), 0.3568 (slow_cold, -40 C) and 0.5702 (fast_hot, 105 C). Each
-sensor transient (the reset clock and 256 reading clocks) took 717 to 791 s of ngspice time on a loaded
-8-core machine, against a budget of 15 CPU-minutes. `.ci/run` took 810 s in all, of which `signoff run` took
-799 s and pytest 2 s.
+The bitstream means were 0.45453 (typical), 0.35687 (slow_cold, -40 C) and 0.56903 (fast_hot, 105 C).
+The noise estimate takes the noise charge of each clock as white. The chopped sinc2 window passes OTA1's
+flicker noise between about 0.3 and 30 kHz with more than its white gain, so the true figure may be
+about twice the estimate.
 
-Pending (see `signoff/pending`): trim_error, trim_code_margin, supply_shift and model_agreement wait for the
-real-number model; logic_bench, logic_reset and the three flow rows wait for the trim controller;
-dvbe_mismatch is judged on the schematic until the core is drawn and extracted.
+### Drawn core
 
+`make layout` on commit e009df4 ends `SIGNOFF PASS` for `signoff/core.toml`: no DRC error in the
+kit's KLayout deck or in Magic's full rules, an LVS match of 13 devices and 6 ports, 351.7 fF of
+extracted wiring, 2668 um2, and a dVBE sigma of 0.111 mV over 30 seeds on the extracted core. The
+nine pnp_05v5_W3p40L3p40 units form a 3x3 common centroid with the ve1 unit in the centre. The source
+pair and the cascodes sit beside it in interleaved rows with dummies at both ends.
+
+![drawn core](doc/plots/bipolar_core.png)
+
+### Corners, mismatch and crossings
+
+`runs/corners.txt` holds `make corners` of commit 6857212 (the figures in the table above).
+`runs/mismatch.txt` holds `make mismatch`, the sensor at typical over 20 mismatch seeds, with a table
+of mu, the error before trim and the supply current of each seed.
+
+`runs/crossings.txt` holds `make crossings` of commit e009df4: each block's shortest bench and a
+16-clock sensor at ss, -40 C and 1.98 V, at ff, 105 C and 1.62 V, at ss with low resistors and
+capacitors (1.62 V, -40 C) and at ff with high resistors and capacitors (1.98 V, 105 C). A 16-clock
+reading steps in about 10 C, so that run shows only that the whole sensor runs, and its reading rows are
+not judged there. Every block works at every crossing. The crossing of ss, -40 C and 1.98 V first
+found the bias start-up held on (a bias phase margin of 45 degrees); it was mended and kept as the row
+bias_phase_margin_high_supply. The OTA gain rows name only slow_cold; at ff and 105 C the gains are
+53.5 to 59.3 dB, which the behavioural loop shows to be harmless.
+
+### Run time
+
+On this machine (8 cores of an AMD EPYC at 2.25 GHz) a 257-clock sensor transient took 833 to 944 s of
+CPU a corner with three runs at once (`signoff sim signoff/leitho.toml sensor` on commit 78ef4d6), and
+1213 to 1295 s with about ten runs at once (`make corners` on commit 6857212). A CI run with the studies
+running beside it took 31 minutes and ran out of time on the sensor, which now has 45 minutes.
+
+Pending (see `signoff/pending`): trim_error, trim_code_margin, supply_shift and model_agreement wait for
+the real-number model; logic_bench, logic_reset and the three flow rows wait for the trim controller.
 
 ## Tools
 
