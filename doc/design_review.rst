@@ -162,17 +162,25 @@ run.
        node, a copy of the sum network with its bottom plates on vcm, and the chop exchanges the
        comparator's inputs, so its own offset stays in step with the loop. A second cause of the same
        kind, the top-plate switch charge of C2s, acts as a 3 to 6 mV offset of OTA2; C2s and Cint2 were
-       doubled to halve it. After: +0.14, -0.04 and +0.27 C at typical, slow_cold and fast_hot
-       (``signoff sim signoff/leitho.toml sensor``, commit 78ef4d6), and +0.27 C at typical and 105 C
-       before the last two fixes.
+       doubled to halve it. After: +0.27, +0.04 and +0.40 C at typical, slow_cold and fast_hot
+       (``.ci/run`` of commit e44dbc3), with OTA offsets of about 1 mV, whose larger input pair moved
+       typical from the +0.14 C of commit 78ef4d6 by about three counts of the bitstream.
      - Project row reading_dc_agreement (within 0.5 C at every corner), which the sensor bench solves
        from the bias and core's own operating point; ``tests/test_loop.py`` for the exchanged inputs.
    * - 2
      - medium
      - The sensor transient's CPU time leaves CI no room: 1470 to 1680 s a run on an 8-core 2.0 GHz
        machine.
-     - See the README's results for the CPU time of each corner's run and the machine it ran on.
-     - ``make check`` prints each stage's time; the sensor bench prints ngspice's CPU time.
+     - Open. On an 8-core 2.25 GHz machine a run took 833 to 944 s of CPU with three at once and
+       1213 to 1295 s with about ten at once (README, Run time). A 20 ns step limit in place of 5 ns saved
+       about a tenth but moved the typical reading by 4.9 C, because a kit flip-flop's slave latch
+       flipped in the first long step after a clock edge. A 50 ns limit with a looser truncation
+       tolerance saved 8 to 31%, but moved the readings by up to 0.08 C, over the 0.05 C that this case
+       allows. A breakpoint 5 ns ahead of every clock edge was being tried with no result yet. No option
+       was kept. The sensor bench now has 45
+       minutes before it times out, because a CI run beside the studies ran out of 30.
+     - signoff/pending (sensor_cpu_time); ``make check`` prints each stage's time and the sensor bench
+       prints ngspice's CPU time.
    * - 3
      - low
      - ``make typ`` and ``make check`` failed on a fresh clone until ``make setup`` had been run.

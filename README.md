@@ -46,13 +46,12 @@ are the parents that the benches include.
 
 ## Results
 
-The block rows come from the `signoff run signoff/leitho.toml` of one `.ci/run` on commit e009df4, in a
-fresh clone with an empty HOME. That run's three sensor transients ran out of time under the load of
-the studies below, so the sensor rows come from `make corners` on commit 6857212 (`runs/corners.txt`),
-whose circuits differ from e009df4 only in the bias start-up's release device, which moves the bias
-current at the three corners by less than 0.1%. Every analog block is simulated as transistors from its
-schematic with junction areas and estimated wire loads, except the bipolar core, which is simulated from
-its extracted layout. "Not judged" marks a corner that the row does not judge.
+Each figure comes from the `signoff run signoff/leitho.toml` of one `.ci/run` on commit e44dbc3, in a
+fresh clone with an empty HOME, which ended `SIGNOFF OPEN` with 18 of 27 spec items met and the planted
+fault caught. The sensor rows agree to the last digit with `make corners` on commit 6857212
+(`runs/corners.txt`). Every analog block is simulated as transistors from its schematic with junction
+areas and estimated wire loads, except the bipolar core, which is simulated from its extracted layout.
+"Not judged" marks a corner that the row does not judge.
 
 | row | limit | typical | slow_cold | fast_hot | bench |
 |---|---|---|---|---|---|
@@ -83,9 +82,9 @@ about twice the estimate.
 
 ### Drawn core
 
-`make layout` on commit e009df4 ends `SIGNOFF PASS` for `signoff/core.toml`: no DRC error in the
+The layout stage of the same `.ci/run` ends `SIGNOFF PASS` for `signoff/core.toml`: no DRC error in the
 kit's KLayout deck or in Magic's full rules, an LVS match of 13 devices and 6 ports, 351.7 fF of
-extracted wiring, 2668 um2, and a dVBE sigma of 0.111 mV over 30 seeds on the extracted core. The
+extracted wiring, 2668 um2, and a dVBE sigma of 0.112 mV over 30 seeds on the extracted core. The
 nine pnp_05v5_W3p40L3p40 units form a 3x3 common centroid with the ve1 unit in the centre. The source
 pair and the cascodes sit beside it in interleaved rows with dummies at both ends.
 
@@ -110,8 +109,10 @@ bias_phase_margin_high_supply. The OTA gain rows name only slow_cold; at ff and 
 
 On this machine (8 cores of an AMD EPYC at 2.25 GHz) a 257-clock sensor transient took 833 to 944 s of
 CPU a corner with three runs at once (`signoff sim signoff/leitho.toml sensor` on commit 78ef4d6), and
-1213 to 1295 s with about ten runs at once (`make corners` on commit 6857212). A CI run with the studies
-running beside it took 31 minutes and ran out of time on the sensor, which now has 45 minutes.
+1213 to 1295 s with about ten runs at once (`make corners` on commit 6857212). The `.ci/run` of commit e44dbc3
+ran beside `make mismatch` and took 2332 s in all, of which `signoff run signoff/leitho.toml` took 2282 s;
+its sensor runs took 1130 to 1249 s of CPU and 34 to 38 minutes of wall time. An earlier CI run beside
+the studies ran out of the default 30 minutes on the sensor, which now has 45.
 
 Pending (see `signoff/pending`): trim_error, trim_code_margin, supply_shift and model_agreement wait for
 the real-number model; logic_bench, logic_reset and the three flow rows wait for the trim controller.
