@@ -93,8 +93,11 @@ pair and the cascodes sit beside it in interleaved rows with dummies at both end
 ### Corners, mismatch and crossings
 
 `runs/corners.txt` holds `make corners` of commit 6857212 (the figures in the table above).
-`runs/mismatch.txt` holds `make mismatch`, the sensor at typical over 20 mismatch seeds, with a table
-of mu, the error before trim and the supply current of each seed.
+`runs/mismatch.txt` holds `make mismatch` of commit e44dbc3, the sensor at typical over 20 mismatch
+seeds, with a table of mu, the error before trim and the supply current of each seed. The error before
+trim has a sigma of 0.57 C and spans -1.09 to +1.18 C, well inside the trim's range of about +-15 C.
+The supply current spans 34.1 to 41.3 uA, and four seeds are above the 40 uA that the supply_current row
+holds at the nominal typical corner.
 
 `runs/crossings.txt` holds `make crossings` of commit e009df4: each block's shortest bench and a
 16-clock sensor at ss, -40 C and 1.98 V, at ff, 105 C and 1.62 V, at ss with low resistors and

@@ -77,3 +77,5 @@ OTA2's offset is not inverted by the plate swap, so at the chop the first integr
 - **The phase generator's delays are RC stages** of res_high_po into a 40 fF MIM capacitor between kit inverters, rather than chains of delay cells, to keep the whole-sensor transient within its CPU budget.
 - **The plate swap has its own break-before-make lines** (swap0, swap1) in place of chop_r and its complement, so that neither integrating capacitor is shorted while it turns over.
 - **vcm is an LVT NMOS diode at 2.5 uA** (0.55 to 0.60 V over the corners) with 3.3 pF of decoupling, not a fixed 0.6 V.
+- **The chop exchanges the comparator's inputs, not its outputs.** A new leaf cell, input_exchange, crosses the sum and the reference into the StrongARM under the swap register, and the phase generator passes swap and swap_b out in place of its output multiplexers. sc_network gains a ref port, a matched copy of the sum network, so that the comparator compares two equal nodes.
+- **C2s and Cint2 are 3 and 12 units**, twice the first sizes, with c2 still 0.25, to halve the switch charge that acts as an offset of OTA2.
