@@ -97,7 +97,10 @@ pair and the cascodes sit beside it in interleaved rows with dummies at both end
 seeds, with a table of mu, the error before trim and the supply current of each seed. The error before
 trim has a sigma of 0.57 C and spans -1.09 to +1.18 C, well inside the trim's range of about +-15 C.
 The supply current spans 34.1 to 41.3 uA, and four seeds are above the 40 uA that the supply_current row
-holds at the nominal typical corner.
+holds at the nominal typical corner. Over the seeds the transient reading less its DC prediction spans
+-0.24 to +1.31 C (sigma 0.37 C). The DC prediction takes the drawn C_PTAT/Cu, whose mismatch of about
+0.11% sigma alone gives about 0.19 C sigma, and the integrators' offsets add to it, so the model must
+read the capacitor ratio and the offsets of each seed.
 
 `runs/crossings.txt` holds `make crossings` of commit e009df4: each block's shortest bench and a
 16-clock sensor at ss, -40 C and 1.98 V, at ff, 105 C and 1.62 V, at ss with low resistors and
