@@ -121,7 +121,8 @@ its sensor runs took 1130 to 1249 s of CPU and 34 to 38 minutes of wall time. An
 the studies ran out of the default 30 minutes on the sensor, which now has 45.
 
 Pending (see `signoff/pending`): trim_error, trim_code_margin, supply_shift and model_agreement wait for
-the real-number model; logic_bench, logic_reset and the three flow rows wait for the trim controller.
+the real-number model; logic_bench, logic_reset and the three flow rows wait for the trim controller. The
+sensor's CPU time (sensor_cpu_time) and the behavioural loop's offset case (loop_offset_case) are open.
 
 ## Tools
 
