@@ -173,11 +173,11 @@ run.
        machine.
      - Open. On an 8-core 2.25 GHz machine a run took 833 to 944 s of CPU with three at once and
        1213 to 1295 s with about ten at once (README, Run time). A 20 ns step limit in place of 5 ns saved
-       about a tenth but moved the typical reading by 4.9 C, because a kit flip-flop's slave latch
-       flipped in the first long step after a clock edge. A 50 ns limit with a looser truncation
-       tolerance saved 8 to 31%, but moved the readings by up to 0.08 C, over the 0.05 C that this case
-       allows. A breakpoint 5 ns ahead of every clock edge was being tried with no result yet. No option
-       was kept. The sensor bench now has 45
+       about a tenth but moved the typical reading by 4.9 C, because the reset flip-flop flipped in 9 of
+       256 clocks in the first long step after a clock edge. With a breakpoint 5 ns ahead of every clock
+       edge no flip-flop flipped in 13 runs, and the iterations fell by 10 to 12%, but the readings moved
+       by -0.042, +0.042 and +0.084 C. trtol=14 on top saved about 30% and moved fast_hot by 0.168 C. The
+       0.05 C of this case is one or two counts of the 256-clock mean, so no step setting was kept. The sensor bench now has 45
        minutes before it times out, because a CI run beside the studies ran out of 30.
      - signoff/pending (sensor_cpu_time); ``make check`` prints each stage's time and the sensor bench
        prints ngspice's CPU time.
