@@ -119,7 +119,7 @@ xp_sumr sum phi1a_b vcm vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 as=0.58 ad=0.
 
 * comparator reference, a copy of the sum with its bottom plates on vcm
 * The latch decides after phi2 has opened, while both nodes float. Their kickback and switch
-* charge are then common mode, which the stiff vcm net alone left as 10 to 90 mV of offset.
+* charge are then common mode, which the stiff vcm net alone left as up to 0.12 V of offset.
 xc_ref10 ref bb1 sky130_fd_pr__cap_mim_m3_1 w=4.3 l=4.3
 xc_ref11 ref bb1 sky130_fd_pr__cap_mim_m3_1 w=4.3 l=2.15
 xc_ref20 ref bb2 sky130_fd_pr__cap_mim_m3_1 w=4.3 l=4.3

@@ -41,6 +41,16 @@ def cap(name, top, bottom, units, note=""):
     return lines
 
 
+def summing_node(node, bottom, sources, note=""):
+    """Sum capacitors of 1.5 and 3 units, bottom plates on vcm in phi1 and on the sources in phi2."""
+    out = cap(f"{node}1", node, f"{bottom}1", SUM1_UNITS, note)
+    out += cap(f"{node}2", node, f"{bottom}2", SUM2_UNITS)
+    for k, source in enumerate(sources, start=1):
+        out += gate(f"{bottom}{k}r", f"{bottom}{k}", "vcm", "phi1", "phi1_b")
+        out += gate(f"{bottom}{k}x", f"{bottom}{k}", source, "phi2", "phi2_b")
+    return out + gate(f"{node}r", node, "vcm", "phi1a", "phi1a_b")
+
+
 def netlist():
     out = ["* Switched-capacitor network", "", "* written by leitho/scnet.py, do not edit by hand", "",
            f".subckt sc_network {PORTS}", ""]
@@ -95,25 +105,13 @@ def netlist():
     out.append("")
 
     out.append("* passive feed-forward sum")
-    out += cap("sum1", "sum", "ba1", SUM1_UNITS, "a2 = 2 a1, since the NTF needs a2*c2 = a1/2")
-    out += cap("sum2", "sum", "ba2", SUM2_UNITS)
-    out += gate("ba1r", "ba1", "vcm", "phi1", "phi1_b")
-    out += gate("ba1x", "ba1", "x1", "phi2", "phi2_b")
-    out += gate("ba2r", "ba2", "vcm", "phi1", "phi1_b")
-    out += gate("ba2x", "ba2", "x2", "phi2", "phi2_b")
-    out += gate("sumr", "sum", "vcm", "phi1a", "phi1a_b")
+    out += summing_node("sum", "ba", ("x1", "x2"), "a2 = 2 a1, since the NTF needs a2*c2 = a1/2")
     out.append("")
 
     out.append("* comparator reference, a copy of the sum with its bottom plates on vcm")
     out.append("* The latch decides after phi2 has opened, while both nodes float. Their kickback and switch")
-    out.append("* charge are then common mode, which the stiff vcm net alone left as 10 to 90 mV of offset.")
-    out += cap("ref1", "ref", "bb1", SUM1_UNITS)
-    out += cap("ref2", "ref", "bb2", SUM2_UNITS)
-    out += gate("bb1r", "bb1", "vcm", "phi1", "phi1_b")
-    out += gate("bb1x", "bb1", "vcm", "phi2", "phi2_b")
-    out += gate("bb2r", "bb2", "vcm", "phi1", "phi1_b")
-    out += gate("bb2x", "bb2", "vcm", "phi2", "phi2_b")
-    out += gate("refr", "ref", "vcm", "phi1a", "phi1a_b")
+    out.append("* charge are then common mode, which the stiff vcm net alone left as up to 0.12 V of offset.")
+    out += summing_node("ref", "bb", ("vcm", "vcm"))
     out.append("")
 
     out.append("* wire estimates")

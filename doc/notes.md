@@ -34,6 +34,7 @@ circuit departs from the architecture, and why.
 - **Latch hysteresis.** mux2i cells driven straight from the StrongARM outputs loaded them differently after each decision, which gave more than 1 mV of hysteresis at fast_hot. Inverters now buffer the outputs ahead of a non-inverting mux2.
 - **Flip-flop upset in simulation.** At reltol 1e-3 a kit dfxtp's master latch flipped while its clock was high at fast_hot, which moved the decision swap by half a clock. At reltol 3e-4 (Gear) the phase generator deck passes at every corner, and the benches that run the kit's flip-flops use that setting.
 - **Sensor transient too slow.** With 21 delay cells the phase generator had 412 transistors, and a 16-clock slow_cold run of the whole sensor took 115 s of CPU, which scales to 29 minutes for 257 clocks. The delay chains are now three RC stages (res_high_po into a 40 fF MIM capacitor between kit inverters), and the same run takes 46 s, about 12 minutes for 257 clocks.
+- **Sensor runs out of time under load.** A `.ci/run` beside the crossing and mismatch studies (about fifteen simulations on eight cores) and four seeds of the first `make mismatch` ran past signoff's default 30 minutes for a command bench, so they gave no figure. The sensor bench now has `minutes = 45`, and the mismatch study was run again whole.
 - **Offset outside the bisection.** The first offset bench bisected within +-40 mV, and one sample's offset was 41 mV. The bracket is now +-200 mV.
 - **Comparator threshold tied to the sum node.** The sensor read higher than the DC prediction of its own bias and core, more so when hot: +0.25 C at typical and +0.98 C at fast_hot (transient_less_dc_c of the sensor bench). A 64-clock fast_hot run with x1, x2, vcm and the sum saved (a copy of the sensor deck with a longer save list, not kept) showed why. The StrongARM decides after phi2 has opened, while the sum node floats on its bottom plates, so the input pair's turn-on kicked the sum by 0.28 V and left the stiff vcm input alone. The decisions split at -0.12 V on the sum, and because the decision was inverted after the comparator, that threshold changed sign against the loop at the chop. The loop then spent ten clocks at the peak of the sinc2 window moving x2 and x1 (to vcm - 0.28 V). The comparator now compares the sum with a matched reference node, a copy of the sum network with its bottom plates on vcm, and the chop exchanges the comparator's inputs rather than its outputs, so that its own offset stays in step with the loop. In the same run the decisions now split within 2 mV of the reference, x1 stays within 0.1 V and x2 within 0.035 V, and the kick (0.16 V) is the same on both nodes. transient_less_dc_c fell to +0.12 C at typical and +0.52 C at fast_hot (`signoff sim signoff/leitho.toml sensor`, before the two fixes below).
 - **Comparator offset of 14.5 mV.** The kit's pfet_01v8_lvt matching constant (10.9 mV um) gave each device of the w=2 l=0.35 input pair about 13 mV, so the StrongARM's offset was 14.5 mV sigma at typical (`latch_offset`, 30 samples), against the 6.9 mV that the comparator_offset row allows. With the exchanged inputs the loop tolerates 20.7 mV (`python3 -m leitho.tolerance`), where x1 reaches its swing limit. The pair is now w=8 l=0.7, which gives 5.8 mV. Its larger kick (0.6 V at fast_hot, 0.12 V at slow_cold) is common mode on the matched nodes, and the latch resolves in 1.28 ns at slow_cold.
