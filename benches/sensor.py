@@ -10,7 +10,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from leitho import fit, measure  # noqa: E402
+from leitho import fit, measure, model_run  # noqa: E402
 
 PERIOD = 1e-6
 EDGE = 2e-9
@@ -127,6 +127,19 @@ def dc_prediction(folder, header, netlist, vdd):
     return values["vbe_v"], values["dvbe_v"]
 
 
+def model_reading(folder, header, netlist, vdd, temp, clocks):
+    print(f"reading the model at {env('SIGNOFF_CORNER')}, {temp:g} C, word zero")
+    try:
+        image, _ = model_run.prepare(folder, header, netlist, vdd, temp, "blocks",
+                                     f"written by benches/sensor.py from the block simulations of {env('SIGNOFF_CORNER')}")
+        _, readings = model_run.simulate(image, ["+word=0", f"+temp={temp}"], "model_reading.log")
+    except ValueError as problem:
+        sys.exit(f"sensor: {problem}")
+    if len(readings) != 1 or len(readings[0].bits) != clocks:
+        sys.exit(f"sensor: the model gave {len(readings)} readings, not one of {clocks} clocks")
+    return readings[0]
+
+
 def main():
     header = env("SIGNOFF_HEADER")
     netlist = env("SIGNOFF_NETLIST")
@@ -140,16 +153,26 @@ def main():
     print(f"vbe_v = {vbe:.6f}")
     print(f"dvbe_mv = {dvbe * 1e3:.5f}")
 
+    # the model over the same window, from block simulations at this corner
+    # Its testbench reads 256 clocks, so a shortened study run gets no agreement figure.
+    model_readings = None
+    if clocks != 256:
+        print(f"no model reading for a {clocks}-clock run, since the model reads 256 clocks")
+    else:
+        model_readings = model_reading(folder, header, netlist, vdd, temp, clocks)
+
     print(f"writing the sensor deck for {clocks} clocks at {env('SIGNOFF_CORNER')}")
     (folder / "sensor.sp").write_text(deck(header, netlist, vdd, clocks))
     started = time.time()
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
     run = subprocess.run(["ngspice", "-b", "sensor.sp"], cwd=folder, capture_output=True, text=True)
     (folder / "sensor.log").write_text(run.stdout + run.stderr)
     log = run.stdout + run.stderr
     if run.returncode != 0 or "Error" in log or "Transient op" in log or "interrupted" in log:
         sys.exit(f"sensor: ngspice failed, see {folder / 'sensor.log'}")
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"ngspice took {time.time() - started:.0f} s, {used.ru_utime + used.ru_stime:.0f} s of CPU")
+    cpu = used.ru_utime + used.ru_stime - before.ru_utime - before.ru_stime
+    print(f"ngspice took {time.time() - started:.0f} s, {cpu:.0f} s of CPU")
 
     t, bs, isup = measure.read_columns(folder / "sensor.txt", 3)
 
@@ -171,6 +194,10 @@ def main():
     print(f"error_c = {value - temp:.4f}")
     print(f"dc_reading_c = {predicted:.4f}")
     print(f"transient_less_dc_c = {value - predicted:.4f}")
+    if model_readings is not None:
+        print(f"model_mu = {model_readings.mu:.6f}")
+        print("model bitstream: " + model_readings.bits)
+        print(f"agreement_c = {a * (model_readings.mu - mu):.4f}")
     print(f"idd_ua = {idd * 1e6:.3f}")
 
 

@@ -1,0 +1,62 @@
+# Model reading against supply
+
+import os
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from leitho import fit, measure, model_run  # noqa: E402
+
+SUPPLIES = (1.62, 1.98)
+READ_TEMP = 27.0
+
+
+def env(name):
+    value = os.environ.get(name)
+    if not value:
+        sys.exit(f"model_supply: {name} is not set; run this bench through signoff")
+    return value
+
+
+def main():
+    folder = Path(env("SIGNOFF_DIR"))
+    corner = env("SIGNOFF_CORNER")
+    header, netlist = env("SIGNOFF_HEADER"), env("SIGNOFF_NETLIST")
+    corner_temp = float(env("SIGNOFF_TEMP"))
+    try:
+        a, b = fit.load_fit()
+        images = {}
+        for vdd in SUPPLIES:
+            name = f"blocks_{vdd:g}v".replace(".", "p")
+            images[vdd], _ = model_run.prepare(folder, header, netlist, vdd, corner_temp, name,
+                                               f"written by benches/model_supply.py from the block simulations "
+                                               f"of {corner} at {vdd:g} V")
+
+        # trim on the low supply's blocks, then read at 27 C with the word held
+        low, high = SUPPLIES
+        target = model_run.target_code(model_run.TRIM_TEMP, a, b)
+        print(f"trimming at {model_run.TRIM_TEMP:g} C with the {low:g} V blocks, then reading at {READ_TEMP:g} C")
+        word, low_readings = model_run.simulate(images[low], [f"+target={target}", f"+trim_temp={model_run.TRIM_TEMP}",
+                                                              f"+temp={READ_TEMP}"], "model_supply_low.log")
+        if word is None:
+            sys.exit("model_supply: the model log has no trim word")
+        print(f"reading at {READ_TEMP:g} C with the {high:g} V blocks and word {word}")
+        _, high_readings = model_run.simulate(images[high], [f"+word={word}", f"+temp={READ_TEMP}"],
+                                              "model_supply_high.log")
+    except ValueError as problem:
+        sys.exit(f"model_supply: {problem}")
+    if len(low_readings) != 1 or len(high_readings) != 1:
+        sys.exit("model_supply: each supply must give exactly one reading")
+
+    reading_low = measure.reading(low_readings[0].mu, a, b)
+    reading_high = measure.reading(high_readings[0].mu, a, b)
+    print(f"word = {word}")
+    print(f"reading_low_c = {reading_low:.4f}")
+    print(f"reading_high_c = {reading_high:.4f}")
+    print(f"shift_c = {reading_high - reading_low:.4f}")
+
+
+if __name__ == "__main__":
+    main()

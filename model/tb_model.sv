@@ -1,0 +1,113 @@
+// Model testbench: production trim and readings
+
+`timescale 1ns / 1ps
+
+module tb_model;
+
+  localparam int TRIM_CLOCKS = 8 * 8193 + 64;
+
+  logic clk = 1'b0;
+  always #500 clk = ~clk;
+
+  // controller
+  logic rst_n = 1'b0;
+  logic start = 1'b0;
+  logic [13:0] target = 14'd0;
+  logic controller_chop, controller_reset_n, done, error;
+  logic [7:0] controller_trim, fuse;
+
+  // pins of the macro, from the controller during a trim and from the bench during a reading
+  logic bench = 1'b1;
+  logic bench_chop = 1'b0;
+  logic bench_reset_n = 1'b1;
+  logic [7:0] bench_trim = 8'd0;
+  logic chop, reset_n, bs;
+  logic [7:0] trim;
+  assign chop = bench ? bench_chop : controller_chop;
+  assign reset_n = bench ? bench_reset_n : controller_reset_n;
+  assign trim = bench ? bench_trim : controller_trim;
+
+  logic clear = 1'b1;
+  logic full;
+  real mean;
+
+  trim_controller controller (.clk, .rst_n, .start, .target, .bs, .chop(controller_chop),
+                              .reset_n(controller_reset_n), .trim(controller_trim), .fuse, .done, .error);
+  leitho_model model (.clk, .reset_n, .chop, .trim, .bs);
+  sinc2_mean #(.LENGTH(256)) window (.clk, .clear, .bs, .mean, .full);
+
+  // one reading: a reset clock, then 256 clocks with CHOP raised for the second 128
+  // The bench's pins change on the falling edge, half a clock from the macro's registers.
+  task automatic reading(input real temp, input logic [7:0] word, input string label);
+    string bits;
+    @(negedge clk);
+    model.temp_c = temp;
+    bench_trim = word;
+    bench_chop = 1'b0;
+    bench_reset_n = 1'b0;
+    clear = 1'b1;
+    @(negedge clk);
+    bench_reset_n = 1'b1;
+    @(posedge clk);
+    clear = 1'b0;
+    bits = "";
+    for (int k = 0; k < 256; k++) begin
+      @(negedge clk);
+      bits = {bits, bs ? "1" : "0"};
+      if (k == 127) bench_chop = 1'b1;
+    end
+    #1;
+    if (!full) $fatal(1, "the sinc2 window did not fill");
+    $display("%s temp_c = %0.3f word = %0d mu = %0.8f bits = %s", label, temp, word, mean, bits);
+  endtask
+
+  // the production trim at one temperature, through the controller
+  task automatic production_trim(input real temp, input int code);
+    int clocks;
+    model.temp_c = temp;
+    target = code[13:0];
+    @(negedge clk);
+    rst_n = 1'b1;
+    @(negedge clk);
+    bench = 1'b0;
+    start = 1'b1;
+    @(negedge clk);
+    start = 1'b0;
+    clocks = 0;
+    while (!done && clocks < TRIM_CLOCKS) begin
+      @(negedge clk);
+      clocks++;
+    end
+    if (!done) $fatal(1, "the trim did not finish in %0d clocks", TRIM_CLOCKS);
+    if (error) $fatal(1, "the controller refused target %0d", code);
+    $display("trim temp_c = %0.3f target = %0d word = %0d clocks = %0d", temp, code, fuse, clocks);
+    bench = 1'b1;
+  endtask
+
+  initial begin
+    int code, word;
+    real temp, low, high, step;
+
+    // +target and +trim_temp trim first; +word sets the word otherwise
+    if ($value$plusargs("target=%d", code)) begin
+      if (!$value$plusargs("trim_temp=%f", temp)) $fatal(1, "+target needs +trim_temp");
+      production_trim(temp, code);
+      word = fuse;
+    end else if (!$value$plusargs("word=%d", word)) begin
+      word = 0;
+    end
+
+    // read at +temp, or over +low to +high in +step
+    if ($value$plusargs("temp=%f", temp)) begin
+      reading(temp, word[7:0], "reading");
+    end else if ($value$plusargs("low=%f", low) && $value$plusargs("high=%f", high)
+                 && $value$plusargs("step=%f", step)) begin
+      for (temp = low; temp <= high + 1e-6; temp += step) begin
+        reading(temp, word[7:0], "after");
+        reading(temp, 8'd0, "before");
+      end
+    end
+    $finish;
+  end
+
+endmodule

@@ -1,0 +1,127 @@
+"""Model parameter fits, block readers and model run helpers"""
+
+import numpy as np
+import pytest
+
+from leitho import blocks, model_params, model_run
+
+
+def known_blocks(vbe_shift=0.0):
+    """Blocks from textbook equations, so every fit has a known answer."""
+    temp = blocks.TEMPS.copy()
+    ladder_temp = blocks.LADDER_TEMPS.copy()
+    vt = model_params.thermal_voltage(temp)
+    ratio = (temp + 273.15) / 300.15
+    vbe = 1.15 * (1 - ratio) + 0.70 * ratio - 4.0 * vt * np.log(ratio) + vbe_shift
+    dvbe = np.log(8.2) * vt + 20e-6
+    bits = np.array([0.4e-3 * 2 ** k * (1 + 2e-3 * (ladder_temp - 27)) for k in range(blocks.BITS)])
+    zero = 0.1e-3 + 1e-6 * (ladder_temp - 27)
+    return blocks.Blocks(temp=temp, vbe=vbe, dvbe=dvbe, core_current=5e-6 * ratio ** 1.2, ladder_temp=ladder_temp,
+                         vcal_zero=zero, vcal_bits=bits, vcal_negative=-(zero + bits.sum(axis=0)),
+                         ota_gain=np.full((2, ladder_temp.size), 3000.0),
+                         ota_offset=np.array([np.full(ladder_temp.size, 1e-3), np.full(ladder_temp.size, -2e-3)]),
+                         node_conductance=(1e-4, 1e-4), node_capacitance=(1e-13, 2e-13),
+                         capacitors={group: 40e-15 for group in blocks.CAPACITORS}, comparator_offset=2e-3,
+                         corner_temp=27.0)
+
+
+def test_fit_recovers_known_coefficients():
+    params, residuals = model_params.fit(known_blocks())
+    assert params["vbe_vg0"] == pytest.approx(1.15, abs=1e-6)
+    assert params["vbe_ref"] == pytest.approx(0.70, abs=1e-6)
+    assert params["vbe_eta"] == pytest.approx(4.0, abs=1e-4)
+    assert params["dvbe_ln_ratio"] == pytest.approx(np.log(8.2), abs=1e-6)
+    assert params["dvbe_offset"] == pytest.approx(20e-6, abs=1e-9)
+    assert params["ladder_bit6_c0"] == pytest.approx(0.4e-3 * 64, rel=1e-9)
+    assert params["ota1_gain_db_c0"] == pytest.approx(20 * np.log10(3000), abs=1e-6)
+    assert params["ota2_offset_c0"] == pytest.approx(-2e-3, abs=1e-12)
+    assert params["core_current_exp"] == pytest.approx(1.2, abs=1e-9)
+    assert max(residuals.values()) < 1e-9
+
+
+def test_fit_refuses_a_vbe_it_cannot_follow():
+    bent = known_blocks(vbe_shift=np.where(blocks.TEMPS > 50, 1e-3, 0.0))
+    with pytest.raises(ValueError, match="VBE"):
+        model_params.fit(bent)
+
+
+def test_fit_refuses_a_polarity_switch_that_does_not_invert():
+    found = known_blocks()
+    found.vcal_negative = -found.vcal_negative
+    with pytest.raises(ValueError, match="-127"):
+        model_params.fit(found)
+
+
+def test_header_writes_every_parameter_once():
+    params, _ = model_params.fit(known_blocks())
+    text = model_params.header(params, "test")
+    assert text.count("localparam real ") == len(params)
+    assert "localparam real VBE_VG0 = 1.15" in text
+
+
+def test_read_capacitors_sums_each_group():
+    lines = [f"@c.xsc.xc_{group}{k}.c1[capacitance] = {k + 1}e-15"
+             for group, count in blocks.CAPACITORS.items() for k in range(count)]
+    found = blocks.read_capacitors("\n".join(lines))
+    assert found["int1"] == pytest.approx(sum(range(1, 10)) * 1e-15)
+    assert found["vbe"] == pytest.approx(1e-15)
+
+
+def test_read_capacitors_fails_on_a_missing_capacitor():
+    lines = [f"@c.xsc.xc_{group}{k}.c1[capacitance] = 1e-15"
+             for group, count in blocks.CAPACITORS.items() for k in range(count)]
+    with pytest.raises(ValueError, match="ptat"):
+        blocks.read_capacitors("\n".join(lines[1:]))
+
+
+def test_read_latch():
+    log = "latch_offset_v = 0.002\nlatch_bracket = 0.001 0.003 0.001 0.003\n"
+    assert blocks.read_latch(log) == pytest.approx(0.002)
+    with pytest.raises(ValueError):
+        blocks.read_latch("latch_offset_v = 0.002\n")
+    with pytest.raises(ValueError, match="outside"):
+        blocks.read_latch("latch_offset_v = 0.05\nlatch_bracket = 0.0484 0.05 0.0484 0.05\n")
+
+
+def test_node_admittance_of_a_known_rc(tmp_path):
+    conductance, capacitance = 1e-4, 2e-13
+    lines = ["frequency v(ve1) v(ve1)"]
+    for frequency in (1e3, 1e7):
+        impedance = 1 / (conductance + 2j * np.pi * frequency * capacitance)
+        lines.append(f"{frequency} {impedance.real} {impedance.imag}")
+    path = tmp_path / "node.txt"
+    path.write_text("\n".join(lines) + "\n")
+    found = blocks.node_admittance(path, "ve1")
+    assert found[0] == pytest.approx(conductance, rel=1e-3)
+    assert found[1] == pytest.approx(capacitance, rel=1e-6)
+    path.write_text("frequency v(ve1) v(ve1)\n1e3 garbled 1\n")
+    with pytest.raises(ValueError):
+        blocks.node_admittance(path, "ve1")
+
+
+def test_parse_model_log():
+    log = ("trim temp_c = 30.000 target = 3759 word = 130 clocks = 65552\n"
+           "after temp_c = -40.000 word = 130 mu = 0.35 bits = 0101\n"
+           "before temp_c = -40.000 word = 0 mu = 0.36 bits = 1010\n")
+    word, readings = model_run.parse(log)
+    assert word == 130
+    assert [(r.label, r.temp, r.word, r.mu) for r in readings] == [("after", -40.0, 130, 0.35), ("before", -40.0, 0, 0.36)]
+    with pytest.raises(ValueError):
+        model_run.parse("after temp_c = -40.000 word = 130 mu = high bits = 0101\n")
+
+
+def test_worst_keeps_the_sign_in_either_order():
+    assert model_run.worst([0.5, -1.2, 1.0]) == -1.2
+    assert model_run.worst([1.0, -1.2, 0.5]) == -1.2
+    assert model_run.worst([-0.2, 0.9]) == 0.9
+    with pytest.raises(ValueError):
+        model_run.worst([])
+
+
+def test_words_and_targets():
+    assert model_run.signed_word(0x85) == -5
+    assert model_run.signed_word(0x05) == 5
+    assert model_run.code_margin(0x85) == 122
+    assert model_run.code_margin(0xFF) == 0
+    assert model_run.target_code(30.0, 687.233489, -285.322239) == 3759
+
