@@ -1,0 +1,79 @@
+# Trim controller logic bench
+
+import os
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+RTL = ROOT / "rtl" / "trim_controller.sv"
+TESTBENCH = ROOT / "rtl" / "tb"
+
+# The real-number model has not landed yet, so the search runs on the stand-in loop.
+MODEL = TESTBENCH / "leitho_model_standin.sv"
+MODEL_PARAMS = None
+
+BENCHES = [
+    ("search", [RTL, MODEL, TESTBENCH / "trim_controller_tb.sv"], "failures"),
+    ("reset", [RTL, TESTBENCH / "trim_controller_reset_tb.sv"], "unknown_outputs"),
+]
+
+
+def stop(message):
+    print(f"trim_logic: {message}", flush=True)
+    sys.exit(1)
+
+
+def tool(name):
+    path = shutil.which(name)
+    if not path:
+        stop(f"{name} is not on PATH; Icarus Verilog 12 or newer is needed")
+    return path
+
+
+def main():
+    iverilog = tool("iverilog")
+    vvp = tool("vvp")
+    work = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "trim_logic")
+    work.mkdir(parents=True, exist_ok=True)
+    version = subprocess.run([iverilog, "-V"], capture_output=True, text=True).stdout.splitlines()
+    print(f"using {version[0] if version else iverilog}", flush=True)
+    print(f"model: {MODEL.relative_to(ROOT)}", flush=True)
+
+    for name, sources, figure in BENCHES:
+        for source in sources:
+            if not source.is_file():
+                stop(f"{source} is missing")
+
+        # compile the bench
+        print(f"compiling the {name} bench", flush=True)
+        image = work / f"{name}.vvp"
+        compiled = subprocess.run([iverilog, "-g2012", "-o", str(image)] + [str(s) for s in sources],
+                                  capture_output=True, text=True)
+        (work / f"{name}_compile.log").write_text(compiled.stdout + compiled.stderr)
+        if compiled.returncode != 0:
+            print(compiled.stdout + compiled.stderr, end="")
+            stop(f"the {name} bench did not compile")
+
+        # run it and pass its lines on
+        print(f"running the {name} bench", flush=True)
+        command = [vvp, "-n", str(image)]
+        if name == "search" and MODEL_PARAMS is not None:
+            command.append(f"+params={MODEL_PARAMS}")
+        run = subprocess.run(command, capture_output=True, text=True, cwd=work, timeout=600)
+        log = run.stdout + run.stderr
+        (work / f"{name}.log").write_text(log)
+        print(log, end="", flush=True)
+        if run.returncode != 0:
+            stop(f"the {name} bench exited with status {run.returncode}")
+
+        # require exactly one figure line
+        lines = re.findall(rf"^{figure} = (\d+)$", run.stdout, re.MULTILINE)
+        if len(lines) != 1:
+            stop(f"the {name} bench printed {len(lines)} '{figure} = N' lines in place of one")
+
+
+if __name__ == "__main__":
+    main()
