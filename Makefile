@@ -30,6 +30,7 @@ tools: $(PYTHON)
 	@test -n "$(PDK_ROOT)" || { echo "error: PDK_ROOT is not set"; exit 1; }
 	@test -d "$(PDK_ROOT)/sky130A" || { echo "error: no sky130A under PDK_ROOT=$(PDK_ROOT)"; exit 1; }
 	@command -v ngspice >/dev/null || { echo "error: ngspice is not on PATH"; exit 1; }
+	@command -v iverilog >/dev/null || { echo "error: iverilog is not on PATH"; exit 1; }
 	@command -v signoff >/dev/null || { echo "error: signoff is not on PATH"; exit 1; }
 
 # rebuild the generated netlists and check them against the committed ones
