@@ -5,19 +5,20 @@ import re
 import shutil
 import subprocess
 import sys
+import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 RTL = ROOT / "rtl" / "trim_controller.sv"
 TESTBENCH = ROOT / "rtl" / "tb"
+READING_FIT = ROOT / "leitho" / "reading_fit.toml"
 
 # The real-number model has not landed yet, so the search runs on the stand-in loop.
 MODEL = TESTBENCH / "leitho_model_standin.sv"
-MODEL_PARAMS = None
 
 BENCHES = [
-    ("search", [RTL, MODEL, TESTBENCH / "trim_controller_tb.sv"], "failures"),
-    ("reset", [RTL, TESTBENCH / "trim_controller_reset_tb.sv"], "unknown_outputs"),
+    ("search", "trim_controller_tb", [RTL, MODEL, TESTBENCH / "trim_controller_tb.sv"], "failures"),
+    ("reset", "trim_controller_reset_tb", [RTL, TESTBENCH / "trim_controller_reset_tb.sv"], "unknown_outputs"),
 ]
 
 
@@ -33,6 +34,15 @@ def tool(name):
     return path
 
 
+def reading_line():
+    """A and B of the product's reading fit, for the tester's target codes."""
+    try:
+        fit = tomllib.loads(READING_FIT.read_text())
+        return float(fit["a_c"]), float(fit["b_c"])
+    except (OSError, tomllib.TOMLDecodeError, KeyError, TypeError, ValueError) as problem:
+        stop(f"cannot read a_c and b_c from {READING_FIT}: {problem}")
+
+
 def main():
     iverilog = tool("iverilog")
     vvp = tool("vvp")
@@ -41,8 +51,10 @@ def main():
     version = subprocess.run([iverilog, "-V"], capture_output=True, text=True).stdout.splitlines()
     print(f"using {version[0] if version else iverilog}", flush=True)
     print(f"model: {MODEL.relative_to(ROOT)}", flush=True)
+    a_c, b_c = reading_line()
+    print(f"targets from the reading fit: A {a_c} C, B {b_c} C", flush=True)
 
-    for name, sources, figure in BENCHES:
+    for name, top, sources, figure in BENCHES:
         for source in sources:
             if not source.is_file():
                 stop(f"{source} is missing")
@@ -50,8 +62,10 @@ def main():
         # compile the bench
         print(f"compiling the {name} bench", flush=True)
         image = work / f"{name}.vvp"
-        compiled = subprocess.run([iverilog, "-g2012", "-o", str(image)] + [str(s) for s in sources],
-                                  capture_output=True, text=True)
+        command = [iverilog, "-g2012", "-s", top, "-o", str(image)]
+        if name == "search":
+            command += [f"-P{top}.READING_A={a_c!r}", f"-P{top}.READING_B={b_c!r}"]
+        compiled = subprocess.run(command + [str(s) for s in sources], capture_output=True, text=True)
         (work / f"{name}_compile.log").write_text(compiled.stdout + compiled.stderr)
         if compiled.returncode != 0:
             print(compiled.stdout + compiled.stderr, end="")
@@ -59,10 +73,7 @@ def main():
 
         # run it and pass its lines on
         print(f"running the {name} bench", flush=True)
-        command = [vvp, "-n", str(image)]
-        if name == "search" and MODEL_PARAMS is not None:
-            command.append(f"+params={MODEL_PARAMS}")
-        run = subprocess.run(command, capture_output=True, text=True, cwd=work, timeout=600)
+        run = subprocess.run([vvp, "-n", str(image)], capture_output=True, text=True, cwd=work, timeout=600)
         log = run.stdout + run.stderr
         (work / f"{name}.log").write_text(log)
         print(log, end="", flush=True)

@@ -40,29 +40,6 @@ module leitho_model (
     mu = ptat_v / (vref_v + vbe_error_v + vcal_v(word));
   endfunction
 
-  // read "name value" lines
-  task load(input string path);
-    integer file;
-    integer status;
-    reg [8*40:1] name;
-    real value;
-    file = $fopen(path, "r");
-    if (file == 0) $fatal(1, "leitho_model: cannot open %0s", path);
-    status = $fscanf(file, "%s %f\n", name, value);
-    while (status == 2) begin
-      case (name)
-        "vref_v": vref_v = value;
-        "vcal_lsb_v": vcal_lsb_v = value;
-        "vbe_error_v": vbe_error_v = value;
-        "chop_offset": chop_offset = value;
-        default: $fatal(1, "leitho_model: unknown parameter %0s in %0s", name, path);
-      endcase
-      status = $fscanf(file, "%s %f\n", name, value);
-    end
-    if (!$feof(file)) $fatal(1, "leitho_model: unreadable line in %0s", path);
-    $fclose(file);
-  endtask
-
   // integrate and decide at the rising edge
   always @(posedge clk) begin
     if (!reset_n) begin

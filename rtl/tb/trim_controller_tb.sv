@@ -4,9 +4,11 @@
 
 module trim_controller_tb;
 
+  // reading line of the product, given by benches/trim_logic.py from the reading fit
+  parameter real READING_A = 0.0;
+  parameter real READING_B = 0.0;
+
   localparam real PERIOD = 1000.0;
-  localparam real READING_A = 687.23;
-  localparam real READING_B = -285.32;
   localparam integer COUNT_CLOCKS = 8192;
   localparam integer HALF_CLOCKS = COUNT_CLOCKS / 2;
   localparam integer TRIALS = 8;
@@ -223,14 +225,9 @@ module trim_controller_tb;
   endtask
 
   initial begin
-    string params;
+    if (READING_A <= 0.0) $fatal(1, "READING_A and READING_B are not set");
     rst_n = 1'b1;
     #10 rst_n = 1'b0;
-    if ($value$plusargs("params=%s", params)) begin
-      $display("loading model parameters from %0s", params);
-      model.load(params);
-    end
-
     #(2.3 * PERIOD) rst_n = 1'b1;
 
     $display("searching on the model");
