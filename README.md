@@ -44,6 +44,50 @@ are the parents that the benches include.
 | TRIM[6:0], TRIM[7] | in | trim magnitude and sign |
 | BS | out | bitstream; 1 selects the VBE and calibration branch |
 
+## Trim controller
+
+`rtl/trim_controller.sv` runs the production trim outside the macro. On start it drives trial word zero,
+holds RESET_N low for one clock and counts BS = 1 over the next 8,192 clocks, with CHOP low for the first
+4,096 and high for the last 4,096. A first count above the target gives sign 0, the positive V_CAL that
+lowers the count, and any other gives sign 1. Seven more counts try TRIM[6] down to TRIM[0], each on top
+of the bits kept so far, and a bit is kept while its count stays on the same side of the target as the
+first count. The controller keeps every tested word's distance from the target and, when it asserts
+done, leaves the nearest word (the first one on a tie) on FUSE and on TRIM. A trim takes 8 x 8,194
+clocks, 65.6 ms at 1 MHz. A target above 8192 is refused at start with error and done asserted and both
+words at zero.
+
+CHOP, RESET_N and TRIM change on the falling edge of clk, because the macro registers CHOP and RESET_N 2 to
+5 ns after the rising edge. BS is sampled on the rising edge, which takes the bit of the clock before it.
+
+| port | direction | function |
+|---|---|---|
+| clk | in | the macro's clock |
+| rst_n | in | asynchronous reset, active low |
+| start | in | begins a trim when high at a falling edge while no trim runs |
+| target[13:0] | in | round(8192 (T - B) / A) for the tester's known temperature T, taken at start |
+| bs | in | the macro's bitstream |
+| chop, reset_n, trim[7:0] | out | to the macro's CHOP, RESET_N and TRIM pins |
+| fuse[7:0] | out | the chosen word, zero until done |
+| done | out | high from the end of a trim or a refusal until the next start |
+| error | out | high when the target was above 8192 |
+
+The command bench trim_logic (`benches/trim_logic.py`) compiles and runs two Icarus benches from `rtl/tb/`.
+The search bench follows the pins as the macro registers them and counts failures. It checks one reset
+clock before every count, exactly 8,192 counted clocks with CHOP high for the second 4,096, a steady
+trial word, each trial word against a reference search on the counts that it sees on BS, the word on
+FUSE against the nearest tested count, done, and the refused targets 8193 and 16383. It runs six
+searches on a sensor model at -40, 30 and 105 C, with targets that need either sign and one beyond the
+trim range, and four on scripted bitstreams that expose a count window one clock off or a lost bit at
+either end or at the chop. The real-number model is not in the project yet, so the sensor model is a
+first-order stand-in loop with the macro's ports and timing (`rtl/tb/leitho_model_standin.sv`). The reset
+test checks that no output is unknown after the reset is released at power-up, in the middle of a count
+and after a refused target.
+
+`signoff sim signoff/leitho.toml trim_logic --corner typical` of commit e0cfec5 printed `failures = 0`
+and `unknown_outputs = 0` in 13 s. The planted fault `tests/faults/trim_controller_chop_early.patch`
+raises CHOP one clock early, and `signoff run signoff/leitho.toml --only faults` of commit e0cfec5 found it
+with 88 failures of logic_bench.
+
 ## Results
 
 Each figure comes from the `signoff run signoff/leitho.toml` of one `.ci/run` on commit e44dbc3, in a
@@ -121,13 +165,15 @@ its sensor runs took 1130 to 1249 s of CPU and 34 to 38 minutes of wall time. An
 the studies ran out of the default 30 minutes on the sensor, which now has 45.
 
 Pending (see `signoff/pending`): trim_error, trim_code_margin, supply_shift and model_agreement wait for
-the real-number model; logic_bench, logic_reset and the three flow rows wait for the trim controller. The
+the real-number model, and the three flow rows wait for the trim controller's OpenROAD flow. The
 sensor's CPU time (sensor_cpu_time) and the behavioural loop's offset case (loop_offset_case) are open.
 
 ## Tools
 
 The project needs the sign-off command `signoff` on the machine (it is not part of this repository), the
-SKY130 kit under `$PDK_ROOT`, ngspice 45, GNU make and Python 3.11 or newer. `signoff run` prints a verdict
+SKY130 kit under `$PDK_ROOT`, ngspice 45, Icarus Verilog 12 or newer, GNU make and Python 3.11 or newer.
+The logic benches pass with Icarus 13 and with Debian's iverilog package (12.0), which `.ci/run` installs
+when no iverilog is on the machine. `signoff run` prints a verdict
 as its last line, and only `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that
 failed is listed in `signoff/pending`.
 
@@ -166,6 +212,7 @@ and calls `make check`.
 | folder | contents |
 |---|---|
 | `circuit/` | one subcircuit a block, and the parents `modulator.spice` and `leitho.spice` |
+| `rtl/` | the trim controller, and its benches in `rtl/tb/` |
 | `layout/` | the gdstk script that draws the bipolar core, and the script that renders it |
 | `benches/` | ngspice decks, the sensor's command bench `sensor.py`, and `studies.toml`, the configuration of the crossing and mismatch studies |
 | `leitho/` | Python: kit headers, tables, sizing, behavioural loop, measurements, alpha sizing, reading fit, netlist writers |
