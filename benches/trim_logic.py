@@ -13,11 +13,12 @@ RTL = ROOT / "rtl" / "trim_controller.sv"
 TESTBENCH = ROOT / "rtl" / "tb"
 READING_FIT = ROOT / "leitho" / "reading_fit.toml"
 
-# The real-number model has not landed yet, so the search runs on the stand-in loop.
-MODEL = TESTBENCH / "leitho_model_standin.sv"
+# The search runs on the real-number model with the typical corner's block parameters.
+MODEL = ROOT / "model" / "leitho_model.sv"
+MODEL_PARAMS = ROOT / "tests" / "cases" / "model_typical.svh"
 
 BENCHES = [
-    ("search", "trim_controller_tb", [RTL, MODEL, TESTBENCH / "trim_controller_tb.sv"], "failures"),
+    ("search", "trim_controller_tb", [RTL, MODEL, MODEL_PARAMS, TESTBENCH / "trim_controller_tb.sv"], "failures"),
     ("reset", "trim_controller_reset_tb", [RTL, TESTBENCH / "trim_controller_reset_tb.sv"], "unknown_outputs"),
 ]
 
@@ -64,8 +65,9 @@ def main():
         image = work / f"{name}.vvp"
         command = [iverilog, "-g2012", "-s", top, "-o", str(image)]
         if name == "search":
-            command += [f"-P{top}.READING_A={a_c!r}", f"-P{top}.READING_B={b_c!r}"]
-        compiled = subprocess.run(command + [str(s) for s in sources], capture_output=True, text=True)
+            shutil.copyfile(MODEL_PARAMS, work / "model_params.svh")
+            command += [f"-P{top}.READING_A={a_c!r}", f"-P{top}.READING_B={b_c!r}", "-I", str(work)]
+        compiled = subprocess.run(command + [str(s) for s in sources if s.suffix == ".sv"], capture_output=True, text=True)
         (work / f"{name}_compile.log").write_text(compiled.stdout + compiled.stderr)
         if compiled.returncode != 0:
             print(compiled.stdout + compiled.stderr, end="")
