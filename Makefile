@@ -8,10 +8,12 @@ LAYOUT := build/layout/bipolar_core.gds
 # benches and post scripts run python3 from PATH, so put the project's own first
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 CORNERS := typical slow_cold fast_hot
+comma := ,
+CORNER_LIST := $(subst $(eval) ,$(comma),$(CORNERS))
 SEEDS ?= 20
 JOBS ?= 6
 
-.PHONY: all setup netlists tables sweeps alpha fit typ corners crossings mismatch test signoff pending check layout layout-gds layout-plot trim datasheet clean tools
+.PHONY: all setup netlists tables sweeps alpha fit typ corners crossings mismatch model-curves loopgain test signoff pending check layout layout-gds layout-plot trim datasheet clean tools
 
 all: check
 
@@ -79,11 +81,30 @@ mismatch: tools layout-gds
 	signoff sim benches/studies.toml sensor --corner typical --samples $(SEEDS) -j $(JOBS) --out build/mismatch 2>&1 | tee -a runs/mismatch.txt
 	$(PYTHON) -m leitho.runs build/mismatch | tee -a runs/mismatch.txt
 
+# error before and after trim over corners and seeds, recorded for the datasheet
+# signoff sim exits non-zero while a row of its bench is missed or unmeasured, so its status is
+# ignored and the collector fails on any run folder or file that is missing.
+model-curves: tools layout-gds
+	@mkdir -p runs
+	rm -rf build/model_curves
+	signoff sim benches/studies.toml model_trim --corner $(CORNER_LIST) --samples $(SEEDS) -j $(JOBS) --out build/model_curves 2>&1 | tee build/model_curves.txt
+	$(PYTHON) -m leitho.curves trim build/model_curves runs/model_trim.csv --commit $$(git rev-parse --short HEAD) --corners $(CORNER_LIST) --samples $(SEEDS)
+
+# first integrator's loop gain in both phase setups, recorded for the datasheet
+loopgain: tools layout-gds
+	@mkdir -p runs
+	rm -rf build/loopgain
+	signoff sim $(CONFIG) ota1_ac --corner $(CORNER_LIST) --out build/loopgain 2>&1 | tee build/loopgain.txt
+	$(PYTHON) -m leitho.curves loopgain build/loopgain runs/ota1_loopgain.csv --commit $$(git rev-parse --short HEAD) --corners $(CORNER_LIST)
+
 test: $(PYTHON)
 	$(PYTHON) -m pytest tests
 
+# The tables name no commit, so record it beside them for the datasheet.
 signoff: tools layout-gds
-	signoff run $(CONFIG)
+	@status=0; signoff run $(CONFIG) || status=$$?; \
+	if [ -d build/signoff/leitho ]; then git rev-parse --short HEAD > build/signoff/leitho/commit; fi; \
+	exit $$status
 
 pending:
 	@echo "pending (signoff/pending):"
@@ -105,6 +126,7 @@ layout-gds: | $(PYTHON)
 # check the drawn core whole, then repeat its DRC, LVS and wiring lines
 layout: tools layout-gds
 	@status=0; signoff run signoff/core.toml -v > build/layout/core.txt 2>&1 || status=$$?; \
+	if [ -d build/signoff/core ]; then git rev-parse --short HEAD > build/signoff/core/commit; fi; \
 	cat build/layout/core.txt; \
 	echo "drawn core (build/layout/core.txt):"; \
 	grep -E '^(PASS|FAIL) +(drc|lvs|pex) |^ +(pass|fail) bipolar_core' build/layout/core.txt; \
@@ -118,8 +140,10 @@ layout-plot: layout-gds
 trim:
 	@echo "make trim: the real-number model and the trim controller are not built yet (listed in signoff/pending)"; exit 2
 
-datasheet:
-	@echo "make datasheet: the datasheet is not built yet (listed in signoff/pending)"; exit 2
+# datasheet from the recorded runs and the tables of the last signoff runs
+TABLES ?= build/signoff
+datasheet: $(PYTHON)
+	$(PYTHON) -m leitho.datasheet --tables $(TABLES)
 
 clean:
 	rm -rf build

@@ -141,7 +141,7 @@ make typ
 make check
 ```
 
-The first make target that needs Python builds `build/venv` with numpy and pytest from
+The first make target that needs Python builds `build/venv` with numpy, pytest and matplotlib from
 `requirements.txt`, so no separate set-up step is needed. `make setup` builds it alone.
 
 `make check` rebuilds the generated netlists, runs pytest, draws the bipolar core and runs
@@ -159,7 +159,15 @@ and calls `make check`.
 | `make layout` | draws the bipolar core (`build/layout/bipolar_core.gds`) and runs `signoff run signoff/core.toml`, with its DRC, LVS and wiring lines |
 | `make layout-plot` | renders the drawn core to `doc/plots/bipolar_core.png` with the klayout module of `$PYTHON_EXE` |
 | `make sweeps`, `make alpha`, `make fit` | temperature sweeps of bias, core and ladder, the alpha sizing, and the reading fit `leitho/reading_fit.toml` |
-| `make trim`, `make datasheet` | stop with a message: the model with the trim controller, and the datasheet, are not built yet |
+| `make model-curves` | the model's trim sweep at every corner over 20 seeds (the model_trim bench), collected into `runs/model_trim.csv` |
+| `make loopgain` | the first integrator's loop gain in both phase setups at every corner, collected into `runs/ota1_loopgain.csv` |
+| `make datasheet` | `doc/datasheet.md` and its plots in `doc/plots/`, from `runs/` and the tables that `make signoff` and `make layout` leave in `build/signoff/` (`TABLES=` names another folder) |
+| `make trim` | stops with a message: the model with the trim controller is not built yet |
+
+`make signoff` and `make layout` write the commit that they ran on to `build/signoff/NAME/commit`, beside
+the tables. `make datasheet` stops with a message when a table, that record or a file in `runs/` is
+missing or can't be read, or when a tracked input that the run's `report.json` lists differs from that
+commit.
 
 ## Files
 
@@ -168,8 +176,8 @@ and calls `make check`.
 | `circuit/` | one subcircuit a block, and the parents `modulator.spice` and `leitho.spice` |
 | `layout/` | the gdstk script that draws the bipolar core, and the script that renders it |
 | `benches/` | ngspice decks, the sensor's command bench `sensor.py`, and `studies.toml`, the configuration of the crossing and mismatch studies |
-| `leitho/` | Python: kit headers, tables, sizing, behavioural loop, measurements, alpha sizing, reading fit, netlist writers |
+| `leitho/` | Python: kit headers, tables, sizing, behavioural loop, measurements, alpha sizing, reading fit, netlist writers, recorded curves and the datasheet |
 | `tests/` | pytest tests of the Python; `tests/faults/` holds the planted faults |
 | `signoff/` | the locked limits, `leitho.toml` (the sensor), `core.toml` (the drawn core) and `pending` |
 | `doc/` | `design_review.rst` and `notes.md` |
-| `runs/` | recorded results of `make corners`, `make mismatch` and `make crossings` |
+| `runs/` | recorded results of `make corners`, `make mismatch`, `make crossings` and `make loopgain` |
