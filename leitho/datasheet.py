@@ -193,21 +193,52 @@ def is_pending(keys, config, row):
     return any(fnmatch.fnmatchcase(f"{config}:spec:{row}", key) for key in keys)
 
 
-def deck_cells(path, names):
-    """Cells of a list that a deck instantiates."""
-    text = Path(path).read_text()
+def spice_lines(path):
+    """Logical lines of a SPICE file, continuations joined and comments dropped."""
     logical = []
-    for line in text.splitlines():
+    for line in Path(path).read_text().splitlines():
+        line = line.split(";")[0].rstrip()
         if line.startswith("+") and logical:
             logical[-1] += " " + line[1:]
-        else:
-            logical.append(line)
-    used = set()
-    for line in logical:
-        words = line.split(";")[0].split()
-        if words and words[0][0] in "xX":
-            used.update(word for word in words[1:] if word in names)
-    return used
+        elif line.strip() and not line.lstrip().startswith("*"):
+            logical.append(line.strip())
+    return logical
+
+
+def instances(path, root, top, definitions):
+    """Subcircuits instantiated at the top of a deck and in each definition, through its includes."""
+    current = None
+    for line in spice_lines(path):
+        words = line.split()
+        head = words[0].lower()
+        if head in (".include", ".inc") and len(words) > 1:
+            name = words[1].strip("'\"")
+            candidates = [Path(root) / name, Path(path).parent / name]
+            found = next((candidate for candidate in candidates if candidate.is_file()), None)
+            if found is None:
+                raise ValueError(f"{path} includes {name}, which is not in the project")
+            instances(found, root, top, definitions)
+        elif head == ".subckt" and len(words) > 1:
+            current = words[1]
+            definitions.setdefault(current, set())
+        elif head == ".ends":
+            current = None
+        elif head[0] == "x":
+            target = [word for word in words[1:] if "=" not in word][-1:]
+            (definitions[current] if current else top).update(target)
+
+
+def deck_cells(path, names, root):
+    """Cells of a list that a deck instantiates, directly or inside the parents that it includes."""
+    top, definitions = set(), {}
+    instances(path, root, top, definitions)
+    used, stack = set(), list(top)
+    while stack:
+        name = stack.pop()
+        if name not in used:
+            used.add(name)
+            stack += definitions.get(name, ())
+    return used & set(names)
 
 
 def row_cells(row, config, root):
@@ -220,7 +251,7 @@ def row_cells(row, config, root):
             deck = Path(root) / bench["deck"]
             if not deck.is_file():
                 raise ValueError(f"bench {bench['name']} has no deck at {bench['deck']}")
-            used |= deck_cells(deck, laid_out)
+            used |= deck_cells(deck, laid_out, root)
         cells = bench.get("cell", [])
         used |= set([cells] if isinstance(cells, str) else cells) & laid_out
     return used
@@ -332,7 +363,8 @@ def results(config, folder, pending, root):
             if figures[corner]:
                 cells[corner] = figure_cell(figures[corner])
             else:
-                cells[corner] = "pending" if state.startswith("pending") else "not judged"
+                judged = corner in row.get("corners", corners)
+                cells[corner] = "pending" if state.startswith("pending") and judged else "not judged"
         result.append({
             "name": row["name"],
             "about": row.get("about", ""),
@@ -454,6 +486,9 @@ def gather(root, tables, runs, configs, show):
         verdict = read_verdict(folder / "report.json")
         sections.append((path, config, results(config, folder, pending, root), commit, verdict))
 
+    for name, target in (("model_trim.csv", "model-curves"), ("ota1_loopgain.csv", "loopgain")):
+        if not (Path(runs) / name).is_file():
+            raise ValueError(f"{Path(runs) / name} does not exist; make {target} records it")
     print(f"reading {Path(runs) / 'model_trim.csv'}")
     trim_run, sweeps = curves.trim_curves(Path(runs) / "model_trim.csv")
     print(f"reading {Path(runs) / 'ota1_loopgain.csv'}")

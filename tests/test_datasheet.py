@@ -33,7 +33,7 @@ def test_configuration_with_its_include_in_order():
     assert config["name"] == "sheet"
     assert [corner["name"] for corner in config["corners"]] == ["typical", "slow_cold", "fast_hot"]
     assert [row["name"] for row in config["rows"]] == [
-        "trim_error", "amp_gain", "core_sigma", "amp_margin", "whole_error", "whole_spread"]
+        "trim_error", "amp_gain", "core_sigma", "logic_bench", "amp_margin", "whole_error", "whole_spread"]
     assert config["layout_cells"] == {"core"}
     with pytest.raises(ValueError, match="can't read the configuration"):
         datasheet.load_config("signoff/none.toml", SHEET)
@@ -44,6 +44,8 @@ def test_every_row_with_its_figures_status_and_source():
     assert rows["trim_error"]["status"] == "pending"
     assert rows["trim_error"]["figures"] == {"typical": "pending", "slow_cold": "pending", "fast_hot": "pending"}
     assert rows["trim_error"]["source"] == "model"
+    assert rows["logic_bench"]["figures"] == {"typical": "pending", "slow_cold": "not judged", "fast_hot": "not judged"}
+    assert rows["logic_bench"]["source"] == "no figure yet"
     assert rows["trim_error"]["limit"] == "-3 to 3 C"
 
     assert rows["amp_gain"]["status"] == "fail, listed as pending"
@@ -71,13 +73,26 @@ def test_source_from_the_about_text_then_the_tables():
     assert datasheet.source({"about": "no words"}, set(), set()) == "no figure yet"
 
 
-def test_deck_cells_follow_continuations_and_skip_comments(tmp_path):
-    deck = tmp_path / "deck.sp"
+def test_deck_cells_follow_continuations_includes_and_skip_comments(tmp_path):
+    deck = tmp_path / "benches" / "deck.sp"
+    deck.parent.mkdir()
     deck.write_text("* title\nxa 1 2\n+ core\n* xb 1 core\nxc 1 amp ; core\nvcore core 0 1\n")
-    assert datasheet.deck_cells(deck, {"core"}) == {"core"}
-    assert datasheet.deck_cells(deck, {"amp", "bias"}) == {"amp"}
-    deck.write_text("* title\n* xb 1 core\nvcore core 0 1\n")
-    assert datasheet.deck_cells(deck, {"core"}) == set()
+    assert datasheet.deck_cells(deck, {"core"}, tmp_path) == {"core"}
+    assert datasheet.deck_cells(deck, {"amp", "bias"}, tmp_path) == {"amp"}
+    deck.write_text("* title\n* xb 1 core\nvcore core 0 1\nxamp 1 2 amp gain=2\n")
+    assert datasheet.deck_cells(deck, {"core", "amp"}, tmp_path) == {"amp"}
+
+    # a parent reaches the core only when the deck instantiates that parent
+    (tmp_path / "circuit").mkdir()
+    (tmp_path / "circuit" / "top.spice").write_text(
+        "* top\n.subckt top a b\nxcore a b core\n.ends\n.subckt spare a b\nxbias a b bias\n.ends\n")
+    deck.write_text("* title\n.include circuit/top.spice\nxt 1 2 top\n")
+    assert datasheet.deck_cells(deck, {"core", "bias"}, tmp_path) == {"core"}
+    deck.write_text("* title\n.include ../circuit/top.spice\nxs 1 2 spare\n")
+    assert datasheet.deck_cells(deck, {"core", "bias"}, tmp_path) == {"bias"}
+    deck.write_text("* title\n.include circuit/none.spice\n")
+    with pytest.raises(ValueError, match="not in the project"):
+        datasheet.deck_cells(deck, {"core"}, tmp_path)
 
 
 def test_status_words():
@@ -202,7 +217,7 @@ def test_whole_datasheet_from_a_case_project(tmp_path, capsys):
     build_case(root)
     printed = capsys.readouterr().out
     assert f"run of commit {commit}, 2 inputs match it" in printed
-    assert "wrote" in printed and "6 rows, 3 plots" in printed
+    assert "wrote" in printed and "7 rows, 3 plots" in printed
 
     text = (root / "doc" / "datasheet.md").read_text()
     assert text.startswith("# leitho datasheet\n\nleitho is a trimmed BJT temperature sensor")
@@ -222,7 +237,7 @@ def test_whole_datasheet_from_a_case_project(tmp_path, capsys):
 def test_a_missing_input_writes_no_datasheet(tmp_path):
     root, commit = case_project(tmp_path)
     (root / "runs" / "ota1_loopgain.csv").unlink()
-    with pytest.raises(ValueError, match="ota1_loopgain.csv does not exist"):
+    with pytest.raises(ValueError, match="ota1_loopgain.csv does not exist; make loopgain records it"):
         build_case(root)
     assert not (root / "doc" / "datasheet.md").exists()
     assert not (root / "doc" / "plots" / "trim_error.png").exists()

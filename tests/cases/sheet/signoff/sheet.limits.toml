@@ -51,3 +51,12 @@ unit = "mV"
 samples = 30
 cell = "core"
 about = "sigma of the core's dVBE over mismatch (extracted core)"
+
+[[spec]]
+name = "logic_bench"
+figure = "trim_logic.failures"
+max = 0
+unit = "failures"
+corners = ["typical"]
+reason = "logic simulation has no process corner"
+about = "self-checking bench of the trim controller"
