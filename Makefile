@@ -146,8 +146,15 @@ layout-plot: layout-gds
 	@test -n "$(PYTHON_EXE)" || { echo "error: PYTHON_EXE, a Python with the klayout module, is not set"; exit 1; }
 	$(PYTHON_EXE) layout/render.py $(LAYOUT) doc/plots/bipolar_core.png
 
-trim:
-	@echo "make trim: the real-number model and the trim controller are not built yet (listed in signoff/pending)"; exit 2
+# production trim on the model with the typical corner's block parameters
+TEMP ?= 30
+TARGET ?=
+trim: tools layout-gds
+	@test -n "$(TARGET)" || { echo "make trim: give TARGET=<code>, a whole number from 0 to 8192"; exit 2; }
+	@$(PYTHON) -m leitho.trim --check "$(TEMP)" "$(TARGET)"
+	signoff sim $(CONFIG) model_trim --corner typical --samples 0 --out build/trim > build/trim.txt 2>&1 || \
+	  { grep -q "model_trim typical: word=" build/trim.txt || { cat build/trim.txt; exit 1; }; }
+	@$(PYTHON) -m leitho.trim --model build/trim/spec/model_trim/typical/blocks/tb_model.vvp "$(TEMP)" "$(TARGET)"
 
 # datasheet from the recorded runs and the tables of the last signoff runs
 TABLES ?= build/signoff

@@ -29,7 +29,7 @@ def pulse_train(name, node, vdd):
             f"r{name} {name}_src {node} 100\n")
 
 
-def deck(header, netlist, vdd, clocks):
+def deck(header, netlist, vdd, clocks, probes=(), name="sensor"):
     half = clocks // 2
     # reset clock 0, reading clocks 1..clocks; CHOP flips in the middle of phi2 of reading clock half-1
     chop_at = (1 + half - 1) * PERIOD + 0.75 * PERIOD
@@ -73,11 +73,11 @@ def deck(header, netlist, vdd, clocks):
         "",
         ".control",
         "set num_threads=1",
-        "save v(bs) i(vsup)",
+        "save v(bs) i(vsup)" + "".join(f" v({probe})" for probe in probes),
         f"tran 2n {stop:.6e} 0 5n",
         "set wr_singlescale",
         "set wr_vecnames",
-        "wrdata sensor.txt v(bs) i(vsup)",
+        f"wrdata {name}.txt v(bs) i(vsup)" + "".join(f" v({probe})" for probe in probes),
         ".endc",
         ".end",
     ]

@@ -96,9 +96,9 @@ def bench_log(folder):
 def trim_run(folder):
     """Temperature sweep and trim word of one model_trim run."""
     temp, before, after = read_csv(Path(folder) / "model_trim.csv", TRIM_RUN_COLUMNS)
-    word = log_figure(bench_log(folder), "word")
+    word = log_figure(bench_log(folder), "signed_word")
     if word != round(word) or not -127 <= word <= 127:
-        raise ValueError(f"{folder}: the trim word {word:g} is not an integer from -127 to 127")
+        raise ValueError(f"{folder}: the signed trim word {word:g} is not an integer from -127 to 127")
     return temp, before, after, int(word)
 
 

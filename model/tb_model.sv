@@ -61,6 +61,44 @@ module tb_model;
     $display("%s temp_c = %0.3f word = %0d mu = %0.8f bits = %s", label, temp, word, mean, bits);
   endtask
 
+  // the sensor bench's start: a reset clock, then clocks with CHOP low
+  task automatic trace_nodes(input real temp, input int clocks);
+    @(negedge clk);
+    model.temp_c = temp;
+    bench_trim = 8'd0;
+    bench_chop = 1'b0;
+    bench_reset_n = 1'b0;
+    @(negedge clk);
+    bench_reset_n = 1'b1;
+    // The model sets each node to its value at the end of a phase as the phase begins.
+    for (int k = 1; k <= clocks; k++) begin
+      @(posedge clk);
+      #4;
+      $display("node clock = %0d phase = 1 bs = %0d ve1 = %0.9f ve8 = %0.9f", k, bs, model.ve1, model.ve8);
+      @(negedge clk);
+      #1;
+      $display("node clock = %0d phase = 2 bs = %0d ve1 = %0.9f ve8 = %0.9f", k, bs, model.ve1, model.ve8);
+    end
+  endtask
+
+  // count BS over 8,192 clocks after a reset clock, CHOP high for the second half, as a trial does
+  task automatic count_word(input logic [7:0] word);
+    int ones;
+    @(negedge clk);
+    bench_trim = word;
+    bench_chop = 1'b0;
+    bench_reset_n = 1'b0;
+    @(negedge clk);
+    bench_reset_n = 1'b1;
+    ones = 0;
+    for (int k = 0; k < 8192; k++) begin
+      @(negedge clk);
+      ones += bs;
+      if (k == 4095) bench_chop = 1'b1;
+    end
+    $display("count word = %0d count = %0d", word, ones);
+  endtask
+
   // the production trim at one temperature, through the controller
   task automatic production_trim(input real temp, input int code);
     int clocks;
@@ -93,12 +131,16 @@ module tb_model;
       if (!$value$plusargs("trim_temp=%f", temp)) $fatal(1, "+target needs +trim_temp");
       production_trim(temp, code);
       word = fuse;
+      if ($test$plusargs("count")) count_word(word[7:0]);
     end else if (!$value$plusargs("word=%d", word)) begin
       word = 0;
     end
 
-    // read at +temp, or over +low to +high in +step
-    if ($value$plusargs("temp=%f", temp)) begin
+    // trace the core nodes at the end of each phase for +nodes clocks at +temp
+    if ($value$plusargs("nodes=%d", code)) begin
+      if (!$value$plusargs("temp=%f", temp)) $fatal(1, "+nodes needs +temp");
+      trace_nodes(temp, code);
+    end else if ($value$plusargs("temp=%f", temp)) begin
       reading(temp, word[7:0], "reading");
     end else if ($value$plusargs("low=%f", low) && $value$plusargs("high=%f", high)
                  && $value$plusargs("step=%f", step)) begin

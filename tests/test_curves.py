@@ -14,7 +14,7 @@ def write_trim_run(out, name, rows, word=5, log="command.log"):
     folder = out / "spec" / "model_trim" / name
     folder.mkdir(parents=True)
     (folder / "model_trim.csv").write_text("temp_c,error_before_c,error_after_c\n" + rows)
-    (folder / log).write_text(f"sweeping\nword = {word}\nerror_after_c = 0.5\n")
+    (folder / log).write_text(f"sweeping\nsigned_word = {word}\nerror_after_c = 0.5\n")
     return folder
 
 
@@ -63,10 +63,10 @@ def test_a_missing_sample_column_or_word_fails(tmp_path):
     with pytest.raises(ValueError, match="header"):
         curves.trim_run(folder)
     (folder / "model_trim.csv").write_text("temp_c,error_before_c,error_after_c\n30,0,0\n105,1,1\n")
-    (folder / "command.log").write_text("word = 3\nword = 4\n")
+    (folder / "command.log").write_text("signed_word = 3\nsigned_word = 4\n")
     with pytest.raises(ValueError, match="2 times"):
         curves.trim_run(folder)
-    (folder / "command.log").write_text("word = 140\n")
+    (folder / "command.log").write_text("signed_word = 140\n")
     with pytest.raises(ValueError, match="-127 to 127"):
         curves.trim_run(folder)
     (folder / "command.log").unlink()

@@ -6,6 +6,9 @@ import pytest
 from leitho import blocks, model_params, model_run
 
 
+BUILT_UNITS = {"ptat": 10.75, "vbe": 1, "cal": 1, "int1": 9, "smp2": 3, "int2": 12, "sum1": 1.5, "sum2": 3}
+
+
 def known_blocks(vbe_shift=0.0):
     """Blocks from textbook equations, so every fit has a known answer."""
     temp = blocks.TEMPS.copy()
@@ -21,7 +24,8 @@ def known_blocks(vbe_shift=0.0):
                          ota_gain=np.full((2, ladder_temp.size), 3000.0),
                          ota_offset=np.array([np.full(ladder_temp.size, 1e-3), np.full(ladder_temp.size, -2e-3)]),
                          node_conductance=(1e-4, 1e-4), node_capacitance=(1e-13, 2e-13),
-                         capacitors={group: 40e-15 for group in blocks.CAPACITORS}, comparator_offset=2e-3,
+                         capacitors={group: units * 40e-15 for group, units in BUILT_UNITS.items()},
+                         comparator_offset=2e-3,
                          corner_temp=27.0)
 
 
@@ -125,3 +129,62 @@ def test_words_and_targets():
     assert model_run.code_margin(0xFF) == 0
     assert model_run.target_code(30.0, 687.233489, -285.322239) == 3759
 
+
+
+def model_mu(tmp_path, params, temp=27.0, word=0):
+    build = tmp_path / "build"
+    build.mkdir(exist_ok=True)
+    (build / "model_params.svh").write_text(model_params.header(params, "test parameters"))
+    image = model_run.compile_model(build)
+    _, readings = model_run.simulate(image, [f"+word={word}", f"+temp={temp}"], "reading.log")
+    assert len(readings) == 1
+    return readings[0].mu
+
+
+def ideal_mu(params, temp, vcal=0.0):
+    found = known_blocks()
+    vbe = float(np.interp(temp, found.temp, found.vbe))
+    dvbe = float(np.interp(temp, found.temp, found.dvbe))
+    alpha = params["cap_ptat"] / params["cap_vbe"]
+    return alpha * dvbe / (alpha * dvbe + vbe + vcal * params["cap_cal"] / params["cap_vbe"])
+
+
+def test_model_reads_the_charge_balance(tmp_path):
+    params, _ = model_params.fit(known_blocks())
+    mu = model_mu(tmp_path, params)
+    assert mu == pytest.approx(ideal_mu(params, 27.0), abs=3e-4)
+
+
+def test_model_takes_the_capacitor_ratio_of_its_sample(tmp_path):
+    params, _ = model_params.fit(known_blocks())
+    base = model_mu(tmp_path, params)
+    params["cap_ptat"] *= 1.02
+    moved = model_mu(tmp_path, params)
+    expected = ideal_mu(params, 27.0) - ideal_mu({**params, "cap_ptat": params["cap_ptat"] / 1.02}, 27.0)
+    assert moved - base == pytest.approx(expected, rel=0.15)
+
+
+def test_model_trim_word_moves_the_reading_both_ways(tmp_path):
+    params, _ = model_params.fit(known_blocks())
+    zero = model_mu(tmp_path, params)
+    positive = model_mu(tmp_path, params, word=40)
+    negative = model_mu(tmp_path, params, word=0x80 | 40)
+    vcal = 0.1e-3 + sum(0.4e-3 * 2 ** k for k in (3, 5))
+    assert positive - zero == pytest.approx(ideal_mu(params, 27.0, vcal) - ideal_mu(params, 27.0), rel=0.1)
+    assert negative - zero == pytest.approx(ideal_mu(params, 27.0, -vcal) - ideal_mu(params, 27.0), rel=0.1)
+
+
+def test_make_trim_arguments():
+    from leitho import trim
+    assert trim.parse_temp("30") == 30.0
+    assert trim.parse_temp("-40") == -40.0
+    assert trim.parse_target("0") == 0
+    assert trim.parse_target("8192") == 8192
+    for bad in ("120", "-41", "hot", ""):
+        with pytest.raises(ValueError, match="TEMP"):
+            trim.parse_temp(bad)
+    for bad in ("8193", "12.5", "-3", "x", ""):
+        with pytest.raises(ValueError, match="TARGET"):
+            trim.parse_target(bad)
+    assert trim.main(["--check", "30", "8193"]) == 2
+    assert trim.main(["--check", "200", "100"]) == 2
