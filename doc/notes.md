@@ -53,6 +53,16 @@ circuit departs from the architecture, and why.
 - **Wire estimates refused by LVS.** The first `signoff run signoff/core.toml` failed LVS, because circuit/bipolar_core.spice still held cw_ve1 and cw_ve8, the 10 fF and 20 fF wire estimates, and an ideal capacitor can't be drawn. They are removed, and the extracted netlist now carries the wiring: 15.0 fF on ve1 and 23.2 fF on ve8 (`make layout`).
 - **Unequal cascode sources.** The first cascode row put both c8 fingers on one island around a shared s8 column, while each c1 finger had its own island. Extraction then gave c8 half the source junction of c1 (0.58 against 1.16 um2). Each cascode finger now has its own island (dummy, c1, c8, c8, c1, dummy), so the two cascodes extract alike, and the schematic's as, ad, ps and pd follow the drawn fingers.
 
+## Model
+
+- **dVBE steps of 36 uV between sweep points.** At ngspice's default reltol the DC temperature sweep left dVBE, the difference of two 0.7 V nodes, unconverged by up to 36 uV, and the dVBE fit missed by 20 to 35 uV. The block sweep now runs at reltol 1e-6 and vntol 1 nV, and the fit leaves 0.3 uV at typical.
+- **OTA gain of 32 dB.** The first gain bench closed each OTA in a gain-of-10 amplifier of 100 kOhm and 1 MOhm, which loads the folded cascode's output far below its own resistance. With 1 GOhm and 10 GOhm the bench gives 73 dB at typical, in line with the 65 dB loop gain of ota1_ac at a feedback factor near one half.
+- **Polarity switch that never switched.** The block sweep named the sign bit's parameter sgn, which is also ngspice's sign function, and the word -127 gave +51 mV. The parameter is now called polarity, and the fit checks that -127 gives the negative of the sum of its segments.
+- **dVBE is not PTAT alone.** A fit of Vt ln(n) plus an offset left 20 uV. A term in (T - 27 C) squared takes up the base current and the source pair's ratio, and the fit now leaves under 1 uV.
+- **Ladder fit at slow_cold.** A quadratic in temperature left 10.4 uV on the 64-code segment at slow_cold. Each segment is now a cubic, which leaves under 5 uV.
+- **Unknown BS in the model.** The controller's outputs are unknown until its first clock edge in reset, and the model registered that unknown CHOP at its first rising edge, so BS stayed unknown and every count was lost. The model's testbench now drives the macro's pins itself until the controller is out of reset.
+- **Block sessions of 52 s.** One ngspice session with the sampling network, the latch and the sweeps took 52 s a sample, because every DC point solved the whole deck. The sweeps, the capacitors and the latch now run in three sessions, the latch bisects at a 200 ns clock, and a sample takes 16 to 25 s with the model run.
+
 ## Reading
 
 - **alpha.** The architecture's hand figure was near 11.3. The sizing script on this core's DC sweeps at the three corners (`python3 -m leitho.alpha`) puts the optimum at 10.69. The PTAT capacitor is 10.75 units, an alpha of 10.76 once the kit's 0.15 um edge growth is counted.
