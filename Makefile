@@ -11,7 +11,7 @@ CORNERS := typical slow_cold fast_hot
 SEEDS ?= 20
 JOBS ?= 6
 
-.PHONY: all setup netlists tables sweeps alpha fit typ corners crossings mismatch test signoff pending check layout layout-gds layout-plot trim datasheet clean tools
+.PHONY: all setup netlists tables sweeps alpha fit typ corners crossings mismatch test signoff pending check layout layout-gds layout-plot flow flow-plot trim datasheet clean tools
 
 all: check
 
@@ -114,6 +114,17 @@ layout: tools layout-gds
 layout-plot: layout-gds
 	@test -n "$(PYTHON_EXE)" || { echo "error: PYTHON_EXE, a Python with the klayout module, is not set"; exit 1; }
 	$(PYTHON_EXE) layout/render.py $(LAYOUT) doc/plots/bipolar_core.png
+
+# the trim controller through the stock OpenROAD flow, outside signoff
+FLOW_RUN := build/flow
+flow:
+	SIGNOFF_DIR=$(FLOW_RUN) bash flow/run.sh
+
+# render the routed controller for the docs
+flow-plot:
+	@test -n "$(PYTHON_EXE)" || { echo "error: PYTHON_EXE, a Python with the klayout module, is not set"; exit 1; }
+	@test -f $(FLOW_RUN)/results/sky130hd/trim_controller/base/6_final.gds || { echo "error: run make flow first"; exit 1; }
+	$(PYTHON_EXE) layout/render.py $(FLOW_RUN)/results/sky130hd/trim_controller/base/6_final.gds doc/plots/trim_controller.png 640 640
 
 trim:
 	@echo "make trim: the real-number model and the trim controller are not built yet (listed in signoff/pending)"; exit 2

@@ -8,13 +8,17 @@ import klayout.db as db
 import klayout.lay as lay
 
 # layers shown, bottom to top
-SHOWN = [(64, 20), (65, 20), (65, 44), (66, 20), (67, 20), (68, 20), (69, 20), (70, 20)]
+SHOWN = [(64, 20), (65, 20), (65, 44), (66, 20), (67, 20), (68, 20), (69, 20), (70, 20), (71, 20), (72, 20)]
 
 
 def main():
-    if len(sys.argv) != 3:
-        sys.exit("usage: render.py LAYOUT.gds PICTURE.png")
+    if len(sys.argv) not in (3, 5):
+        sys.exit("usage: render.py LAYOUT.gds PICTURE.png [WIDTH HEIGHT]")
     layout_path, picture_path = Path(sys.argv[1]), Path(sys.argv[2])
+    try:
+        width, height = (int(size) for size in sys.argv[3:5]) if len(sys.argv) == 5 else (1400, 320)
+    except ValueError:
+        sys.exit(f"error: the picture size must be two whole numbers of pixels, not {sys.argv[3:5]}")
     if not layout_path.is_file():
         sys.exit(f"error: no layout at {layout_path}")
     pdk_root = os.environ.get("PDK_ROOT")
@@ -41,7 +45,7 @@ def main():
     view.set_config("text-visible", "true")
     view.zoom_fit()
     picture_path.parent.mkdir(parents=True, exist_ok=True)
-    view.save_image(str(picture_path), 1400, 320)
+    view.save_image(str(picture_path), width, height)
     print(f"wrote {picture_path} ({picture_path.stat().st_size // 1024} kB)")
 
 
