@@ -121,8 +121,59 @@ its sensor runs took 1130 to 1249 s of CPU and 34 to 38 minutes of wall time. An
 the studies ran out of the default 30 minutes on the sensor, which now has 45.
 
 Pending (see `signoff/pending`): trim_error, trim_code_margin, supply_shift and model_agreement wait for
-the real-number model; logic_bench, logic_reset and the three flow rows wait for the trim controller. The
+the real-number model; logic_bench and logic_reset wait for the trim controller's benches. The
 sensor's CPU time (sensor_cpu_time) and the behavioural loop's offset case (loop_offset_case) are open.
+
+## Trim controller flow
+
+The trim controller (`rtl/trim_controller.sv`) goes through the kit's stock OpenROAD flow on sky130hd by
+one script, `flow/run.sh`, which is the command bench trim_flow. The script copies `flow/config.mk`,
+`flow/constraint.sdc` and the RTL into its run folder (`$SIGNOFF_DIR`) and points WORK_HOME there, so the
+flow writes nothing into the repository. It runs `make -f $FLOW_HOME/Makefile` from RTL to the final GDS
+and then times the routed design in one openroad session a corner (`flow/timing.tcl`). Each session
+loads that corner's Liberty alone, extracts the wiring with sky130A's OpenRCX rules (max at the slow
+corner, min at the fast one), propagates the clock and derates cells and wires with
+`set_timing_derate -early 0.95 -late 1.05`. `python3 -m leitho.flow` then reads the reports and prints
+the figures. The script exits non-zero with a message when a tool or file is missing, when the flow
+fails, or when a report line is missing or can't be parsed.
+
+You can run it alone with `make flow`, which works in `build/flow`, or as sign-off runs it:
+
+```
+signoff sim signoff/leitho.toml trim_flow --corner typical --out build/tf
+```
+
+| figure | what it counts | `make flow` of commit 7a33da3 |
+|---|---|---|
+| violations | detailed-route DRC markers (the larger of `5_route_drc.rpt` and the router's last count) plus nets that break the antenna rule in `check_antennas` on `6_final.odb` | 0 |
+| slack_slow_ns | worse of setup and hold slack at ss_n40C_1v60 with max RC | 0.6058 (setup 476.96) |
+| slack_fast_ns | the same at ff_n40C_1v95 with min RC | 0.1841 (setup 478.97) |
+
+The script also prints route_drc, antenna_nets and each corner's setup and hold slack. The routed block
+is a 139.9 um square die holding 791 cells, 104 of them registers, at 41% utilization. On this machine
+the flow took 204 to 237 s in four runs (about 105 s of it detailed routing) and the whole bench
+3.5 to 4 minutes.
+
+The ORFS variables that `flow/config.mk` sets beyond the design's name and files are these.
+
+| variable | value | reason |
+|---|---|---|
+| SYNTH_HDL_FRONTEND | slang | the RTL is SystemVerilog, read by Yosys's read_slang |
+| CORNERS, SLOW_LIB_FILES, FAST_LIB_FILES | slow fast, ss_n40C_1v60, ff_n40C_1v95 | the flow repairs at both sign-off corners, not at the platform's typical Liberty alone; 1.60 V is the kit's nearest to the macro's 1.62 V |
+| HOLD_SLACK_MARGIN | 0.15 ns | hold is repaired with room for the 5% derate |
+| CORE_UTILIZATION, PLACE_DENSITY | 35%, 0.55 | the block is small and routes cleanly when spread |
+| NUM_CORES | 2 | the flow shares the machine with the simulations |
+| OR_SEED | 1 | placement and routing repeat from run to run |
+
+`flow/constraint.sdc` sets a 1000 ns clock on clk with 0.2 ns of setup and 0.05 ns of hold uncertainty.
+Inputs arrive 2 to 10 ns after the rising edge, because the macro's BS settles 3 to 5 ns after it. The
+macro samples CHOP, RESET_N and TRIM 2 to 5 ns after the rising edge, so those outputs get a 20 ns setup
+and a 5 ns hold budget. The controller changes them on the falling edge, which leaves them half a period.
+
+`make flow-plot` renders the routed block from the GDS of `make flow`, because the flow's own pictures in
+`reports/` are over 1 MB.
+
+![routed trim controller](doc/plots/trim_controller.png)
 
 ## Tools
 
@@ -159,6 +210,8 @@ and calls `make check`.
 | `make layout` | draws the bipolar core (`build/layout/bipolar_core.gds`) and runs `signoff run signoff/core.toml`, with its DRC, LVS and wiring lines |
 | `make layout-plot` | renders the drawn core to `doc/plots/bipolar_core.png` with the klayout module of `$PYTHON_EXE` |
 | `make sweeps`, `make alpha`, `make fit` | temperature sweeps of bias, core and ladder, the alpha sizing, and the reading fit `leitho/reading_fit.toml` |
+| `make flow` | the trim controller through the stock OpenROAD flow in `build/flow`, with its violations and slack |
+| `make flow-plot` | renders the routed controller to `doc/plots/trim_controller.png` |
 | `make trim`, `make datasheet` | stop with a message: the model with the trim controller, and the datasheet, are not built yet |
 
 ## Files
@@ -166,6 +219,7 @@ and calls `make check`.
 | folder | contents |
 |---|---|
 | `circuit/` | one subcircuit a block, and the parents `modulator.spice` and `leitho.spice` |
+| `flow/` | the trim controller's ORFS configuration and constraints, the bench script `run.sh` and `timing.tcl` |
 | `layout/` | the gdstk script that draws the bipolar core, and the script that renders it |
 | `benches/` | ngspice decks, the sensor's command bench `sensor.py`, and `studies.toml`, the configuration of the crossing and mismatch studies |
 | `leitho/` | Python: kit headers, tables, sizing, behavioural loop, measurements, alpha sizing, reading fit, netlist writers |
