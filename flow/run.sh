@@ -28,6 +28,7 @@ done
 
 # copy the design into the run folder, where the flow writes everything
 run=$(mkdir -p "$SIGNOFF_DIR" && cd "$SIGNOFF_DIR" && pwd)
+[ "$run" != "$PWD" ] || fail "SIGNOFF_DIR must not be the project's root, which the flow never writes"
 design=$run/design
 rm -rf "$design" "$run/results" "$run/logs" "$run/reports" "$run/objects"
 mkdir -p "$design"

@@ -12,6 +12,7 @@ ROUTE_COUNT = re.compile(r"\[INFO DRT-0199\]\s+Number of violations = (\S+?)\.?$
 ANTENNA_NETS = re.compile(r"\[INFO ANT-0002\] Found (\S+) net violations\.")
 WORST_SLACK = re.compile(r"^worst slack (max|min) (\S+)\s*$", re.MULTILINE)
 TIME_UNIT = re.compile(r"^\s*time 1(\S+)\s*$", re.MULTILINE)
+LOOSE_TIMING = re.compile(r"^(Warning: There (?:is|are) .*|\[WARNING STA-\d+\].*)$", re.MULTILINE)
 
 
 def _count(text, what):
@@ -45,6 +46,10 @@ def antenna_count(log):
 
 def corner_slacks(log):
     """Worst setup and hold slack in ns of one corner's timing log."""
+    # a name that matches nothing or an unconstrained path only warns, so refuse the log
+    loose = LOOSE_TIMING.findall(log)
+    if loose:
+        raise ValueError(f"the constraints leave paths out: {loose[0]}")
     units = TIME_UNIT.findall(log)
     if units != ["ns"]:
         raise ValueError(f"the timing log must report its time unit once as 1ns, not {units}")

@@ -107,6 +107,14 @@ def test_garbled_timing_fails(change):
         flow.corner_slacks(case("timing_slow.log").replace(*change))
 
 
+def test_loose_constraints_fail():
+    with pytest.raises(ValueError, match="port 'nothing' not found"):
+        flow.corner_slacks(case("timing_loose.log"))
+    without_unmatched_port = case("timing_loose.log").split("\n", 1)[1]
+    with pytest.raises(ValueError, match="missing set_output_delay"):
+        flow.corner_slacks(without_unmatched_port)
+
+
 def test_repeated_slack_fails():
     text = case("timing_slow.log") + "worst slack min -2.0000\n"
     with pytest.raises(ValueError, match="twice"):
