@@ -13,7 +13,7 @@ CORNER_LIST := $(subst $(eval) ,$(comma),$(CORNERS))
 SEEDS ?= 20
 JOBS ?= 6
 
-.PHONY: all setup netlists tables sweeps alpha fit typ corners crossings mismatch model-case model-curves loopgain test signoff pending check layout layout-gds layout-plot trim datasheet clean tools
+.PHONY: all setup netlists tables sweeps alpha fit typ corners crossings mismatch model-case model-curves loopgain test signoff pending check layout layout-gds layout-plot flow flow-plot trim datasheet clean tools
 
 all: check
 
@@ -145,6 +145,17 @@ layout: tools layout-gds
 layout-plot: layout-gds
 	@test -n "$(PYTHON_EXE)" || { echo "error: PYTHON_EXE, a Python with the klayout module, is not set"; exit 1; }
 	$(PYTHON_EXE) layout/render.py $(LAYOUT) doc/plots/bipolar_core.png
+
+# the trim controller through the stock OpenROAD flow, outside signoff
+FLOW_RUN := build/flow
+flow:
+	SIGNOFF_DIR=$(FLOW_RUN) bash flow/run.sh
+
+# render the routed controller for the docs
+flow-plot:
+	@test -n "$(PYTHON_EXE)" || { echo "error: PYTHON_EXE, a Python with the klayout module, is not set"; exit 1; }
+	@test -f $(FLOW_RUN)/results/sky130hd/trim_controller/base/6_final.gds || { echo "error: run make flow first"; exit 1; }
+	$(PYTHON_EXE) layout/render.py $(FLOW_RUN)/results/sky130hd/trim_controller/base/6_final.gds doc/plots/trim_controller.png 640 640
 
 # production trim on the model with the typical corner's block parameters
 TEMP ?= 30
