@@ -1,6 +1,5 @@
 # Core loading by the sampling capacitors, model against transistors
 
-import os
 import subprocess
 import sys
 from pathlib import Path
@@ -11,7 +10,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
-from leitho import measure, model_run  # noqa: E402
+from leitho import kit, measure, model_run  # noqa: E402
 import sensor  # noqa: E402
 
 CLOCKS = 12
@@ -21,10 +20,7 @@ PROBES = ("xdut.ve1", "xdut.ve8")
 
 
 def env(name):
-    value = os.environ.get(name)
-    if not value:
-        sys.exit(f"core_loading: {name} is not set; run this bench through signoff")
-    return value
+    return kit.signoff_env("core_loading", name)
 
 
 def sampled(clock_nodes):

@@ -1,23 +1,19 @@
 # Model reading against supply
 
-import os
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from leitho import fit, measure, model_run  # noqa: E402
+from leitho import fit, kit, measure, model_run  # noqa: E402
 
 SUPPLIES = (1.62, 1.98)
 READ_TEMP = 27.0
 
 
 def env(name):
-    value = os.environ.get(name)
-    if not value:
-        sys.exit(f"model_supply: {name} is not set; run this bench through signoff")
-    return value
+    return kit.signoff_env("model_supply", name)
 
 
 def main():

@@ -7,16 +7,13 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from leitho import fit, measure, model_run  # noqa: E402
+from leitho import fit, kit, measure, model_run  # noqa: E402
 
 SWEEP = ("-40", "105", "5")
 
 
 def env(name):
-    value = os.environ.get(name)
-    if not value:
-        sys.exit(f"model_trim: {name} is not set; run this bench through signoff")
-    return value
+    return kit.signoff_env("model_trim", name)
 
 
 def check_means(readings):

@@ -10,17 +10,14 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from leitho import fit, measure, model_run  # noqa: E402
+from leitho import fit, kit, measure, model_run  # noqa: E402
 
 PERIOD = 1e-6
 EDGE = 2e-9
 
 
 def env(name):
-    value = os.environ.get(name)
-    if not value:
-        sys.exit(f"sensor: {name} is not set; run this bench through signoff")
-    return value
+    return kit.signoff_env("sensor", name)
 
 
 def pulse_train(name, node, vdd):

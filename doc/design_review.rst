@@ -56,14 +56,18 @@ First review
      - alpha set for a flat VREF leaves 2.9 C after trim.
      - alpha is chosen by minimising the error left after a 30 C trim over the three corners
        (``python3 -m leitho.alpha``): 10.69, built as 10.75 units.
-     - ``tests/test_alpha.py`` on a known VBE curve; row trim_error once the model is built.
+     - ``tests/test_alpha.py`` on a known VBE curve; row trim_error, whose worst over the three corners
+       and 20 seeds is 1.11 C after trim (``make model-curves`` of commit dbe2538, ``runs/model_trim.csv``).
    * - 6
      - medium
      - The VBE capacitor also loads ve1, so the core loading is twice what the plan counted.
-     - Cu is 40 fF and the core runs at 2.5 uA a branch. The model, not built yet, must take the
-       loading from the netlist's capacitors and the settling left at the end of each phase (see case
-       4 below).
-     - Not covered yet: listed in signoff/pending with the model.
+     - Cu is 40 fF and the core runs at 2.5 uA a branch. The model shares each plate's charge with its
+       core node as a phase begins and settles the node toward its DC value with the emitter's
+       conductance, both read from the block simulations, so both capacitors load ve1 (see case 4
+       below).
+     - Project rows core_loading_dvbe and core_loading_vbe at every corner, which hold the voltages
+       that the model's capacitors take at the end of each phase to a 12-clock transistor run; row
+       model_agreement.
    * - 7
      - medium
      - In phi1 the feedback factor of each OTA nearly doubles, which can cost 17 degrees of margin.
@@ -73,7 +77,8 @@ First review
      - medium
      - The budget treated dVBE mismatch as PTAT.
      - Budget restated; the integrators are cleared before every reading.
-     - Row trim_error over 3 corners and 20 seeds, once the model is built (pending).
+     - Row trim_error over 3 corners and 20 seeds, with the mismatch of every block read by the model
+       for each seed.
    * - 9
      - medium
      - The CI budget had no margin.
@@ -83,7 +88,8 @@ First review
      - low
      - A plain successive-approximation search ends one-sided, up to 1 LSB away.
      - The trim controller keeps the tested word whose count was nearest the target.
-     - trim_logic, once the controller is built (pending).
+     - Row logic_bench: the trim_logic search bench checks the word on FUSE against the nearest count
+       of the tested words, first one on a tie.
 
 Second review
 -------------
@@ -103,11 +109,12 @@ These cases were also found by reading the plan. Each was checked with the short
      - medium
      - The model would use the nominal C_PTAT/Cu for every mismatch seed, so a ratio error (like a VBE
        error that the PTAT trim cannot remove) would pass the trim_error row while real parts miss.
-     - Not built yet. The kit's MIM mismatch is 0.47% over the square root of the area in um2, about
-       0.11% for a 40 fF unit and about 0.11% for the ratio, so 3 sigma leaves about 0.3 C at 105 C
-       (a budget line of 0.3 C). The transistor mismatch runs already draw it. The model must take the
-       ratio of each seed from the netlist; that rule is in signoff/pending with the model.
-     - signoff/pending (model); ``make mismatch`` on transistors.
+     - Fixed. The model's block simulations print the capacitance of every cap_mim_m3_1 of the
+       sampling network with its mismatch draw, and the model takes each capacitor group from them.
+       The kit's MIM mismatch is 0.47% over the square root of the area in um2, about 0.11% for the
+       ratio, a budget line of 0.3 C at 3 sigma.
+     - ``tests/test_model.py`` (a 2% change of C_PTAT moves the model's mu as the charge balance
+       does); row trim_error over 20 seeds.
    * - 2
      - high
      - No transistor run used a non-zero trim word, so swapped cal_p and cal_n, or a calibration
@@ -129,10 +136,16 @@ These cases were also found by reading the plan. Each was checked with the short
      - medium
      - An average-current model of the core loading shifts dVBE by about 0.3 mV that the sampled
        circuit does not have, because the emitters recover within each phase.
-     - Not built yet. The model must use the settling left at the end of each phase, checked by a short
-       transistor transient of the core and the sampling network, and alpha, A and B are then refitted.
-       The rule is in signoff/pending with the model.
-     - signoff/pending (model).
+     - Fixed. The model takes the settling left at the end of each phase. A 12-clock transistor run of
+       the whole sensor shows the emitters recovering within each phase: the sampled dVBE is within
+       17.7, 22.6 and 10.5 uV of the model's at typical, slow_cold and fast_hot, and the sampled VBE
+       within 12.9, 11.6 and 23.3 uV (``signoff sim signoff/leitho.toml core_loading`` of commit
+       1666fcd), against the 0.3 mV of the average-current view. The largest part is in the first
+       clocks after the reset, while the bias settles, and the end-of-phase residual of a settled
+       clock is under 1 uV. Because the loading leaves the sampled voltages at their DC values, alpha,
+       A and B were not refitted.
+     - Project rows core_loading_dvbe (within 50 uV) and core_loading_vbe (within 200 uV) at every
+       corner.
 
 Third review
 ------------

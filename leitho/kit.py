@@ -3,6 +3,7 @@
 import os
 import re
 import subprocess
+import sys
 import tomllib
 from dataclasses import dataclass
 from pathlib import Path
@@ -117,3 +118,11 @@ def run_ngspice(folder, deck="run.sp"):
     if bad:
         raise SimulationError(f"ngspice reported a problem in {folder / deck}: {bad[0].strip()}; see {log_path}")
     return log
+
+
+def signoff_env(bench, name):
+    """A variable that signoff sets for a command bench; the bench stops without it."""
+    value = os.environ.get(name)
+    if not value:
+        sys.exit(f"{bench}: {name} is not set; run this bench through signoff")
+    return value

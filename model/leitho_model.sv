@@ -89,7 +89,6 @@ module leitho_model (
   // Each phase starts with the charge shared between the node and the plates that join it, and
   // the node then settles toward its DC value with the emitter's conductance.
   real ve1, ve8, plate_ptat, plate_vbe;
-  real settle_left1, settle_left8;
 
   function automatic real share(input real node, input real node_cap, input real plate, input real plate_cap);
     return (node * node_cap + plate * plate_cap) / (node_cap + plate_cap);
@@ -123,8 +122,6 @@ module leitho_model (
     end
     ve1 = settle(start1, dc1, load1, conductance1);
     ve8 = settle(start8, dc8, load8, conductance8);
-    settle_left1 = ve1 - dc1;
-    settle_left8 = ve8 - dc8;
     plate_ptat = ptat_on1 ? ve1 : ve8;
     plate_vbe = vbe_on1 ? ve1 : 0.0;
   endtask

@@ -78,8 +78,8 @@ trial word, each trial word against a reference search on the counts that it see
 FUSE against the nearest tested count, done, and the refused targets 8193 and 16383. It runs six
 searches on a sensor model at -40, 30 and 105 C, with targets that need either sign and one beyond the
 trim range, and four on scripted bitstreams that expose a count window one clock off or a lost bit at
-either end or at the chop. The real-number model is not in the project yet, so the sensor model is a
-first-order stand-in loop with the macro's ports and timing (`rtl/tb/leitho_model_standin.sv`). The reset
+either end or at the chop. The sensor model is the project's real-number model (below) with the typical corner's block parameters
+from `tests/cases/model_typical.svh`, which `make model-case` writes. The reset
 test checks that no output is unknown after the reset is released at power-up, in the middle of a count
 and after a refused target.
 
@@ -87,6 +87,49 @@ and after a refused target.
 and `unknown_outputs = 0` in 13 s. The planted fault `tests/faults/trim_controller_chop_early.patch`
 raises CHOP one clock early, and `signoff run signoff/leitho.toml --only faults` of commit e0cfec5 found it
 with 88 failures of logic_bench.
+
+## Model
+
+`model/leitho_model.sv` is a real-number SystemVerilog model of the macro with its pins, run in Icarus
+Verilog. It follows the transistor circuit's timing: CHOP and RESET_N are registered at the rising edge,
+the comparator fires on the sum at the rising edge with its inputs exchanged one clock after chop_r
+changes, and BS moves 3 ns later. Each block is an equation whose coefficients are fitted to block
+simulations of the same corner and mismatch sample.
+
+| block | equation in the model | taken from |
+|---|---|---|
+| core | VBE = VG0 (1 - T/Tr) + VBE(Tr) T/Tr - eta Vt ln(T/Tr), dVBE = Vt ln(n) + d0 + d2 (T - Tr)^2, Tr = 27 C | DC temperature sweep of bias, core, ladder and OTAs in one deck |
+| bias | I(T) = I(Tr) (T/Tr)^m, which scales the emitters' conductance | the same sweep, and an AC run of ve1 and ve8 at the corner's temperature |
+| trim ladder | V_CAL = s (V0(T) + sum of b_k V_k(T)), each V a cubic in T, s = -1 when TRIM[7] is set | the same sweep at word zero, each bit alone and -127 |
+| integrators | x + Q/Cint with the virtual ground at Vos - out/A, out = A/(A+1) (x + Vos), A and Vos quadratic in T | each OTA in a gain-of-10 amplifier of 1 and 10 GOhm, driven to +-5 mV |
+| sampling | Q = sum of C (V at the end of phi2 - V at the end of phi1) over the bottom plates, each core node shared with the plates that join it and settled with its conductance | the capacitance of every cap_mim_m3_1 of sc_network with its mismatch draw |
+| chop | both states negated when chop_r changes, node order inverted, comparator inputs exchanged one clock later | the phase generator's registers |
+| quantizer | BS = 1 when the CIFF sum, negated while the inputs are exchanged, is above the latch offset | a bisection of the StrongARM at vcm |
+| reading | the 256-clock sinc2 mean (`model/sinc2_mean.sv`), which the benches check against the project's own sinc2 mean | |
+
+`leitho/blocks.py` writes and runs the three ngspice sessions, and `leitho/model_params.py` fits them and
+writes `model_params.svh`, which the model includes. A fit that leaves more than 50 uV on VBE, 5 uV on
+dVBE or 10 uV on a ladder segment stops the bench. Every bench that uses the model runs its own block
+simulations, so nothing is shared between benches or cached.
+
+| bench | what it runs | figures |
+|---|---|---|
+| model_trim | the production trim at 30 C through `rtl/trim_controller.sv` around the model, then readings from -40 to 105 C in 5 C steps with the word on FUSE and with word zero, at every corner over 20 seeds | error_after_c and error_before_c (worst with its sign), code_margin, word |
+| model_supply | block simulations at 1.62 and 1.98 V, the trim on the 1.62 V blocks, and a reading at 27 C with each and the word held | shift_c |
+| sensor | the model read over the same 256-clock window as the transistor run, with the same reset and chop | agreement_c, model_mu |
+| core_loading | the model's core voltages at the end of each phase against a 12-clock transistor run of the whole sensor | sampled_dvbe_error_uv, sampled_vbe_error_uv |
+| trim_logic | the controller's self-checking bench around the model | failures, unknown_outputs |
+
+`make trim TEMP=30 TARGET=<code>` runs the production trim on the model with the typical corner's block
+parameters and prints the word and the count that it reached with that word. A temperature outside -40
+to 105 C, or a target that is not a whole number from 0 to 8192, stops it with a message and exit code 2.
+
+```
+$ make trim TEMP=30 TARGET=3759
+trimming at 30 C toward count 3759 (the reading fit puts 30 C at 3759)
+trim word = 130 (0x82, signed -2)
+count = 3759 of target 3759
+```
 
 ## Results
 
@@ -274,6 +317,7 @@ commit.
 |---|---|
 | `circuit/` | one subcircuit a block, and the parents `modulator.spice` and `leitho.spice` |
 | `rtl/` | the trim controller, and its benches in `rtl/tb/` |
+| `model/` | the real-number model, its sinc2 mean and its testbench |
 | `flow/` | the trim controller's ORFS configuration and constraints, the bench script `run.sh` and `timing.tcl` |
 | `layout/` | the gdstk script that draws the bipolar core, and the script that renders it |
 | `benches/` | ngspice decks, the sensor's command bench `sensor.py`, and `studies.toml`, the configuration of the crossing and mismatch studies |
