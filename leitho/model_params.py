@@ -10,7 +10,7 @@ CAPACITOR_GROUPS = ("ptat", "vbe", "cal", "int1", "smp2", "int2", "sum1", "sum2"
 # worst fit residuals that a sample may leave, V
 VBE_RESIDUAL = 50e-6
 DVBE_RESIDUAL = 5e-6
-LADDER_RESIDUAL = 10e-6
+LADDER_RESIDUAL = 1 / 40     # of the smallest segment's voltage, the LSB
 
 
 def thermal_voltage(temp):
@@ -63,8 +63,9 @@ def fit(blocks):
 
     ladder = [("ladder_zero", blocks.vcal_zero)] + [(f"ladder_bit{k}", row) for k, row in enumerate(blocks.vcal_bits)]
     worst = 0.0
+    lsb = float(np.min(np.abs(blocks.vcal_bits[0])))
     for name, values in ladder:
-        coefficients, residual = least_squares(cubic_terms(blocks.ladder_temp), values, LADDER_RESIDUAL, name)
+        coefficients, residual = least_squares(cubic_terms(blocks.ladder_temp), values, LADDER_RESIDUAL * lsb, name)
         for order, value in enumerate(coefficients):
             params[f"{name}_c{order}"] = value
         worst = max(worst, residual)

@@ -188,3 +188,13 @@ def test_make_trim_arguments():
             trim.parse_target(bad)
     assert trim.main(["--check", "30", "8193"]) == 2
     assert trim.main(["--check", "200", "100"]) == 2
+
+
+def test_ladder_fit_is_judged_against_the_lsb():
+    found = known_blocks()
+    lsb = float(np.min(found.vcal_bits[0]))
+    found.vcal_bits[6, 2] += 0.005 * lsb
+    model_params.fit(found)
+    found.vcal_bits[6, 2] += 0.2 * lsb
+    with pytest.raises(ValueError, match="ladder_bit6"):
+        model_params.fit(found)

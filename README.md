@@ -109,7 +109,7 @@ simulations of the same corner and mismatch sample.
 
 `leitho/blocks.py` writes and runs the three ngspice sessions, and `leitho/model_params.py` fits them and
 writes `model_params.svh`, which the model includes. A fit that leaves more than 50 uV on VBE, 5 uV on
-dVBE or 10 uV on a ladder segment stops the bench. Every bench that uses the model runs its own block
+dVBE or a fortieth of the LSB on a ladder segment stops the bench. Every bench that uses the model runs its own block
 simulations, so nothing is shared between benches or cached.
 
 | bench | what it runs | figures |

@@ -59,7 +59,7 @@ circuit departs from the architecture, and why.
 - **OTA gain of 32 dB.** The first gain bench closed each OTA in a gain-of-10 amplifier of 100 kOhm and 1 MOhm, which loads the folded cascode's output far below its own resistance. With 1 GOhm and 10 GOhm the bench gives 73 dB at typical, in line with the 65 dB loop gain of ota1_ac at a feedback factor near one half.
 - **Polarity switch that never switched.** The block sweep named the sign bit's parameter sgn, which is also ngspice's sign function, and the word -127 gave +51 mV. The parameter is now called polarity, and the fit checks that -127 gives the negative of the sum of its segments.
 - **dVBE is not PTAT alone.** A fit of Vt ln(n) plus an offset left 20 uV. A term in (T - 27 C) squared takes up the base current and the source pair's ratio, and the fit now leaves under 1 uV.
-- **Ladder fit at slow_cold.** A quadratic in temperature left 10.4 uV on the 64-code segment at slow_cold. Each segment is now a cubic, which leaves under 5 uV.
+- **Ladder fit at slow_cold.** A quadratic in temperature left 10.4 uV on the 64-code segment at slow_cold. Each segment is now a cubic, which leaves under 5 uV, and a fit may leave a fortieth of the LSB, so a ladder that runs at another current is judged on its own scale.
 - **Unknown BS in the model.** The controller's outputs are unknown until its first clock edge in reset, and the model registered that unknown CHOP at its first rising edge, so BS stayed unknown and every count was lost. The model's testbench now drives the macro's pins itself until the controller is out of reset.
 - **Block sessions of 52 s.** One ngspice session with the sampling network, the latch and the sweeps took 52 s a sample, because every DC point solved the whole deck. The sweeps, the capacitors and the latch now run in three sessions, the latch bisects at a 200 ns clock, and a sample takes 16 to 25 s with the model run.
 
