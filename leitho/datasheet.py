@@ -411,8 +411,8 @@ def plot_trim(sweeps, corners, run, path):
         for corner in corners:
             chosen = [sweep for (name, _), sweep in sorted(sweeps.items()) if name == corner]
             for index, sweep in enumerate(chosen):
-                axis.plot(sweep["temp_c"], sweep[key], color=colours.get(corner, "grey"), linewidth=0.7,
-                          alpha=0.6, label=corner if index == 0 else None)
+                axis.plot(sweep["temp_c"], sweep[key], color=colours.get(corner, "grey"), linewidth=0.6,
+                          label=corner if index == 0 else None)
         axis.set_title(f"error {title}", fontsize=9)
         axis.set_xlabel("die temperature (C)", fontsize=8)
         axis.grid(alpha=0.3)
@@ -422,7 +422,8 @@ def plot_trim(sweeps, corners, run, path):
     axes[0].set_ylabel("reading less temperature (C)", fontsize=8)
     axes[0].legend(fontsize=7)
     figure.suptitle(run.replace("`", ""), fontsize=8)
-    return save(figure, plt, path)
+    # 60 curves a panel, so a lower resolution keeps the picture small
+    return save(figure, plt, path, dpi=72)
 
 
 def plot_loop(loops, corners, run, path):
@@ -451,11 +452,11 @@ def plot_loop(loops, corners, run, path):
     return save(figure, plt, path)
 
 
-def save(figure, plt, path):
+def save(figure, plt, path, dpi=90):
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
     figure.tight_layout()
-    figure.savefig(path, dpi=90)
+    figure.savefig(path, dpi=dpi)
     plt.close(figure)
     size = path.stat().st_size
     if size > LARGEST_PLOT:

@@ -7,6 +7,11 @@ T = A·mu + B. V_CAL comes from a seven-segment binary-weighted res_high_po ladd
 fed by a copy of the PTAT current, so one trim at 30 C removes the spread of VBE. The macro runs from
 1.62 to 1.98 V with a 1 MHz clock.
 
+A SystemVerilog trim controller runs the production trim outside the macro and leaves the chosen word on
+its fuse pins. A real-number SystemVerilog model of the macro, whose parameters come from block
+simulations at each corner and mismatch sample, carries the records that are too long for the transistor
+benches: the trim at 30 C and the sweep from -40 to 105 C after it, over three corners and 20 seeds.
+
 ## Block diagram
 
 ```
@@ -133,15 +138,25 @@ count = 3759 of target 3759
 
 ## Results
 
-Each figure comes from the `signoff run signoff/leitho.toml` of one `.ci/run` on commit e44dbc3, in a
-fresh clone with an empty HOME, which ended `SIGNOFF OPEN` with 18 of 27 spec items met and the planted
-fault caught. The sensor rows agree to the last digit with `make corners` on commit 6857212
-(`runs/corners.txt`). Every analog block is simulated as transistors from its schematic with junction
+Each figure comes from the `signoff run signoff/leitho.toml` of one `.ci/run` on commit e311d1a, in a
+fresh clone with an empty HOME, which ended `SIGNOFF PASS` with 29 of 29 spec items met and the three
+planted faults caught. Every analog block is simulated as transistors from its schematic with junction
 areas and estimated wire loads, except the bipolar core, which is simulated from its extracted layout.
-"Not judged" marks a corner that the row does not judge.
+Model rows take their parameters from block simulations of the same corner and seed. "Not judged" marks
+a corner that the row does not judge. `doc/datasheet.md`, which `make datasheet` builds from the same
+run's tables, has every row with its source.
 
 | row | limit | typical | slow_cold | fast_hot | bench |
 |---|---|---|---|---|---|
+| trim_error: error after the 30 C trim, -40 to 105 C, worst of 20 seeds (model) | -3.0 to 3.0 C | -0.41 to +1.03 | -0.19 to +0.99 | -0.59 to +1.11 | model_trim |
+| trim_error_before: the same with word zero (printed) | none | -1.72 to +1.41 | -2.03 to +1.08 | -1.46 to +1.66 | model_trim |
+| trim_code_margin: codes left to the nearer end code, least of 20 seeds (model) | 1 code | 117 | 116 | 119 | model_trim |
+| supply_shift: reading at 27 C, 1.98 V less 1.62 V, word held (model) | -0.3 to 0.3 C | -0.04 | 0 | 0 | model_supply |
+| model_agreement: model less transistors over the same 256-clock window | -1.0 to 1.0 C | -0.29 | 0.00 | -0.55 | sensor |
+| logic_bench and logic_reset: failures and unknown outputs of the controller's benches | 0 | 0, 0 | not judged | not judged | trim_logic |
+| flow_violations, flow_slack_slow, flow_slack_fast: the controller's routed block | 0, 0 ns, 0 ns | 0, 0.606, 0.184 | not judged | not judged | trim_flow |
+| core_loading_dvbe: sampled dVBE, transistors less model (project row) | -50 to 50 uV | 17.7 | 22.6 | 10.5 | core_loading |
+| core_loading_vbe: sampled VBE, transistors less model (project row) | -200 to 200 uV | -12.9 | 11.6 | -23.3 | core_loading |
 | reading_typical: reading less die temperature, trim word zero | -3.0 to 3.0 C at typical | 0.05 | not judged | not judged | sensor |
 | reading_corners: the same before trim | -5.0 to 5.0 C | 0.05 | -0.07 | 0.73 | sensor |
 | supply_current | 40 uA at typical | 37.6 | not judged | not judged | sensor |
@@ -200,16 +215,15 @@ bias_phase_margin_high_supply. The OTA gain rows name only slow_cold; at ff and 
 
 ### Run time
 
-On this machine (8 cores of an AMD EPYC at 2.25 GHz) a 257-clock sensor transient took 833 to 944 s of
-CPU a corner with three runs at once (`signoff sim signoff/leitho.toml sensor` on commit 78ef4d6), and
-1213 to 1295 s with about ten runs at once (`make corners` on commit 6857212). The `.ci/run` of commit e44dbc3
-ran beside `make mismatch` and took 2332 s in all, of which `signoff run signoff/leitho.toml` took 2282 s;
-its sensor runs took 1130 to 1249 s of CPU and 34 to 38 minutes of wall time. An earlier CI run beside
-the studies ran out of the default 30 minutes on the sensor, which now has 45.
+On this machine (8 cores of an AMD EPYC at 2.25 GHz) the `.ci/run` of commit e311d1a took 1569 s, of
+which `signoff run signoff/leitho.toml` took 1536 s with the machine otherwise idle. Its three sensor
+transients took 984 to 1064 s of CPU each, the longest runs of CI, and the 60 model_trim samples 16 to
+25 s each. The sensor bench has 45 minutes before it times out, because a CI run beside the studies
+once ran out of the default 30.
 
-Pending (see `signoff/pending`): trim_error, trim_code_margin, supply_shift and model_agreement wait for
-the real-number model, and the three flow rows wait for the trim controller's OpenROAD flow. The
-sensor's CPU time (sensor_cpu_time) and the behavioural loop's offset case (loop_offset_case) are open.
+Pending (see `signoff/pending`): no row, cell or fault of the specification. Three project finds stay
+listed: the sensor's CPU time (sensor_cpu_time), the behavioural loop's offset case (loop_offset_case),
+and a flip of the simulated swap flip-flop at fast_hot that reltol 1e-4 removes (swap_register_timing).
 
 ## Trim controller flow
 

@@ -63,6 +63,12 @@ circuit departs from the architecture, and why.
 - **Unknown BS in the model.** The controller's outputs are unknown until its first clock edge in reset, and the model registered that unknown CHOP at its first rising edge, so BS stayed unknown and every count was lost. The model's testbench now drives the macro's pins itself until the controller is out of reset.
 - **Block sessions of 52 s.** One ngspice session with the sampling network, the latch and the sweeps took 52 s a sample, because every DC point solved the whole deck. The sweeps, the capacitors and the latch now run in three sessions, the latch bisects at a 200 ns clock, and a sample takes 16 to 25 s with the model run.
 
+## Trim controller and flow
+
+- **Unknown reset_n in the reset test.** The first reset test dropped rst_n at time zero, in the same time step as the controller's first evaluation, and read reset_n as unknown. The bench now drops rst_n at 10 ns, and the reset test still finds an output whose reset is removed.
+- **Slack printed under loose constraints.** A port name in the SDC that matches nothing, or a missing output delay, gives OpenSTA only a warning, and the slack still prints. The flow script now refuses a timing log with an STA warning or a check_setup finding.
+- **Flow pictures too large.** The flow's own routing pictures are 1.1 to 1.3 MB, so `make flow-plot` renders a 640 by 640 picture from the final GDS with KLayout.
+
 ## Reading
 
 - **alpha.** The architecture's hand figure was near 11.3. The sizing script on this core's DC sweeps at the three corners (`python3 -m leitho.alpha`) puts the optimum at 10.69. The PTAT capacitor is 10.75 units, an alpha of 10.76 once the kit's 0.15 um edge growth is counted.
@@ -90,3 +96,5 @@ OTA2's offset is not inverted by the plate swap, so at the chop the first integr
 - **vcm is an LVT NMOS diode at 2.5 uA** (0.55 to 0.60 V over the corners) with 3.3 pF of decoupling, not a fixed 0.6 V.
 - **The chop exchanges the comparator's inputs, not its outputs.** A new leaf cell, input_exchange, crosses the sum and the reference into the StrongARM under the swap register, and the phase generator passes swap and swap_b out in place of its output multiplexers. sc_network gains a ref port, a matched copy of the sum network, so that the comparator compares two equal nodes.
 - **C2s and Cint2 are 3 and 12 units**, twice the first sizes, with c2 still 0.25, to halve the switch charge that acts as an offset of OTA2.
+- **The model runs in Icarus Verilog, not Verilator.** Icarus also runs the controller's reset test, so one simulator serves the model, the controller and their benches.
+- **The model's block simulations are three ngspice sessions:** one sweep deck that holds the bias, core, ladder and both OTAs, one that reads the sampling network's capacitors, and the latch bisection. The OTAs share the sweep deck, because their gain and offset are DC figures of the same temperature sweep.

@@ -1,0 +1,129 @@
+# leitho datasheet
+
+leitho is a trimmed BJT temperature sensor for a SKY130 radio transceiver. It is specified to read the
+die temperature from -40 to 105 C within +-3.0 C after one trim at 30 C, from 1.62 to 1.98 V with a
+1 MHz clock. A PTAT bias drives a 1:8 pnp_05v5 core, and a second-order single-bit CIFF switched-capacitor
+modulator balances the charge of alpha·dVBE against that of VBE + V_CAL, so the mean mu of the
+bitstream BS gives the temperature as T = A·mu + B. V_CAL comes from a binary-weighted res_high_po
+ladder fed by a copy of the PTAT current, and the trim word sets it with its sign.
+
+The trim controller sits beside the macro. During production trim it drives RESET_N, CHOP and TRIM
+from the bitstream, runs an eight-step search of 8,192-clock counts toward the code that the tester
+writes for its known temperature, and leaves the best word on its fuse pins.
+
+## Pins
+
+The macro has these pins.
+
+| pin | direction | function |
+|---|---|---|
+| VDD, VSS | supply | 1.62 to 1.98 V |
+| CLK | in | 1 MHz clock, phi1 while high and phi2 while low |
+| RESET_N | in | held low for one clock to clear both integrators before a reading |
+| CHOP | in | toggled at the middle of a reading |
+| TRIM[6:0] | in | trim magnitude |
+| TRIM[7] | in | trim sign, which exchanges the calibration nodes |
+| BS | out | bitstream, 1 when the VBE and calibration branch is selected |
+
+The trim controller has these pins.
+
+| pin | direction | function |
+|---|---|---|
+| clk | in | the macro's 1 MHz clock |
+| rst_n | in | asynchronous reset, active low |
+| start | in | starts a trim |
+| target[13:0] | in | count that the tester writes for its known temperature, round(8192·(T - B)/A) |
+| bs | in | the macro's bitstream |
+| chop | out | drives CHOP |
+| reset_n | out | drives RESET_N |
+| trim[7:0] | out | drives TRIM during the search |
+| fuse[7:0] | out | the tested word whose count came nearest the target |
+| done | out | asserted when the search has ended |
+| error | out | asserted when the target is above 8192, with the trim word left at zero |
+
+## Operating conditions
+
+Every row is judged at these corners unless its table entry says otherwise.
+
+| corner | process | supply | temperature | resistors and capacitors |
+|---|---|---|---|---|
+| typical | tt | 1.8 V | 27 C | nominal |
+| slow_cold | ss | 1.62 V | -40 C | high |
+| fast_hot | ff | 1.98 V | 105 C | low |
+
+## Results
+
+Every figure below is taken from the tables that `signoff run` left for each configuration. The run column names the commit that the run was made on. The source column says whether the figure comes from the model, the schematic or the extracted layout. "Pending" marks a row that is listed in signoff/pending, and "not judged" a corner that the row does not judge.
+
+### leitho
+
+`signoff run signoff/leitho.toml` of commit e311d1a ended SIGNOFF PASS.
+
+| row | limit | typical | slow_cold | fast_hot | status | source | run |
+|---|---|---|---|---|---|---|---|
+| `trim_error`: reading error from -40 to 105 C after one trim at 30 C, worst of the sweep with its sign (model) | -3 to 3 C | -0.4057 to 1.028 (20 samples) | -0.1949 to 0.9864 (20 samples) | -0.5878 to 1.112 (20 samples) | pass | model | e311d1a |
+| `trim_error_before`: the same sweep with the trim word at zero, printed beside trim_error (model) | none | -1.722 to 1.406 (20 samples) | -2.025 to 1.079 (20 samples) | -1.463 to 1.658 (20 samples) | printed (stretch) | model | e311d1a |
+| `trim_error_stretch`: stretch: error after trim within 1.5 C (model) | -1.5 to 1.5 C | -0.4057 to 1.028 (20 samples) | -0.1949 to 0.9864 (20 samples) | -0.5878 to 1.112 (20 samples) | pass (stretch) | model | e311d1a |
+| `trim_code_margin`: codes between the trim word that the search leaves and the nearer end code, +127 or -127 (model) | at least 1 codes | 117 to 127 (20 samples) | 116 to 127 (20 samples) | 119 to 127 (20 samples) | pass | model | e311d1a |
+| `dvbe_mismatch`: sigma of the 1:8 core's dVBE at 27 C over mismatch, so that 3 sigma stays within 0.5 mV (extracted core) | at most 0.1666 mV | 0.1119 (sigma of 30) | not judged | not judged | pass | extracted layout | e311d1a |
+| `ota1_gain`: DC loop gain of the first integrator's OTA with its capacitors | at least 60 dB | not judged | 64.88 | not judged | pass | schematic, with the extracted bipolar_core | e311d1a |
+| `ota1_phase_margin`: phase margin of the first integrator's loop with its capacitors, the worse of the phi1 and phi2 setups, at every corner | at least 55 deg | 64.33 | 63.16 | 64.42 | pass | schematic, with the extracted bipolar_core | e311d1a |
+| `ota2_gain`: DC loop gain of the second integrator's OTA with its capacitors | at least 60 dB | not judged | 69.46 | not judged | pass | schematic, with the extracted bipolar_core | e311d1a |
+| `ota2_phase_margin`: phase margin of the second integrator's loop with its capacitors, the worse of the phi1 and phi2 setups, at every corner | at least 55 deg | 59.31 | 57.85 | 59.23 | pass | schematic, with the extracted bipolar_core | e311d1a |
+| `latch_resolve`: clock edge to a valid SR latch output for a 1 mV input of either sign, worst of both | at most 20 ns | not judged | 1.283 | not judged | pass | schematic | e311d1a |
+| `bias_phase_margin`: phase margin of the PTAT bias amplifier's loop, at every corner | at least 55 deg | 92.14 | 69.81 | 94.32 | pass | schematic | e311d1a |
+| `bias_startup`: PTAT bias current within 1% of its final value, worst of a supply ramp and a start from the zero-current state | at most 50 us | 16.81 | 14.91 | 17.46 | pass | schematic | e311d1a |
+| `supply_shift`: reading at 27 C with 1.98 V less the reading with 1.62 V, trim word held (model) | -0.3 to 0.3 C | -0.0419 | 0 | 0 | pass | model | e311d1a |
+| `reading_typical`: whole sensor on transistors, 256 clocks through a sinc2 window, trim word zero, reading less die temperature | -3 to 3 C | 0.0452 | not judged | not judged | pass | schematic, with the extracted bipolar_core | e311d1a |
+| `reading_corners`: the same run at every corner, before trim, within the range that the trim must correct | -5 to 5 C | 0.0452 | -0.0675 | 0.7348 | pass | schematic, with the extracted bipolar_core | e311d1a |
+| `supply_current`: mean supply current of the whole sensor over the 256-clock run (transistors) | at most 40 uA | 37.6 | not judged | not judged | pass | schematic, with the extracted bipolar_core | e311d1a |
+| `model_agreement`: bitstream mean of the model less that of the transistors over the same 256-clock sinc2 window, in C | -1 to 1 C | -0.2936 | 0 | -0.5453 | pass | schematic, with the extracted bipolar_core | e311d1a |
+| `logic_bench`: self-checking bench of the trim controller around the sensor model | at most 0 failures | 0 | not judged | not judged | pass | configured | e311d1a |
+| `logic_reset`: outputs that are unknown after reset in Icarus | at most 0 outputs | 0 | not judged | not judged | pass | configured | e311d1a |
+| `flow_violations`: detailed-route DRC and antenna violations of the trim controller in the kit's stock OpenROAD flow | at most 0 violations | 0 | not judged | not judged | pass | configured | e311d1a |
+| `flow_slack_slow`: worst setup or hold slack at the slow corner with a 5% derate | at least 0 ns | 0.6058 | not judged | not judged | pass | configured | e311d1a |
+| `flow_slack_fast`: worst setup or hold slack at the fast corner with a 5% derate | at least 0 ns | 0.1841 | not judged | not judged | pass | configured | e311d1a |
+| `trim_polarity`: first integrator's BS = 1 step at trim words +127 and -127 against V_CAL/VBE, CHOP low (transistors) | 0.8 to 1.2 | 1.103 | 1.001 | 1.073 | pass | schematic, with the extracted bipolar_core | e311d1a |
+| `trim_polarity_chopped`: the same with CHOP high, so the calibration capacitor's node order is inverted by the chop (transistors) | 0.8 to 1.2 | 1.001 | 0.9992 | 0.9902 | pass | schematic, with the extracted bipolar_core | e311d1a |
+| `chop_decision`: with CHOP changed at clock 6, the first inverted decision is the one made in clock 6, so the decision held across the boundary is used as it stands (transistors) | exactly 6 clock | 6 | 6 | 6 | pass | schematic | e311d1a |
+| `ota2_offset`: sigma of OTA2's input offset at 27 C over mismatch; its step at the chop moves a 256-clock reading by 0.075 C per mV, which the 8,192-clock trim count does not see, so 3 sigma stays within a 0.3 C budget line (schematic) | at most 1.33 mV | 1.143 (sigma of 30) | not judged | not judged | pass | schematic | e311d1a |
+| `comparator_offset`: sigma of the StrongARM's input offset at vcm over mismatch, both inputs on equal 200 fF nodes; a third of the 20.7 mV that the loop tolerates with the inputs exchanged at the chop, from python3 -m leitho.tolerance (schematic) | at most 6.9 mV | 5.794 (sigma of 30) | not judged | not judged | pass | schematic | e311d1a |
+| `reading_noise_estimate`: rms noise of one 256-clock sinc2 reading, an estimate from .noise of the sampling network and OTA1 that takes the noise as white from clock to clock (schematic) | none | 0.1366 | not judged | not judged | printed (stretch) | schematic, with the extracted bipolar_core | e311d1a |
+| `reading_dc_agreement`: the 256-clock transient reading less the reading that the bias and core's operating point predicts at the same corner and temperature, so that the model's DC figures leave it half of model_agreement's 1.0 C (transistors) | -0.5 to 0.5 C | 0.27 | 0.0438 | 0.3951 | pass | schematic, with the extracted bipolar_core | e311d1a |
+| `bias_phase_margin_high_supply`: the bias loop's phase margin at ss, -40 C and 1.98 V, where a start-up that is not released raised the bias current by 30% and cut the margin to 45 deg (schematic) | at least 55 deg | not judged | 95.79 (vdd=1.98) | not judged | pass | schematic | e311d1a |
+| `core_loading_dvbe`: dVBE that C_PTAT takes from the core at the end of each phase in a 12-clock transistor run less the model's, which settles each phase from its charge sharing; a tenth of the 0.5 mV that an average-current view of the loading predicts, 0.14 C (transistors and model) | -50 to 50 uV | 17.74 | 22.61 | 10.5 | pass | model | e311d1a |
+| `core_loading_vbe`: VBE that Cu takes from ve1 at the end of phi1 in the same run less the model's, 0.05 C (transistors and model) | -200 to 200 uV | -12.89 | 11.58 | -23.26 | pass | model | e311d1a |
+
+### core
+
+`signoff run signoff/core.toml` of commit e311d1a ended SIGNOFF PASS.
+
+| row | limit | typical | slow_cold | fast_hot | status | source | run |
+|---|---|---|---|---|---|---|---|
+| `dvbe_mismatch`: sigma of the 1:8 core's dVBE at 27 C over mismatch on the extracted layout, so that 3 sigma stays within 0.5 mV | at most 0.1666 mV | 0.1119 (sigma of 30) | not judged | not judged | pass | extracted layout | e311d1a |
+
+## Curves
+
+### Error after trim
+
+The error after trim is drawn against die temperature at every corner and mismatch seed, with the error before trim beside it. The curves come from `make model-curves` of commit dbe2538. The limit of +-3.0 C after trim is dashed.
+
+![error after and before trim](plots/trim_error.png)
+
+| corner | runs | worst error before trim (C) | worst error after trim (C) |
+|---|---|---|---|
+| typical | 20 | -1.722 | +1.028 |
+| slow_cold | 20 | -2.025 | +0.986 |
+| fast_hot | 20 | +1.658 | +1.112 |
+
+### First integrator's loop gain
+
+The loop gain of the first integrator is drawn in both phase setups at every corner, from `make loopgain` of commit b2db3dc. The phase margin is 180 deg plus the phase where the gain passes 0 dB.
+
+![first integrator loop gain](plots/ota1_loopgain.png)
+
+### Drawn core
+
+The bipolar core as drawn, from `make layout-plot` of commit fda2690.
+
+![drawn core](plots/bipolar_core.png)
