@@ -129,6 +129,8 @@ simulations, so nothing is shared between benches or cached.
 parameters and prints the word and the count that it reached with that word. A temperature outside -40
 to 105 C, or a target that is not a whole number from 0 to 8192, stops it with a message and exit code 2.
 
+`make trim TEMP=30 TARGET=3759` on commit 1666fcd printed:
+
 ```
 $ make trim TEMP=30 TARGET=3759
 trimming at 30 C toward count 3759 (the reading fit puts 30 C at 3759)

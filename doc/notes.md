@@ -69,6 +69,9 @@ circuit departs from the architecture, and why.
 - **Slack printed under loose constraints.** A port name in the SDC that matches nothing, or a missing output delay, gives OpenSTA only a warning, and the slack still prints. The flow script now refuses a timing log with an STA warning or a check_setup finding.
 - **Flow pictures too large.** The flow's own routing pictures are 1.1 to 1.3 MB, so `make flow-plot` renders a 640 by 640 picture from the final GDS with KLayout.
 
+- **Trim plot over 100 kB.** Sixty translucent curves a panel made `doc/plots/trim_error.png` 105 kB. The curves are now opaque and drawn at 72 dpi, which gives 76 kB.
+- **Collector read the raw trim word.** `make model-curves` refused word 130, because the collector expected a signed word and the bench prints both. It now reads signed_word.
+
 ## Reading
 
 - **alpha.** The architecture's hand figure was near 11.3. The sizing script on this core's DC sweeps at the three corners (`python3 -m leitho.alpha`) puts the optimum at 10.69. The PTAT capacitor is 10.75 units, an alpha of 10.76 once the kit's 0.15 um edge growth is counted.
