@@ -22,10 +22,10 @@ xq9 vss vss e8 sky130_fd_pr__pnp_05v5_W3p40L3p40
 
 * error amplifier
 xat tail pbias vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=16 as=2.32 ad=2.32 ps=16.58 pd=16.58   ; half a unit, 1.25 uA tail
-xa1 loop_o eb tail vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 as=5.8 ad=5.8 ps=40.58 pd=40.58   ; wide LVT pair keeps the tail above 0.18 V at 0.83 V input, 1.62 V
-xa2 am ea tail vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 as=5.8 ad=5.8 ps=40.58 pd=40.58
-xa3 am am vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58
-xa4 loop_o am vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xa1 loop_o eb tail vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=4 as=23.2 ad=23.2 ps=160.58 pd=160.58   ; 320 um2 a side, so its offset against the 54 mV across R leaves the bias current 2% sigma; W/L 20 keeps the tail at 0.15 V at 0.82 V input, 1.62 V
+xa2 am ea tail vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=4 as=23.2 ad=23.2 ps=160.58 pd=160.58
+xa3 am am vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 as=1.16 ad=1.16 ps=8.58 pd=8.58   ; 32 um2 keeps the load's share of the offset below the pair's
+xa4 loop_o am vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 as=1.16 ad=1.16 ps=8.58 pd=8.58
 xcc1 vdd lz vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=20 as=5.8 ad=5.8 ps=40.58 pd=40.58   ; 3 x 3.5 pF gate capacitors set the dominant pole
 xcc2 vdd lz vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=20 as=5.8 ad=5.8 ps=40.58 pd=40.58
 xcc3 vdd lz vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=20 as=5.8 ad=5.8 ps=40.58 pd=40.58
