@@ -5,6 +5,7 @@
 module tb_model;
 
   localparam int TRIM_CLOCKS = 8 * 8193 + 64;
+  localparam int LONG_CLOCKS = 8192;
 
   logic clk = 1'b0;
   always #500 clk = ~clk;
@@ -28,18 +29,21 @@ module tb_model;
   assign trim = bench ? bench_trim : controller_trim;
 
   logic clear = 1'b1;
-  logic full;
-  real mean;
+  logic full, long_full;
+  real mean, long_mean;
 
   trim_controller controller (.clk, .rst_n, .start, .target, .bs, .chop(controller_chop),
                               .reset_n(controller_reset_n), .trim(controller_trim), .fuse, .done, .error);
   leitho_model model (.clk, .reset_n, .chop, .trim, .bs);
   sinc2_mean #(.LENGTH(256)) window (.clk, .clear, .bs, .mean, .full);
+  sinc2_mean #(.LENGTH(LONG_CLOCKS)) long_window (.clk, .clear, .bs, .mean(long_mean), .full(long_full));
 
-  // one reading: a reset clock, then 256 clocks with CHOP raised for the second 128
+  // one reading: a reset clock, then 256 (or LONG_CLOCKS) clocks with CHOP raised for the second half
   // The bench's pins change on the falling edge, half a clock from the macro's registers.
-  task automatic reading(input real temp, input logic [7:0] word, input string label);
+  task automatic reading(input real temp, input logic [7:0] word, input string label, input bit long = 1'b0);
     string bits;
+    int clocks;
+    clocks = long ? LONG_CLOCKS : 256;
     @(negedge clk);
     model.temp_c = temp;
     bench_trim = word;
@@ -51,14 +55,14 @@ module tb_model;
     @(posedge clk);
     clear = 1'b0;
     bits = "";
-    for (int k = 0; k < 256; k++) begin
+    for (int k = 0; k < clocks; k++) begin
       @(negedge clk);
       bits = {bits, bs ? "1" : "0"};
-      if (k == 127) bench_chop = 1'b1;
+      if (k == clocks / 2 - 1) bench_chop = 1'b1;
     end
     #1;
-    if (!full) $fatal(1, "the sinc2 window did not fill");
-    $display("%s temp_c = %0.3f word = %0d mu = %0.8f bits = %s", label, temp, word, mean, bits);
+    if (!(long ? long_full : full)) $fatal(1, "the sinc2 window did not fill");
+    $display("%s temp_c = %0.3f word = %0d mu = %0.10f bits = %s", label, temp, word, long ? long_mean : mean, bits);
   endtask
 
   // the sensor bench's start: a reset clock, then clocks with CHOP low
@@ -141,7 +145,7 @@ module tb_model;
       if (!$value$plusargs("temp=%f", temp)) $fatal(1, "+nodes needs +temp");
       trace_nodes(temp, code);
     end else if ($value$plusargs("temp=%f", temp)) begin
-      reading(temp, word[7:0], "reading");
+      reading(temp, word[7:0], "reading", $test$plusargs("long"));
     end else if ($value$plusargs("low=%f", low) && $value$plusargs("high=%f", high)
                  && $value$plusargs("step=%f", step)) begin
       for (temp = low; temp <= high + 1e-6; temp += step) begin
