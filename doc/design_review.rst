@@ -213,3 +213,40 @@ run.
        +0.42 C. A longer mirror and a larger input pair bring it to 1.14 mV against 1.33 mV. loop_offset_case stays listed: exchanging the comparator's inputs does not move it,
        because its 0.31 C comes from OTA1's offset with a 0.2 V random start.
      - Rows comparator_offset and ota2_offset; signoff/pending (loop_offset_case).
+
+Fourth review
+-------------
+
+These cases were found by reading the model's benches and the recorded mismatch study of the whole
+sensor.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 30 30 28
+
+   * - #
+     - severity
+     - failing case
+     - fix or status
+     - covered by
+   * - 1
+     - medium
+     - model_supply read one 256-clock window at each supply, whose reading steps in about 0.04 C, so
+       two corners printed a shift of exactly 0 C and the row could not see a shift below a step.
+     - Fixed. The model's testbench reads an 8,192-clock sinc2 window with CHOP changed at its middle,
+       and the bench checks the model's mean against the project's own sinc2 mean of the same bits.
+       The shifts are now -0.0045, -0.0058 and +0.0022 C at typical, slow_cold and fast_hot
+       (``signoff sim signoff/leitho.toml model_supply`` of commit e16627c).
+     - Row supply_shift at every corner, and the planted fault on the ladder source's gate, which the
+       row still has to catch.
+   * - 2
+     - medium
+     - The supply current at typical spread from 34.1 to 41.3 uA over 20 seeds (sigma 2.35 uA), and
+       four seeds were above the 40 uA that supply_current holds at the nominal point.
+     - Fixed at the cause. The bias amplifier's input offset (3.61 mV sigma) against the 54 mV across R
+       moved the bias current, and every branch copies it. The amplifier's pair and load were enlarged
+       four times at the same W/L, which gives 1.15 mV and 35.9 to 38.5 uA over 20 seeds
+       (``signoff sim signoff/leitho.toml supply_current --corner typical --samples 20`` of commit
+       100f8f1). The bias loop's phase margin at slow_cold fell from 69.8 to 61.1 degrees.
+     - Project row supply_current_mismatch (worst of 20 seeds at typical, at most 40 uA, from eight
+       clocks of the whole sensor); rows bias_phase_margin and bias_phase_margin_high_supply.

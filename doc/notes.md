@@ -10,6 +10,7 @@ circuit departs from the architecture, and why.
 - **Amplifier driven out of saturation.** A strong-inversion driver (w=0.5 l=8) needed 1.09 V on loop_o, which put the amplifier's output device in triode, and the loop gain fell to 10 dB. The driver is now four times the amplifier's load diode at four times its current, so loop_o sits at the diode's voltage. This also removed a 2.5 mV systematic offset: the voltage across R went from 51.7 mV to 54.8 mV at typical, against 54.5 mV for kT/q ln 8.
 - **Start-up took over 100 us and failed at slow_cold.** The first start-up branch pulled pbias down and let go at 2% of the bias current. The loop then crept up, because the amplifier's tail current, itself a copy of the tiny bias current, had to charge the 10 pF compensation capacitor. The start-up now lifts the driver gate through an NMOS follower and lets go above about a third of the bias current. The worst settling is now 17.5 us (`bias_startup`, all three corners).
 - **Start-up held on at ss, -40 C and 1.98 V.** `make crossings` found the bias loop's phase margin at 45 degrees there. The start-up's weak pull-up is strongest at the highest supply and the coldest ss corner, and the half-size release device (w=0.5) could not pull sg down, so the follower kept feeding loop_o. The unit current was 2.31 uA against 1.78 uA, and the voltage across R 55.1 mV against 42.5 mV. The release device is now a full copy of the nbias diode (w=1 l=4), which gives 1.785 uA, 42.6 mV and 96 degrees there, and a start-up of 19.1 us (`signoff sim signoff/leitho.toml bias_loop bias_startup --corner slow_cold --at vdd=1.98`). The case is kept as the project row bias_phase_margin_high_supply.
+- **Supply current spread of 6% over mismatch.** `make mismatch` of commit e44dbc3 gave 34.1 to 41.3 uA (sigma 2.35 uA) at typical, four seeds above 40 uA. An operating-point deck of the bias, core, ladder and both OTAs over the same 20 seeds (not kept) gave the same sigma, with the bias amplifier's input offset at 3.61 mV sigma and the voltage across R from 49.7 to 60.7 mV. Every branch is a copy of the bias current, so the whole supply followed the offset against the 54 mV of dVBE. The pair is now w=80 l=4 (from w=20 l=1, the same W/L, so the tail keeps its headroom) and its NMOS load w=4 l=8 (from w=2 l=4), which gives 1.15 mV, 52.6 to 56.1 mV across R, and 35.9 to 38.5 uA over eight clocks of the whole sensor (`signoff sim signoff/leitho.toml supply_current --corner typical --samples 20` of commit 100f8f1). The larger gate capacitance on the emitters cut the bias loop's phase margin at slow_cold from 69.8 to 61.1 degrees. A w=80 l=2 pair kept 62.8 degrees but gave 1.36 mV, so the longer pair was kept. The case is held by the project row supply_current_mismatch.
 - **ncasc equal to nbias.** The first cascode-gate diode was an LVT device, whose lower threshold cancelled its smaller W/L. It is now a regular nfet_01v8 of w=0.42 l=8, which puts ncasc about 0.2 V above nbias.
 - **pcasc too low.** A pcasc diode of w=0.42 l=20 left 0.75 V across the unit source and too little for the cascode at slow_cold. It is now w=0.6 l=16.
 
