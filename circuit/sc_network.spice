@@ -135,15 +135,4 @@ xn_bb2x bb2 phi2 vcm vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2
 xp_bb2x bb2 phi2_b vcm vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 as=0.58 ad=0.58 ps=4.58 pd=4.58
 xn_refr ref phi1a vcm vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xp_refr ref phi1a_b vcm vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 as=0.58 ad=0.58 ps=4.58 pd=4.58
-
-* wire estimates
-cw_top1 top1 vss 15f   ; wire estimate
-cw_vg1 vg1 vss 5f   ; wire estimate
-cw_x1 x1 vss 15f   ; wire estimate
-cw_top2 top2 vss 5f   ; wire estimate
-cw_vg2 vg2 vss 5f   ; wire estimate
-cw_x2 x2 vss 10f   ; wire estimate
-cw_sum sum vss 10f   ; wire estimate
-cw_ref ref vss 10f   ; wire estimate
-cw_bp bp vss 10f   ; wire estimate
 .ends

@@ -112,12 +112,6 @@ def netlist():
     out.append("* The latch decides after phi2 has opened, while both nodes float. Their kickback and switch")
     out.append("* charge are then common mode, which the stiff vcm net alone left as up to 0.12 V of offset.")
     out += summing_node("ref", "bb", ("vcm", "vcm"))
-    out.append("")
-
-    out.append("* wire estimates")
-    for net, farads in (("top1", "15f"), ("vg1", "5f"), ("x1", "15f"), ("top2", "5f"),
-                        ("vg2", "5f"), ("x2", "10f"), ("sum", "10f"), ("ref", "10f"), ("bp", "10f")):
-        out.append(f"cw_{net} {net} vss {farads}   ; wire estimate")
     out.append(".ends")
     return "\n".join(out) + "\n"
 
