@@ -19,8 +19,26 @@ SETTINGS = [("zero_up", {}, 1, TEMPS), ("zero_down", {}, -1, LADDER_TEMPS), ("la
 SETTINGS += [(f"bit{k}", {f"b{k}": 1}, 0, LADDER_TEMPS) for k in range(BITS)]
 SETTINGS += [("negative", {**{f"b{k}": 1 for k in range(BITS)}, "polarity": 1}, 0, LADDER_TEMPS)]
 
-# capacitor groups of sc_network, by instance prefix, and how many instances each has
-CAPACITORS = {"ptat": 11, "vbe": 1, "cal": 1, "int1": 9, "smp2": 3, "int2": 12, "sum1": 2, "sum2": 3}
+# capacitor groups of sc_network, each read as the charge that it moves from a stepped port into a
+# held node. Every plate is driven as in phi2 (BS = 0, swap0), so that no plate floats and passes
+# on the charge of its neighbours.
+PHASE_ON = ("phi2", "phi2a", "ptat_1", "vbe_1", "swap0")
+CHARGE_SETUPS = {
+    "ptat": ("ve8", "vg1"),
+    "vbe": ("ve1", "vg1"),
+    "cal": ("cal_p", "vg1"),
+    "int1": ("x1", "vg1"),
+    "smp2": ("vcm", "vg2"),
+    "int2": ("x2", "vg2"),
+    "sum1": ("x1", "sum"),
+    "sum2": ("x2", "sum"),
+}
+SWITCH_PINS = ("phi1 phi1_b phi1a phi1a_b phi2 phi2_b phi2a phi2a_b ptat_1 ptat_1_b ptat_2 ptat_2_b "
+               "vbe_1 vbe_1_b vbe_2 vbe_2_b swap0 swap0_b swap1 swap1_b rst rst_b").split()
+CHARGE_FREQUENCY = 100e3   # far below the switches' corner, so the reading is the settled charge
+# port levels near their operating points, V
+PORT_LEVELS = {"ve1": 0.70, "ve8": 0.64, "cal_p": 0.66, "cal_n": 0.64, "vcm": 0.6, "x1": 0.6, "x2": 0.6}
+HELD = ("vg1", "vg2", "sum", "ref")
 
 
 @dataclass
@@ -130,26 +148,45 @@ def sweep_deck(header, netlist, vdd, name):
 
 
 def capacitor_deck(header, netlist, vdd):
-    """Every capacitor of the sampling network, switches open."""
-    switch_pins = ("phi1 phi1_b phi1a phi1a_b phi2 phi2_b phi2a phi2a_b ptat_1 ptat_1_b ptat_2 ptat_2_b "
-                   "vbe_1 vbe_1_b vbe_2 vbe_2_b swap0 swap0_b swap1 swap1_b rst rst_b")
-    off_pins = " ".join("vdd" if pin.endswith("_b") else "0" for pin in switch_pins.split())
+    """Charge that each capacitor group moves for a 1 V step on its port, with the switches as in phi2."""
+    pins = " ".join(SWITCH_PINS)
     lines = [
-        "* model capacitors",
+        "* model capacitors as moved charge",
         f".include {header}",
         f".include {netlist}",
         "",
         *supply(vdd),
-        "vcm vcm 0 0.6",
-        f"xsc vdd 0 0 0 0 0 vcm 0 0 0 0 0 0 {off_pins} sc_network",
+        "",
+        "* ports through their source impedance, virtual grounds held at vcm",
+    ]
+    for port, level in PORT_LEVELS.items():
+        lines += [f"v{port} {port}_src 0 dc {level} ac 0", f"r{port} {port}_src {port} 1k"]
+    for node in HELD:
+        lines.append(f"v{node} {node} 0 dc {PORT_LEVELS['vcm']}")
+    lines += ["", "* switch gates as in phi2"]
+    for pin in SWITCH_PINS:
+        on = pin in PHASE_ON or (pin.endswith("_b") and pin[:-2] not in PHASE_ON)
+        lines += [f"v{pin} {pin}_src 0 dc {vdd if on else 0:g}", f"r{pin} {pin}_src {pin} 1k"]
+    lines += [
+        "",
+        f"xsc vdd 0 ve1 ve8 cal_p cal_n vcm vg1 x1 vg2 x2 sum ref {pins} sc_network",
         "",
         ".control",
         "set num_threads=1",
-        "op",
+        "set numdgt=10",
     ]
-    for group, count in CAPACITORS.items():
-        for k in range(count):
-            lines.append(f"print @c.xsc.xc_{group}{k}.c1[capacitance]")
+    ports = dict.fromkeys(port for port, _ in CHARGE_SETUPS.values())
+    for port in ports:
+        lines += [
+            f"* step {port}",
+            f"alter @v{port}[acmag] = 1",
+            f"ac lin 1 {CHARGE_FREQUENCY:g} {CHARGE_FREQUENCY:g}",
+        ]
+        for group, (stepped, held) in CHARGE_SETUPS.items():
+            if stepped == port:
+                lines += [f"let charge = imag(i(v{held})/v({port}))/(2*pi*{CHARGE_FREQUENCY:g})",
+                          f"echo \"cap_{group} = $&charge\""]
+        lines += ["destroy all", f"alter @v{port}[acmag] = 0"]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -250,24 +287,36 @@ def read_table(path, names):
 
 
 def read_capacitors(log):
-    """Each capacitor group's total from the printed capacitances."""
-    capacitors = {group: 0.0 for group in CAPACITORS}
-    seen = {group: 0 for group in CAPACITORS}
+    """Each capacitor group's moved charge per volt from the charge deck's log."""
+    capacitors = {}
     for line in log.splitlines():
         text = line.strip()
-        if text.startswith("@c.xsc.xc_") and "=" in text:
-            name, value = (part.strip() for part in text.split("=", 1))
-            instance = name.split(".")[2][3:]
-            group = next((group for group, count in CAPACITORS.items() if instance.startswith(group)
-                          and instance[len(group):].isdigit() and int(instance[len(group):]) < count), None)
-            if group is None:
-                raise ValueError(f"unknown capacitor line {line!r}")
-            capacitors[group] += float(value)
-            seen[group] += 1
-    short = [group for group, count in CAPACITORS.items() if seen[group] != count]
+        if not text.startswith("cap_"):
+            continue
+        name, _, value = text.partition("=")
+        group = name.strip()[4:]
+        if group not in CHARGE_SETUPS:
+            raise ValueError(f"unknown capacitor line {line!r}")
+        try:
+            capacitors[group] = float(value)
+        except ValueError:
+            raise ValueError(f"capacitor line {line!r} has no number") from None
+        if not capacitors[group] > 0:
+            raise ValueError(f"capacitor group {group} moved {capacitors[group]} F, not a positive charge")
+    short = [group for group in CHARGE_SETUPS if group not in capacitors]
     if short:
         raise ValueError(f"the log lacks capacitors of {', '.join(short)}")
     return capacitors
+
+
+def alpha_error(extracted, schematic):
+    """C_PTAT/Cu of the drawn network less that of the schematic, from two capacitor readings."""
+    ratios = []
+    for reading in (extracted, schematic):
+        if not (reading.get("ptat", 0) > 0 and reading.get("vbe", 0) > 0):
+            raise ValueError(f"a reading lacks a positive ptat or vbe charge: {reading}")
+        ratios.append(reading["ptat"] / reading["vbe"])
+    return ratios[0], ratios[1], ratios[0] - ratios[1]
 
 
 def read_latch(log):

@@ -63,19 +63,80 @@ def test_header_writes_every_parameter_once():
     assert "localparam real VBE_VG0 = 1.15" in text
 
 
-def test_read_capacitors_sums_each_group():
-    lines = [f"@c.xsc.xc_{group}{k}.c1[capacitance] = {k + 1}e-15"
-             for group, count in blocks.CAPACITORS.items() for k in range(count)]
+def test_read_capacitors_reads_each_group():
+    lines = ["ngspice banner"] + [f"cap_{group} = {k + 1}e-15" for k, group in enumerate(blocks.CHARGE_SETUPS)]
     found = blocks.read_capacitors("\n".join(lines))
-    assert found["int1"] == pytest.approx(sum(range(1, 10)) * 1e-15)
-    assert found["vbe"] == pytest.approx(1e-15)
+    assert found["ptat"] == pytest.approx(1e-15)
+    assert found["sum2"] == pytest.approx(8e-15)
 
 
-def test_read_capacitors_fails_on_a_missing_capacitor():
-    lines = [f"@c.xsc.xc_{group}{k}.c1[capacitance] = 1e-15"
-             for group, count in blocks.CAPACITORS.items() for k in range(count)]
+def test_read_capacitors_fails_on_a_missing_or_garbled_group():
+    lines = [f"cap_{group} = 1e-15" for group in blocks.CHARGE_SETUPS]
     with pytest.raises(ValueError, match="ptat"):
         blocks.read_capacitors("\n".join(lines[1:]))
+    with pytest.raises(ValueError, match="no number"):
+        blocks.read_capacitors("\n".join(["cap_ptat = nan(ind)x"] + lines[1:]))
+    with pytest.raises(ValueError, match="positive"):
+        blocks.read_capacitors("\n".join(["cap_ptat = -4e-13"] + lines[1:]))
+    with pytest.raises(ValueError, match="unknown"):
+        blocks.read_capacitors("\n".join(lines + ["cap_ptta = 1e-15"]))
+
+
+def test_alpha_error_of_known_ratios():
+    drawn, schematic, error = blocks.alpha_error({"ptat": 432e-15, "vbe": 40e-15}, {"ptat": 430e-15, "vbe": 40e-15})
+    assert drawn == pytest.approx(10.8)
+    assert schematic == pytest.approx(10.75)
+    assert error == pytest.approx(0.05)
+    _, _, error = blocks.alpha_error({"ptat": 430e-15, "vbe": 40e-15}, {"ptat": 432e-15, "vbe": 40e-15})
+    assert error == pytest.approx(-0.05)
+
+
+def test_alpha_error_refuses_a_missing_charge():
+    with pytest.raises(ValueError):
+        blocks.alpha_error({"ptat": 430e-15}, {"ptat": 430e-15, "vbe": 40e-15})
+    with pytest.raises(ValueError):
+        blocks.alpha_error({"ptat": 430e-15, "vbe": 0.0}, {"ptat": 430e-15, "vbe": 40e-15})
+
+
+# stand-in network: one capacitor a group, and resistors for the switches that phi2 closes
+KNOWN_CHARGES = {"ptat": 430e-15, "vbe": 40e-15, "cal": 41e-15, "int1": 360e-15, "smp2": 120e-15,
+                 "int2": 480e-15, "sum1": 60e-15, "sum2": 120e-15}
+STAND_IN = """.subckt sc_network vdd vss ve1 ve8 cal_p cal_n vcm vg1 x1 vg2 x2 sum ref phi1 phi1_b phi1a phi1a_b
++ phi2 phi2_b phi2a phi2a_b ptat_1 ptat_1_b ptat_2 ptat_2_b vbe_1 vbe_1_b vbe_2 vbe_2_b swap0 swap0_b
++ swap1 swap1_b rst rst_b
+cptat top1 bp 430f
+cvbe top1 bv 40f
+ccal top1 bc 41f
+cint1 a1 b1 360f
+csmp2 top2 bs2 120f
+cint2 a2 b2 480f
+csum1 sum ba1 60f
+csum2 sum ba2 120f
+r1 bp ve8 2k
+r2 bv ve1 2k
+r3 bc cal_p 2k
+r4 top1 vg1 2k
+r5 a1 vg1 2k
+r6 b1 x1 2k
+r7 bs2 vcm 2k
+r8 top2 vg2 2k
+r9 a2 vg2 2k
+r10 b2 x2 2k
+r11 ba1 x1 2k
+r12 ba2 x2 2k
+.ends
+"""
+
+
+def test_capacitor_deck_reads_a_known_network(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text("* no models\n")
+    netlist = tmp_path / "stand_in.spice"
+    netlist.write_text(STAND_IN)
+    log = blocks.run_session(tmp_path, "charges", blocks.capacitor_deck(header, netlist, 1.8))
+    found = blocks.read_capacitors(log)
+    for group, value in KNOWN_CHARGES.items():
+        assert found[group] == pytest.approx(value, rel=1e-4), group
 
 
 def test_read_latch():
