@@ -107,7 +107,7 @@ simulations of the same corner and mismatch sample.
 | bias | I(T) = I(Tr) (T/Tr)^m, which scales the emitters' conductance | the same sweep, and an AC run of ve1 and ve8 at the corner's temperature |
 | trim ladder | V_CAL = s (V0(T) + sum of b_k V_k(T)), each V a cubic in T, s = -1 when TRIM[7] is set | the same sweep at word zero, each bit alone and -127 |
 | integrators | x + Q/Cint with the virtual ground at Vos - out/A, out = A/(A+1) (x + Vos), A and Vos quadratic in T | each OTA in a gain-of-10 amplifier of 1 and 10 GOhm, driven to +-5 mV |
-| sampling | Q = sum of C (V at the end of phi2 - V at the end of phi1) over the bottom plates, each core node shared with the plates that join it and settled with its conductance | the capacitance of every cap_mim_m3_1 of sc_network with its mismatch draw |
+| sampling | Q = sum of C (V at the end of phi2 - V at the end of phi1) over the bottom plates, each core node shared with the plates that join it and settled with its conductance | the charge that each capacitor group of the extracted sc_network moves from a stepped port into its held node, every plate driven as in phi2, with its mismatch draw |
 | chop | both states negated when chop_r changes, node order inverted, comparator inputs exchanged one clock later | the phase generator's registers |
 | quantizer | BS = 1 when the CIFF sum, negated while the inputs are exchanged, is above the latch offset | a bisection of the StrongARM at vcm |
 | reading | the 256-clock sinc2 mean (`model/sinc2_mean.sv`), which the benches check against the project's own sinc2 mean | |
@@ -193,6 +193,49 @@ nine pnp_05v5_W3p40L3p40 units form a 3x3 common centroid with the ve1 unit in t
 pair and the cascodes sit beside it in interleaved rows with dummies at both ends.
 
 ![drawn core](doc/plots/bipolar_core.png)
+
+### Drawn switched-capacitor network
+
+`layout/sc_network.py` draws the 47 MIM units and 32 transmission gates of sc_network. The array has
+17 columns of three units, in bands that each share one top-plate net (Cint1, the input capacitors,
+C2s, Cint2, the sum and its reference), inside a ring of dummy units whose plates are shorted together
+and tied to vss. In the input band the ten whole C_PTAT units and its 0.75 unit surround the Cu units
+of the VBE and calibration branches, with the VBE unit in the centre. Each bottom plate drops to the
+signal channel on metal2 under the plates, and each top plate is strapped on metal4 on the other side
+of its column. The input band's straps rise to a bus above the ring and come down at the left, so no
+wire of top1 or vg1 crosses or runs beside a wire of bp, bv, bc, ve1, ve8, cal_p or cal_n. The gates
+form one row below the signal channel, with their clock tracks below them.
+
+The row alpha_error holds C_PTAT/Cu of the extracted network against the schematic's at the same
+corner. The command bench sc_ratio (`benches/sc_ratio.py`) runs one deck on each netlist. It drives
+every plate as in phi2, steps ve8, ve1 and the other ports in turn through 1 kOhm, and reads the charge
+that each step moves into the held virtual ground from an AC run at 100 kHz. The model reads its
+capacitors with the same deck. The bound follows from T = A mu + B: dT = A mu (1 - mu) d(alpha)/alpha
+is at most 171.8 C per unit of relative error, so 0.006 of alpha = 10.758 is 0.096 C.
+
+| row | limit | typical | slow_cold | fast_hot | bench |
+|---|---|---|---|---|---|
+| alpha_error: C_PTAT/Cu, extracted less schematic | -0.006 to 0.006 | -0.00054 | -0.00059 | -0.00048 | sc_ratio |
+
+At typical the extracted network moves these charges, in fF for a 1 V step.
+
+| group | schematic | extracted |
+|---|---|---|
+| C_PTAT (ve8 into vg1) | 426.09 | 436.69 |
+| Cu, VBE (ve1 into vg1) | 39.61 | 40.59 |
+| Cu, calibration (cal_p into vg1) | 39.61 | 40.59 |
+| Cint1 (x1 into vg1) | 356.45 | 374.71 |
+| C2s (vcm into vg2) | 118.82 | 124.16 |
+| Cint2 (x2 into vg2) | 475.26 | 498.37 |
+| sum, 1.5 units (x1 into sum) | 60.08 | 61.90 |
+| sum, 3 units (x2 into sum) | 118.82 | 123.05 |
+
+Each input unit's strap crosses its own plate's edge, which adds about 0.98 fF a unit to top1 in
+proportion to the units, so the ratio stays within 0.0006 of the schematic's. The planted fault
+`tests/faults/sc_top1_over_bottom_plates.patch` leads the input band's straps down through the channel
+like the other bands', across the tracks of bp, bv and bc. It moves alpha_error to -0.072 to -0.097.
+
+![drawn switched-capacitor network](doc/plots/sc_network.png)
 
 ### Corners, mismatch and crossings
 
@@ -312,8 +355,8 @@ and calls `make check`.
 | `make corners` | the same at every corner, written to `runs/corners.txt` |
 | `make mismatch` | the same at the typical corner over 20 mismatch seeds, with a table of the seeds, written to `runs/mismatch.txt` |
 | `make crossings` | each block's shortest bench and a 16-clock sensor at ss, -40 C and 1.98 V, at ff, 105 C and 1.62 V, and with the passives against the transistors, written to `runs/crossings.txt` |
-| `make layout` | draws the bipolar core (`build/layout/bipolar_core.gds`) and runs `signoff run signoff/core.toml`, with its DRC, LVS and wiring lines |
-| `make layout-plot` | renders the drawn core to `doc/plots/bipolar_core.png` with the klayout module of `$PYTHON_EXE` |
+| `make layout` | draws the bipolar core and the switched-capacitor network (`build/layout/`) and runs `signoff run signoff/core.toml` and `signoff run signoff/sc_network.toml`, with their DRC, LVS and wiring lines |
+| `make layout-plot` | renders the drawn blocks to `doc/plots/bipolar_core.png` and `doc/plots/sc_network.png` with the klayout module of `$PYTHON_EXE` |
 | `make sweeps`, `make alpha`, `make fit` | temperature sweeps of bias, core and ladder, the alpha sizing, and the reading fit `leitho/reading_fit.toml` |
 | `make model-curves` | the model's trim sweep at every corner over 20 seeds (the model_trim bench), collected into `runs/model_trim.csv` |
 | `make loopgain` | the first integrator's loop gain in both phase setups at every corner, collected into `runs/ota1_loopgain.csv` |
@@ -335,7 +378,7 @@ commit.
 | `rtl/` | the trim controller, and its benches in `rtl/tb/` |
 | `model/` | the real-number model, its sinc2 mean and its testbench |
 | `flow/` | the trim controller's ORFS configuration and constraints, the bench script `run.sh` and `timing.tcl` |
-| `layout/` | the gdstk script that draws the bipolar core, and the script that renders it |
+| `layout/` | the gdstk scripts that draw the bipolar core and the switched-capacitor network, and the script that renders them |
 | `benches/` | ngspice decks, the sensor's command bench `sensor.py`, and `studies.toml`, the configuration of the crossing and mismatch studies |
 | `leitho/` | Python: kit headers, tables, sizing, behavioural loop, measurements, alpha sizing, reading fit, netlist writers, recorded curves and the datasheet |
 | `tests/` | pytest tests of the Python; `tests/faults/` holds the planted faults |

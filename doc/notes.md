@@ -53,6 +53,12 @@ circuit departs from the architecture, and why.
 - **Wire estimates refused by LVS.** The first `signoff run signoff/core.toml` failed LVS, because circuit/bipolar_core.spice still held cw_ve1 and cw_ve8, the 10 fF and 20 fF wire estimates, and an ideal capacitor can't be drawn. They are removed, and the extracted netlist now carries the wiring: 15.0 fF on ve1 and 23.2 fF on ve8 (`make layout`).
 - **Unequal cascode sources.** The first cascode row put both c8 fingers on one island around a shared s8 column, while each c1 finger had its own island. Extraction then gave c8 half the source junction of c1 (0.58 against 1.16 um2). Each cascode finger now has its own island (dummy, c1, c8, c8, c1, dummy), so the two cascodes extract alike, and the schematic's as, ad, ps and pd follow the drawn fingers.
 
+## Switched-capacitor network layout
+
+- **Floating plates in the charge bench.** The first charge deck closed only the switches of the branch that it stepped. During the VBE step bp then floated and passed on its 4.0 fF to bv and 1.7 fF to ve1 through its 430 fF to top1, so Cu read 45.8 fF against 39.6 fF and alpha_error was -1.10 at typical. Every plate is now driven as in phi2 (ptat_1, vbe_1, phi2, phi2a and swap0 closed) while each port is stepped in turn, which gives -0.00054.
+- **via2 beside the capm.** A via2 cut 0.10 um from the capm passed the kit's KLayout deck, but Magic measures capm.8 from the via's metal and gave 106 errors. The cuts in the plate tabs are now 0.15 um from the capm.
+- **Tap contacted at its ends only.** The substrate tap below the gate row had licons at its two ends, and Magic found 42 n-diffusions more than 15 um from a contacted p-tap (LU.2). The strip is now contacted along its whole length.
+
 ## Model
 
 - **dVBE steps of 36 uV between sweep points.** At ngspice's default reltol the DC temperature sweep left dVBE, the difference of two 0.7 V nodes, unconverged by up to 36 uV, and the dVBE fit missed by 20 to 35 uV. The block sweep now runs at reltol 1e-6 and vntol 1 nV, and the fit leaves 0.3 uV at typical.
