@@ -55,7 +55,7 @@ class Blocks:
     ota_offset: np.ndarray  # (2, ladder temps), V, input-referred
     node_conductance: tuple  # S at ve1 and ve8, at the corner's temperature
     node_capacitance: tuple  # F at ve1 and ve8
-    capacitors: dict        # F, each group's total
+    capacitors: dict        # F, each group's moved charge for a 1 V step
     comparator_offset: float  # V, at vcm
     corner_temp: float
 
@@ -184,8 +184,8 @@ def capacitor_deck(header, netlist, vdd):
         ]
         for group, (stepped, held) in CHARGE_SETUPS.items():
             if stepped == port:
-                lines += [f"let charge = imag(i(v{held})/v({port}))/(2*pi*{CHARGE_FREQUENCY:g})",
-                          f"echo \"cap_{group} = $&charge\""]
+                lines += [f"let cap_{group} = imag(i(v{held})/v({port}))/(2*pi*{CHARGE_FREQUENCY:g})",
+                          f"print cap_{group}"]
         lines += ["destroy all", f"alter @v{port}[acmag] = 0"]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"

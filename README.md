@@ -206,6 +206,10 @@ of its column. The input band's straps rise to a bus above the ring and come dow
 wire of top1 or vg1 crosses or runs beside a wire of bp, bv, bc, ve1, ve8, cal_p or cal_n. The gates
 form one row below the signal channel, with their clock tracks below them.
 
+`make layout` on commit fbbf2fe ended `SIGNOFF PASS` for `signoff/sc_network.toml`: no DRC error in the
+kit's KLayout deck or in Magic's full rules, an LVS match of 111 devices and 35 ports (the 48 shorted
+dummies are dropped), 625.4 fF of extracted wiring and 8245.5 um2.
+
 The row alpha_error holds C_PTAT/Cu of the extracted network against the schematic's at the same
 corner. The command bench sc_ratio (`benches/sc_ratio.py`) runs one deck on each netlist. It drives
 every plate as in phi2, steps ve8, ve1 and the other ports in turn through 1 kOhm, and reads the charge
