@@ -158,8 +158,8 @@ def drop_via(drawing, x, y):
     drawing.box("via2", x + 0.05, y - 0.35, x + 0.25, y - 0.15)
 
 
-def draw_array(drawing, upper):
-    """Every band with its dummy ring; returns the columns' drops, straps and the top1 straps."""
+def draw_array(drawing):
+    """Every band with its dummy ring; returns the bottom-plate drops and top-plate straps to route."""
     print("placing the capacitor array")
     columns = []
     for net, direction, band in BANDS:
@@ -225,7 +225,7 @@ def draw_array(drawing, upper):
     descent = (column_x(-1) - 2.0, column_x(-1) - 1.0)
     drawing.box("met4", descent[0], bus_bottom, up_straps[-1][1], bus_top)
     straps.append(("top1", descent[0], descent[1], bus_top))
-    return count, drops, straps
+    return drops, straps
 
 
 def draw_gate(drawing, xc, y0, wn, wp):
@@ -276,7 +276,7 @@ def main():
     top = library.new_cell("sc_network")
     drawing = Drawing(top)
 
-    count, drops, straps = draw_array(drawing, None)
+    drops, straps = draw_array(drawing)
 
     # channel of signal tracks below the array, then the gate row and the clock channel
     upper = Channel(TRACKS_U, row_y(-1) - 1.5, TRACK_U, TRACK_U_WIDTH)

@@ -206,7 +206,7 @@ of its column. The input band's straps rise to a bus above the ring and come dow
 wire of top1 or vg1 crosses or runs beside a wire of bp, bv, bc, ve1, ve8, cal_p or cal_n. The gates
 form one row below the signal channel, with their clock tracks below them.
 
-`make layout` on commit fbbf2fe ended `SIGNOFF PASS` for `signoff/sc_network.toml`: no DRC error in the
+`signoff run signoff/sc_network.toml` on commit ff8b227 ended `SIGNOFF PASS`: no DRC error in the
 kit's KLayout deck or in Magic's full rules, an LVS match of 111 devices and 35 ports (the 48 shorted
 dummies are dropped), 625.4 fF of extracted wiring and 8245.5 um2.
 
@@ -219,7 +219,7 @@ is at most 171.8 C per unit of relative error, so 0.006 of alpha = 10.758 is 0.0
 
 | row | limit | typical | slow_cold | fast_hot | bench |
 |---|---|---|---|---|---|
-| alpha_error: C_PTAT/Cu, extracted less schematic | -0.006 to 0.006 | -0.00054 | -0.00059 | -0.00048 | sc_ratio |
+| alpha_error: C_PTAT/Cu, extracted less schematic | -0.006 to 0.006 | -0.00054 | -0.00058 | -0.00048 | sc_ratio |
 
 At typical the extracted network moves these charges, in fF for a 1 V step.
 
