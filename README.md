@@ -206,7 +206,7 @@ of its column. The input band's straps rise to a bus above the ring and come dow
 wire of top1 or vg1 crosses or runs beside a wire of bp, bv, bc, ve1, ve8, cal_p or cal_n. The gates
 form one row below the signal channel, with their clock tracks below them.
 
-`signoff run signoff/sc_network.toml` on commit ff8b227 ended `SIGNOFF PASS`: no DRC error in the
+`signoff run signoff/sc_network.toml` on commit 87050f4 ended `SIGNOFF PASS`: no DRC error in the
 kit's KLayout deck or in Magic's full rules, an LVS match of 111 devices and 35 ports (the 48 shorted
 dummies are dropped), 625.4 fF of extracted wiring and 8245.5 um2.
 
