@@ -3,6 +3,7 @@
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
 CONFIG := signoff/leitho.toml
+DRAWN := bipolar_core folded_cascode
 LAYOUT := build/layout/bipolar_core.gds
 
 # benches and post scripts run python3 from PATH, so put the project's own first
@@ -127,24 +128,31 @@ check: $(PYTHON)
 	  echo "stage $$stage took $$(( $$(date +%s) - start )) s"; \
 	done
 
-# draw the bipolar core
+# draw every drawn block
 # The venv is an order-only prerequisite, so a fault's copy of the build is never reinstalled.
 layout-gds: | $(PYTHON)
-	$(PYTHON) layout/bipolar_core.py $(LAYOUT)
+	@for block in $(DRAWN); do \
+	  $(PYTHON) layout/$$block.py build/layout/$$block.gds || exit 1; \
+	done
 
-# check the drawn core whole, then repeat its DRC, LVS and wiring lines
+# check each drawn block whole, then repeat its DRC, LVS and wiring lines
+# The core's configuration is signoff/core.toml, and every other block's is named after it.
 layout: tools layout-gds
-	@status=0; signoff run signoff/core.toml -v > build/layout/core.txt 2>&1 || status=$$?; \
-	if [ -d build/signoff/core ]; then git rev-parse --short HEAD > build/signoff/core/commit; fi; \
-	cat build/layout/core.txt; \
-	echo "drawn core (build/layout/core.txt):"; \
-	grep -E '^(PASS|FAIL) +(drc|lvs|pex) |^ +(pass|fail) bipolar_core' build/layout/core.txt; \
+	@status=0; for block in $(DRAWN); do \
+	  config=$$block; [ $$block = bipolar_core ] && config=core; \
+	  signoff run signoff/$$config.toml -v > build/layout/$$config.txt 2>&1 || status=$$?; \
+	  if [ -d build/signoff/$$config ]; then git rev-parse --short HEAD > build/signoff/$$config/commit; fi; \
+	  cat build/layout/$$config.txt; \
+	  echo "drawn $$block (build/layout/$$config.txt):"; \
+	  grep -E "^(PASS|FAIL) +(drc|lvs|pex) |^ +(pass|fail) $$block" build/layout/$$config.txt; \
+	done; \
 	exit $$status
 
-# render the drawn core for the docs
+# render the drawn blocks for the docs
 layout-plot: layout-gds
 	@test -n "$(PYTHON_EXE)" || { echo "error: PYTHON_EXE, a Python with the klayout module, is not set"; exit 1; }
 	$(PYTHON_EXE) layout/render.py $(LAYOUT) doc/plots/bipolar_core.png
+	$(PYTHON_EXE) layout/render.py build/layout/folded_cascode.gds doc/plots/folded_cascode.png 720 800
 
 # the trim controller through the stock OpenROAD flow, outside signoff
 FLOW_RUN := build/flow
