@@ -194,6 +194,33 @@ pair and the cascodes sit beside it in interleaved rows with dummies at both end
 
 ![drawn core](doc/plots/bipolar_core.png)
 
+### Drawn OTA
+
+Both integrators use the drawn folded-cascode OTA, which signoff/leitho.toml names with its layout, so
+the ota1_ac, ota2_ac and ota_offset benches and the sensor simulate it extracted. The input pair is
+eight lvt fingers of w=20 l=4 in an ABBA common centroid (A A B B B B A A) inside its own n-well on tail,
+with inp contacted above the row and inn below it. The NMOS sinks are eight fingers of w=2.4 l=6 in the
+same order, so each fold node has two drain columns. The tail and the load sources are l=16 rows that
+share their vdd columns, every row has a dummy at each end, and the 350 fF MIM sits beside the pair on
+its own vss plate. nbias, which the OTA does not use, is a labelled stub of metal1.
+
+`signoff run signoff/folded_cascode.toml` ends `SIGNOFF PASS`: no DRC error in KLayout or Magic, an
+LVS match of 12 devices and 9 ports, 674.8 fF of extracted wiring, 5833 um2, and an offset sigma of
+1.20 mV over 30 seeds at typical on the extracted OTA, against the 1.33 mV of the ota2_offset row. The
+sensor's own benches on the drawn OTA gave these figures.
+
+| row | limit | typical | slow_cold | fast_hot | command |
+|---|---|---|---|---|---|
+| ota1_gain | 60 dB at slow_cold | 59.4 | 62.9 | 52.4 | `signoff sim signoff/leitho.toml ota1_ac ota2_ac --corner typical,slow_cold,fast_hot -j 2` |
+| ota1_phase_margin | 55 deg | 64.0 | 62.7 | 64.3 | the same |
+| ota2_gain | 60 dB at slow_cold | 63.5 | 67.0 | 56.3 | the same |
+| ota2_phase_margin | 55 deg | 59.5 | 57.8 | 59.6 | the same |
+| ota2_offset | 1.33 mV | 0.90 | not judged | not judged | `signoff sim signoff/leitho.toml ota_offset --corner typical --samples 30 -j 2` |
+
+The gain rows judge slow_cold alone. OTA1's offset sigma in the same run was 1.20 mV.
+
+![drawn OTA](doc/plots/folded_cascode.png)
+
 ### Corners, mismatch and crossings
 
 `runs/corners.txt` holds `make corners` of commit 6857212 (the figures in the table above).
@@ -300,8 +327,8 @@ make check
 The first make target that needs Python builds `build/venv` with numpy, pytest and matplotlib from
 `requirements.txt`, so no separate set-up step is needed. `make setup` builds it alone.
 
-`make check` rebuilds the generated netlists, runs pytest, draws the bipolar core and runs
-`signoff run signoff/core.toml` whole, runs `signoff run signoff/leitho.toml` whole and prints
+`make check` rebuilds the generated netlists, runs pytest, draws the bipolar core and the OTA and runs
+`signoff run` whole on each one's configuration, runs `signoff run signoff/leitho.toml` whole and prints
 `signoff/pending`, with the time of each stage. CI runs `.ci/run`, which installs what it needs
 and calls `make check`.
 
@@ -312,8 +339,8 @@ and calls `make check`.
 | `make corners` | the same at every corner, written to `runs/corners.txt` |
 | `make mismatch` | the same at the typical corner over 20 mismatch seeds, with a table of the seeds, written to `runs/mismatch.txt` |
 | `make crossings` | each block's shortest bench and a 16-clock sensor at ss, -40 C and 1.98 V, at ff, 105 C and 1.62 V, and with the passives against the transistors, written to `runs/crossings.txt` |
-| `make layout` | draws the bipolar core (`build/layout/bipolar_core.gds`) and runs `signoff run signoff/core.toml`, with its DRC, LVS and wiring lines |
-| `make layout-plot` | renders the drawn core to `doc/plots/bipolar_core.png` with the klayout module of `$PYTHON_EXE` |
+| `make layout` | draws every drawn block into `build/layout/` and runs each one's configuration (`signoff/core.toml`, `signoff/folded_cascode.toml`), with its DRC, LVS and wiring lines |
+| `make layout-plot` | renders the drawn blocks to `doc/plots/` with the klayout module of `$PYTHON_EXE` |
 | `make sweeps`, `make alpha`, `make fit` | temperature sweeps of bias, core and ladder, the alpha sizing, and the reading fit `leitho/reading_fit.toml` |
 | `make model-curves` | the model's trim sweep at every corner over 20 seeds (the model_trim bench), collected into `runs/model_trim.csv` |
 | `make loopgain` | the first integrator's loop gain in both phase setups at every corner, collected into `runs/ota1_loopgain.csv` |
@@ -335,10 +362,10 @@ commit.
 | `rtl/` | the trim controller, and its benches in `rtl/tb/` |
 | `model/` | the real-number model, its sinc2 mean and its testbench |
 | `flow/` | the trim controller's ORFS configuration and constraints, the bench script `run.sh` and `timing.tcl` |
-| `layout/` | the gdstk script that draws the bipolar core, and the script that renders it |
+| `layout/` | the gdstk scripts that draw the bipolar core and the OTA, and the script that renders them |
 | `benches/` | ngspice decks, the sensor's command bench `sensor.py`, and `studies.toml`, the configuration of the crossing and mismatch studies |
 | `leitho/` | Python: kit headers, tables, sizing, behavioural loop, measurements, alpha sizing, reading fit, netlist writers, recorded curves and the datasheet |
 | `tests/` | pytest tests of the Python; `tests/faults/` holds the planted faults |
-| `signoff/` | the locked limits, `leitho.toml` (the sensor), `core.toml` (the drawn core) and `pending` |
+| `signoff/` | the locked limits, `leitho.toml` (the sensor), `core.toml` (the drawn core), `folded_cascode.toml` (the drawn OTA) and `pending` |
 | `doc/` | `design_review.rst` and `notes.md` |
 | `runs/` | recorded results of `make corners`, `make mismatch`, `make crossings` and `make loopgain` |

@@ -53,6 +53,13 @@ circuit departs from the architecture, and why.
 - **Wire estimates refused by LVS.** The first `signoff run signoff/core.toml` failed LVS, because circuit/bipolar_core.spice still held cw_ve1 and cw_ve8, the 10 fF and 20 fF wire estimates, and an ideal capacitor can't be drawn. They are removed, and the extracted netlist now carries the wiring: 15.0 fF on ve1 and 23.2 fF on ve8 (`make layout`).
 - **Unequal cascode sources.** The first cascode row put both c8 fingers on one island around a shared s8 column, while each c1 finger had its own island. Extraction then gave c8 half the source junction of c1 (0.58 against 1.16 um2). Each cascode finger now has its own island (dummy, c1, c8, c8, c1, dummy), so the two cascodes extract alike, and the schematic's as, ad, ps and pd follow the drawn fingers.
 
+## Folded-cascode OTA layout
+
+- **Wire estimates refused by LVS.** As with the core, the first LVS of the OTA failed on the seven cw_ capacitors of circuit/folded_cascode.spice. They are removed, and the extracted netlist carries the wiring (674.8 fF in all, most of it the two n-wells to the substrate).
+- **Merged via on the vss track.** The first KLayout run found two edges of via.1a_b (a via1 longer than 0.15 um) at x = 47.4 um. A dummy column of the NMOS cascode row and a source column of the sinks, 0.07 um apart, dropped their vias onto the same vss track, and the two cuts merged. The cascode row is now 0.5 um further right.
+- **Tail too far from an n-tap.** Magic's LU.3 flagged the tail row, whose 20 um fingers left the middle of the diffusion more than 15 um from the well's ring. An n-tap bar on vdd now runs between the source row and the tail row.
+- **Loop gain lost to the input pair's contacts.** With the extracted OTA the first integrator's phi2 loop gain at slow_cold fell from 64.9 to 62.9 dB (ota1_ac), and the second's from 69.5 to 67.0 dB. The phase margins moved by less than 1.7 degrees. Extraction puts 26.6 fF on inn, mostly 14.0 fF to tail and 9.4 fF to f2, the nets of the contacted columns beside inn's gates, and the same on inp. This lowers the feedback factor of the 360 fF integrator. The extracted netlist with only the capacitors on inp and inn removed gave 64.6 dB, and with every other capacitor removed instead 62.9 dB. The coupling grows with the pair's total width, not with its number of fingers, so it was not mended, and the gain rows keep 2.9 dB of margin.
+
 ## Model
 
 - **dVBE steps of 36 uV between sweep points.** At ngspice's default reltol the DC temperature sweep left dVBE, the difference of two 0.7 V nodes, unconverged by up to 36 uV, and the dVBE fit missed by 20 to 35 uV. The block sweep now runs at reltol 1e-6 and vntol 1 nV, and the fit leaves 0.3 uV at typical.
@@ -91,7 +98,7 @@ OTA2's offset is not inverted by the plate swap, so at the chop the first integr
 
 - **ptat_bias has two more ports, loop_o and loop_i.** They are the amplifier's output and the driver's gate, joined by a wire in `leitho.spice`. The bias_loop bench breaks the loop there, because the loop is otherwise wholly inside the cell.
 - **The bias amplifier drives pbias through an NMOS driver into a PMOS diode.** A PMOS-input amplifier's output cannot rise to pbias at 1.98 V and 105 C, where the emitters sit near 0.55 V. The diode keeps pbias low-impedance, so the loop keeps one dominant pole.
-- **The OTA does not use nbias.** Its sinks are a self-biased cascoded NMOS mirror (see the OTA notes); nbias stays a port for later blocks.
+- **The OTA does not use nbias.** Its sinks are a self-biased cascoded NMOS mirror (see the OTA notes); nbias stays a port for later blocks. In the layout nbias is a labelled stub of metal1 with nothing on it, which netgen matches as a port with no connection, as the schematic has it.
 - **Cint1 = 9 Cu and c2 = 0.25, with a2 = 2 a1.** The behavioural loop found that Cint1 near (alpha + 2)/2 Cu cancels OTA1's offset in the sinc2 window, but that leaves x1 at +-0.2 V, where the OTA loses its gain at 105 C. The larger capacitors hold x1 within 0.15 V and x2 within 0.05 V. The cost shows in the behavioural loop: a 256-clock reading with a 2 mV OTA1 offset and random starting states is off by up to 0.31 C, against 0.19 C at 6.5 Cu and a 0.2 C budget line (a listed miss in signoff/pending). `leitho/coefficients.toml` is generated for these ratios.
 - **The sinc2 window has 255 weights.** Two 128-point boxcars convolved give 255 points, so the window weighs bits 0 to 254 with its peak on clock 127, the last clock before the chop, and the last bit carries no weight. The behavioural loop, the sensor bench and the model must all read the bits this way.
 - **The phase generator's delays are RC stages** of res_high_po into a 40 fF MIM capacitor between kit inverters, rather than chains of delay cells, to keep the whole-sensor transient within its CPU budget.
