@@ -296,7 +296,7 @@ def main():
     track(drawing, c2_tracks["f2"], drops(sink_columns, "f2", sink_top) + drops(ncasc_columns, "f2", ncasc_y),
           (verticals["f2"],))
     track(drawing, c2_tracks["m"], drops(ncasc_columns, "m", ncasc_y) + [(mirror_x + 0.15, sink_bus[0])],
-          (spine["m"] + 0.5,))
+          (spine["m"],))
     track(drawing, c2_tracks["out"], drops(ncasc_columns, "out", ncasc_y), (spine["out"],))
 
     # fold nodes down, tail up, m and out along the spine
