@@ -5,10 +5,9 @@ from pathlib import Path
 
 import gdstk
 
-from bipolar_core import GATE_CONTACT, ISLAND_GAP, LAYERS, SD, STRIP, TEXT, Drawing
+from bipolar_core import GATE_CONTACT, ISLAND_GAP, LAYERS, SD, STRIP, Drawing
 
 LAYERS.update({"via3": (70, 44), "met4": (71, 20), "capm": (89, 44)})
-TEXT.update({"met4": (71, 5)})
 
 ROW_X = 2.4
 TRACK = 0.5
@@ -73,8 +72,7 @@ def mos_row(drawing, x, y, width, length, islands, kind, dummy, below=(), lvt=Fa
         if net != dummy:
             continue
         centre = left - SD / 2 if (left + right_edge) / 2 < middle else right_edge + SD / 2
-        if (net, centre) not in [(column_net, round(c, 6)) for column_net, c in columns] \
-                and not any(column_net == net and abs(c - centre) < 1e-6 for column_net, c in columns):
+        if not any(column_net == net and abs(c - centre) < 1e-6 for column_net, c in columns):
             sys.exit("error: a dummy gate has no column of its own net on its outer side")
         if contact == bottom:
             drawing.box("li", centre - 0.085, contact, centre + 0.085, y)
@@ -83,11 +81,6 @@ def mos_row(drawing, x, y, width, length, islands, kind, dummy, below=(), lvt=Fa
         drawing.box("li", min(centre - 0.085, left + 0.08), contact,
                     max(centre + 0.085, right_edge - 0.08), contact + 0.17)
     return columns, gates, right
-
-
-def row_length(islands, length):
-    return sum(len(nets) * SD + len(gate_nets) * length for nets, gate_nets in islands) \
-        + (len(islands) - 1) * ISLAND_GAP
 
 
 def gate_bus(drawing, gates, net, label=True, x0=None, below=False):
