@@ -58,7 +58,7 @@ circuit departs from the architecture, and why.
 - **Wire estimates refused by LVS.** As with the core, the first LVS of the OTA failed on the seven cw_ capacitors of circuit/folded_cascode.spice. They are removed, and the extracted netlist carries the wiring (674.8 fF in all, most of it the two n-wells to the substrate).
 - **Merged via on the vss track.** The first KLayout run found two edges of via.1a_b (a via1 longer than 0.15 um) at x = 47.4 um. A dummy column of the NMOS cascode row and a source column of the sinks, 0.07 um apart, dropped their vias onto the same vss track, and the two cuts merged. The cascode row is now 0.5 um further right.
 - **Tail too far from an n-tap.** Magic's LU.3 flagged the tail row, whose 20 um fingers left the middle of the diffusion more than 15 um from the well's ring. An n-tap bar on vdd now runs between the source row and the tail row.
-- **Loop gain lost to the input pair's contacts.** With the extracted OTA the first integrator's phi2 loop gain at slow_cold fell from 64.9 to 62.9 dB (ota1_ac), and the second's from 69.5 to 67.0 dB. The phase margins moved by less than 1.7 degrees. Extraction puts 26.6 fF on inn, mostly 14.0 fF to tail and 9.4 fF to f2, the nets of the contacted columns beside inn's gates, and the same on inp. This lowers the feedback factor of the 360 fF integrator. The extracted netlist with only the capacitors on inp and inn removed gave 64.6 dB, and with every other capacitor removed instead 62.9 dB. The coupling grows with the pair's total width, not with its number of fingers, so it was not mended, and the gain rows keep 2.9 dB of margin.
+- **Loop gain lost to the input pair's contacts.** With the extracted OTA the first integrator's phi2 loop gain at slow_cold fell from 64.9 to 62.9 dB (ota1_ac), and the second's from 69.5 to 67.0 dB. The phase margins fell by 1.7 degrees at most. Extraction puts 26.6 fF on inn, mostly 14.0 fF to tail and 9.4 fF to f2, the nets of the contacted columns beside inn's gates, and the same on inp. This lowers the feedback factor of the 360 fF integrator. The extracted devices with no capacitor gave 64.6 dB at slow_cold, with the capacitors of inp and inn alone 62.9 dB, and with the well capacitors alone or with all the others 64.6 dB. The coupling grows with the pair's total width, not with its number of fingers, so it was not mended, and the gain rows keep 2.9 dB of margin.
 
 ## Model
 
