@@ -3,8 +3,8 @@
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
 CONFIG := signoff/leitho.toml
+DRAWN := bipolar_core sc_network folded_cascode
 LAYOUT := build/layout/bipolar_core.gds
-SC_LAYOUT := build/layout/sc_network.gds
 
 # benches and post scripts run python3 from PATH, so put the project's own first
 export PATH := $(abspath $(VENV))/bin:$(PATH)
@@ -128,22 +128,23 @@ check: $(PYTHON)
 	  echo "stage $$stage took $$(( $$(date +%s) - start )) s"; \
 	done
 
-# draw the bipolar core and the switched-capacitor network
+# draw every drawn block
 # The venv is an order-only prerequisite, so a fault's copy of the build is never reinstalled.
 layout-gds: | $(PYTHON)
-	$(PYTHON) layout/bipolar_core.py $(LAYOUT)
-	$(PYTHON) layout/sc_network.py $(SC_LAYOUT)
+	@for block in $(DRAWN); do \
+	  $(PYTHON) layout/$$block.py build/layout/$$block.gds || exit 1; \
+	done
 
 # check each drawn block whole, then repeat its DRC, LVS and wiring lines
+# The core's configuration is signoff/core.toml, and every other block's is named after it.
 layout: tools layout-gds
-	@status=0; \
-	for block in core:bipolar_core sc_network:sc_network; do \
-	  config=$${block%%:*}; cell=$${block##*:}; \
+	@status=0; for block in $(DRAWN); do \
+	  config=$$block; [ $$block = bipolar_core ] && config=core; \
 	  signoff run signoff/$$config.toml -v > build/layout/$$config.txt 2>&1 || status=$$?; \
 	  if [ -d build/signoff/$$config ]; then git rev-parse --short HEAD > build/signoff/$$config/commit; fi; \
 	  cat build/layout/$$config.txt; \
-	  echo "drawn $$cell (build/layout/$$config.txt):"; \
-	  grep -E "^(PASS|FAIL) +(drc|lvs|pex) |^ +(pass|fail) $$cell" build/layout/$$config.txt; \
+	  echo "drawn $$block (build/layout/$$config.txt):"; \
+	  grep -E "^(PASS|FAIL) +(drc|lvs|pex) |^ +(pass|fail) $$block" build/layout/$$config.txt; \
 	done; \
 	exit $$status
 
@@ -151,7 +152,8 @@ layout: tools layout-gds
 layout-plot: layout-gds
 	@test -n "$(PYTHON_EXE)" || { echo "error: PYTHON_EXE, a Python with the klayout module, is not set"; exit 1; }
 	$(PYTHON_EXE) layout/render.py $(LAYOUT) doc/plots/bipolar_core.png
-	$(PYTHON_EXE) layout/render.py $(SC_LAYOUT) doc/plots/sc_network.png 1400 700
+	$(PYTHON_EXE) layout/render.py build/layout/sc_network.gds doc/plots/sc_network.png 1400 700
+	$(PYTHON_EXE) layout/render.py build/layout/folded_cascode.gds doc/plots/folded_cascode.png 720 800
 
 # the trim controller through the stock OpenROAD flow, outside signoff
 FLOW_RUN := build/flow
