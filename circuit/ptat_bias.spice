@@ -9,7 +9,13 @@ xca ea pcasc sa vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 as=1.16 ad=1.16 ps=8.58 
 xcb eb pcasc sb vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
 
 * dVBE across R
-xr eb e8 vss sky130_fd_pr__res_high_po w=1 l=66   ; 21.8 kOhm sets 2.5 uA at 27 C
+* R in six drawn segments, each 10.025 um so that the six heads and bodies add up to the 21.8 kOhm of one w=1 l=66 resistor, which sets 2.5 uA at 27 C
+xr1 eb r1 vss sky130_fd_pr__res_high_po w=1 l=10.025
+xr2 r1 r2 vss sky130_fd_pr__res_high_po w=1 l=10.025
+xr3 r2 r3 vss sky130_fd_pr__res_high_po w=1 l=10.025
+xr4 r3 r4 vss sky130_fd_pr__res_high_po w=1 l=10.025
+xr5 r4 r5 vss sky130_fd_pr__res_high_po w=1 l=10.025
+xr6 r5 e8 vss sky130_fd_pr__res_high_po w=1 l=10.025
 xq1 vss vss ea sky130_fd_pr__pnp_05v5_W3p40L3p40
 xq2 vss vss e8 sky130_fd_pr__pnp_05v5_W3p40L3p40
 xq3 vss vss e8 sky130_fd_pr__pnp_05v5_W3p40L3p40
@@ -29,7 +35,17 @@ xa4 loop_o am vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 as=1.16 ad=1.16 ps=8.58 pd
 xcc1 vdd lz vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=20 as=5.8 ad=5.8 ps=40.58 pd=40.58   ; 3 x 3.5 pF gate capacitors set the dominant pole
 xcc2 vdd lz vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=20 as=5.8 ad=5.8 ps=40.58 pd=40.58
 xcc3 vdd lz vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=20 as=5.8 ad=5.8 ps=40.58 pd=40.58
-xrz loop_o lz vss sky130_fd_pr__res_high_po w=0.5 l=250   ; zero near the pbias pole, about 165 kOhm
+* zero resistor in ten drawn segments of 24.05 um, the 167.5 kOhm of one w=0.5 l=250 resistor, a zero near the pbias pole
+xrz1 loop_o z1 vss sky130_fd_pr__res_high_po w=0.5 l=24.05
+xrz2 z1 z2 vss sky130_fd_pr__res_high_po w=0.5 l=24.05
+xrz3 z2 z3 vss sky130_fd_pr__res_high_po w=0.5 l=24.05
+xrz4 z3 z4 vss sky130_fd_pr__res_high_po w=0.5 l=24.05
+xrz5 z4 z5 vss sky130_fd_pr__res_high_po w=0.5 l=24.05
+xrz6 z5 z6 vss sky130_fd_pr__res_high_po w=0.5 l=24.05
+xrz7 z6 z7 vss sky130_fd_pr__res_high_po w=0.5 l=24.05
+xrz8 z7 z8 vss sky130_fd_pr__res_high_po w=0.5 l=24.05
+xrz9 z8 z9 vss sky130_fd_pr__res_high_po w=0.5 l=24.05
+xrz10 z9 lz vss sky130_fd_pr__res_high_po w=0.5 l=24.05
 
 * drive pbias
 xdrv pbias loop_i vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 as=2.32 ad=2.32 ps=16.58 pd=16.58   ; four times the load diode at four times its current, so loop_o matches the diode and the pair sees no systematic offset
@@ -53,9 +69,4 @@ xs1 sm vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 as=0.12 ad=0.12 ps=1.42 p
 xs0 sg vss sm vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 as=0.12 ad=0.12 ps=1.42 pd=1.42
 xs2 sg nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58   ; a copy of the nbias diode, so sg is released at ss, -40 C and 1.98 V too, where the pull-up is strongest
 xs3 vdd sg loop_o vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 as=0.12 ad=0.12 ps=1.42 pd=1.42   ; follower lifts the driver gate from the zero-current state
-
-* wire estimates
-cw_pbias pbias vss 20f   ; wire estimate
-cw_ea ea vss 5f   ; wire estimate
-cw_eb eb vss 5f   ; wire estimate
 .ends
