@@ -4,6 +4,7 @@ VENV := build/venv
 PYTHON := $(VENV)/bin/python
 CONFIG := signoff/leitho.toml
 LAYOUT := build/layout/bipolar_core.gds
+BIAS_LAYOUT := build/layout/ptat_bias.gds
 
 # benches and post scripts run python3 from PATH, so put the project's own first
 export PATH := $(abspath $(VENV))/bin:$(PATH)
@@ -127,24 +128,30 @@ check: $(PYTHON)
 	  echo "stage $$stage took $$(( $$(date +%s) - start )) s"; \
 	done
 
-# draw the bipolar core
+# draw the bipolar core and the PTAT bias
 # The venv is an order-only prerequisite, so a fault's copy of the build is never reinstalled.
 layout-gds: | $(PYTHON)
 	$(PYTHON) layout/bipolar_core.py $(LAYOUT)
+	$(PYTHON) layout/ptat_bias.py $(BIAS_LAYOUT)
 
-# check the drawn core whole, then repeat its DRC, LVS and wiring lines
+# check each drawn block whole, then repeat its DRC, LVS and wiring lines
+DRAWN := core:bipolar_core ptat_bias:ptat_bias
 layout: tools layout-gds
-	@status=0; signoff run signoff/core.toml -v > build/layout/core.txt 2>&1 || status=$$?; \
-	if [ -d build/signoff/core ]; then git rev-parse --short HEAD > build/signoff/core/commit; fi; \
-	cat build/layout/core.txt; \
-	echo "drawn core (build/layout/core.txt):"; \
-	grep -E '^(PASS|FAIL) +(drc|lvs|pex) |^ +(pass|fail) bipolar_core' build/layout/core.txt; \
+	@status=0; for drawn in $(DRAWN); do \
+	  name=$${drawn%%:*}; cell=$${drawn#*:}; \
+	  signoff run signoff/$$name.toml -v > build/layout/$$name.txt 2>&1 || status=$$?; \
+	  if [ -d build/signoff/$$name ]; then git rev-parse --short HEAD > build/signoff/$$name/commit; fi; \
+	  cat build/layout/$$name.txt; \
+	  echo "drawn $$cell (build/layout/$$name.txt):"; \
+	  grep -E "^(PASS|FAIL) +(drc|lvs|pex) |^ +(pass|fail) $$cell" build/layout/$$name.txt; \
+	done; \
 	exit $$status
 
-# render the drawn core for the docs
+# render the drawn blocks for the docs
 layout-plot: layout-gds
 	@test -n "$(PYTHON_EXE)" || { echo "error: PYTHON_EXE, a Python with the klayout module, is not set"; exit 1; }
 	$(PYTHON_EXE) layout/render.py $(LAYOUT) doc/plots/bipolar_core.png
+	$(PYTHON_EXE) layout/render.py $(BIAS_LAYOUT) doc/plots/ptat_bias.png 900 440
 
 # the trim controller through the stock OpenROAD flow, outside signoff
 FLOW_RUN := build/flow
