@@ -67,6 +67,11 @@ ROWS = [
     ]),
 ]
 
+# The mirror node am is kept first and the loop's own nets last in every channel, because
+# a track of am beside loop_o or loop_i couples the two ends of the amplifier and costs
+# phase margin.
+TRACK_ORDER = {"am": 0, "vss": 1, "vdd": 1, "loop_o": 3, "loop_i": 3, "lz": 3}
+
 # the vcm diode is LVT and sits apart at the end of the NMOS row
 VCM_DIODE = [(["vcm", "vss"], ["vcm"], 4, 4)]
 LVT_GAP = 2.0
@@ -125,7 +130,8 @@ def draw_rows(layout, x):
     spined = {net for net, where in places.items() if len(where) > 1} | set(PORTS) | outside
 
     def tracked(nets):
-        return [net for net in dict.fromkeys(nets) if net in spined or nets.count(net) > 1]
+        chosen = [net for net in dict.fromkeys(nets) if net in spined or nets.count(net) > 1]
+        return sorted(chosen, key=lambda net: TRACK_ORDER.get(net, 2))
 
     y = 1.3
     rows = {}
@@ -302,10 +308,15 @@ def main():
 
     # spines: the nets of the pnp array, resistors and capacitor go rightmost
     outside = ["vss", "vcm", "loop_o", "lz", "eb", "e8", "ea"]
-    order = sorted(net for net in spined if net not in outside) + outside
+    inside = sorted(net for net in spined if net not in outside and net not in ("am", "vdd", "loop_i"))
+    order = ["vdd"] + inside + ["loop_i"] + outside
     spine_left = ptap[2] + 1.5
     for index, net in enumerate(order):
         layout.spine_x[net] = spine_left + index * SPINE_PITCH
+
+    # the mirror node rises between its devices, to keep its pole high
+    centres = [(x0 + x1) / 2 for net, _, x0, x1 in layout.tracks if net == "am"]
+    layout.spine_x["am"] = snap(sum(centres) / len(centres))
     objects_x = spine_left + len(order) * SPINE_PITCH + 2.0
 
     # pnp array, resistors and capacitor stacked right of the spines
@@ -374,7 +385,7 @@ def main():
             drawing.box("met2", x0, y, x1, y + TRACK)
             continue
         spine = layout.spine_x[net]
-        drawing.box("met2", x0, y, spine + SPINE, y + TRACK)
+        drawing.box("met2", min(x0, spine), y, max(x1, spine + SPINE), y + TRACK)
         drawing.via2(spine, y, spine + SPINE, y + TRACK)
         ranges.setdefault(net, []).append(y)
 
