@@ -6,7 +6,7 @@ from pathlib import Path
 
 import gdstk
 
-from parts import EMITTER, PNP_PITCH, SD, STRIP, Drawing, draw_pnp_array, island_sizes, mos_row, \
+from parts import EMITTER, PNP_PITCH, STRIP, Drawing, draw_pnp_array, island_sizes, mos_row, \
     read_pnp, row_length, snap
 
 PORTS = ["vdd", "vss", "pbias", "pcasc", "nbias", "ncasc", "vcm", "loop_o", "loop_i"]
@@ -27,7 +27,7 @@ RESISTOR_GAP = 1.0
 # vcm capacitor
 MIM_SIDE = 40.0
 
-# one row of islands a list: (name, kind, width, length, islands)
+# MOS rows, bottom to top: (name, kind, width, length, islands)
 ROWS = [
     ("nmos", "n", 8, 4, [
         (["vss", "vss"], ["vss"], 4, 8),
@@ -320,7 +320,7 @@ def main():
     objects_x = spine_left + len(order) * SPINE_PITCH + 2.0
 
     # pnp array, resistors and capacitor stacked right of the spines
-    def place(height, stub_offsets, start):
+    def place(stub_offsets, start):
         for step in range(2000):
             base = start + 0.1 * step
             if not any(layout.busy(base + offset) for offset in stub_offsets):
@@ -331,7 +331,7 @@ def main():
     low, high = EMITTER
     array = 2 * PNP_PITCH + 6.7
     pnp_stubs = {"e8": 4.0, "ea": PNP_PITCH + 2.6, "vss": 14.0}
-    pnp_y = place(array, list(pnp_stubs.values()), 0.13)
+    pnp_y = place(list(pnp_stubs.values()), 0.13)
     pnp = drawing.moved(objects_x, pnp_y)
     draw_pnp_array(pnp, unit, "ea", "e8")
     stub(layout, "e8", pnp_y + pnp_stubs["e8"], objects_x + high)
@@ -349,7 +349,7 @@ def main():
     y = pnp_y + array + 4.0
     for width, length, segments, first, last in ((R_WIDTH, R_LENGTH, R_SEGMENTS, "eb", "e8"),
                                                 (RZ_WIDTH, RZ_LENGTH, RZ_SEGMENTS, "loop_o", "lz")):
-        base = place(length + 2 * HEAD, [-1.6, -2.6, 0.8], y)
+        base = place([-1.6, -2.6, 0.8], y)
         resistor = drawing.moved(objects_x, base)
         ends, dummies, right, height = draw_resistor(resistor, width, length, segments, first, last)
         for (net, end), drop in zip(((first, ends[0]), (last, ends[1])), (1.6, 2.6)):
@@ -363,7 +363,7 @@ def main():
         y = base + height + 4.0
 
     # vcm capacitor, top plate out on metal4 to a metal3 pad
-    mim_y = place(MIM_SIDE, [4.0, MIM_SIDE - 6.0], y)
+    mim_y = place([4.0, MIM_SIDE - 6.0], y)
     mim = drawing.moved(objects_x + 4.0, mim_y)
     print("drawing the 40 x 40 um vcm capacitor")
     draw_mim(mim)

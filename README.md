@@ -194,6 +194,24 @@ pair and the cascodes sit beside it in interleaved rows with dummies at both end
 
 ![drawn core](doc/plots/bipolar_core.png)
 
+### Drawn bias
+
+`layout/ptat_bias.py` draws the PTAT bias, and `signoff/ptat_bias.toml` checks it with one row,
+bias_phase_margin on the extracted bias at the three corners. With its layout key in
+`signoff/leitho.toml`, every bench of the sensor reads the extracted bias. The nine pnp units form the
+core's 3x3 centroid with ea in the centre. The source pair sits in an l=16 row of w=8 fingers (dummy,
+A, B, B, A) beside the tail, the pbias diode and the other pbias devices. The amplifier pair is one
+island of eight w=20 l=4 fingers, AABBBBAA, between dummies, beside the cascodes, which are
+interleaved as in the core. The NMOS load pair shares its source between dummies. R and the zero
+resistor are res_high_po segments in series with a shorted dummy at each end, and the schematic holds
+the same segments (six of w=1 l=10.025, ten of w=0.5 l=24.05), because each segment adds a head of its
+own. Each net runs on metal2 tracks above and below its rows and meets the other rows on a metal3
+spine, and the mirror node am has its own short spine between the load and the pair.
+
+RESULTS_PLACEHOLDER
+
+![drawn bias](doc/plots/ptat_bias.png)
+
 ### Corners, mismatch and crossings
 
 `runs/corners.txt` holds `make corners` of commit 6857212 (the figures in the table above).
@@ -300,8 +318,8 @@ make check
 The first make target that needs Python builds `build/venv` with numpy, pytest and matplotlib from
 `requirements.txt`, so no separate set-up step is needed. `make setup` builds it alone.
 
-`make check` rebuilds the generated netlists, runs pytest, draws the bipolar core and runs
-`signoff run signoff/core.toml` whole, runs `signoff run signoff/leitho.toml` whole and prints
+`make check` rebuilds the generated netlists, runs pytest, draws the bipolar core and the PTAT bias and
+runs `signoff run` on `signoff/core.toml` and `signoff/ptat_bias.toml` whole, runs `signoff run signoff/leitho.toml` whole and prints
 `signoff/pending`, with the time of each stage. CI runs `.ci/run`, which installs what it needs
 and calls `make check`.
 
@@ -312,8 +330,8 @@ and calls `make check`.
 | `make corners` | the same at every corner, written to `runs/corners.txt` |
 | `make mismatch` | the same at the typical corner over 20 mismatch seeds, with a table of the seeds, written to `runs/mismatch.txt` |
 | `make crossings` | each block's shortest bench and a 16-clock sensor at ss, -40 C and 1.98 V, at ff, 105 C and 1.62 V, and with the passives against the transistors, written to `runs/crossings.txt` |
-| `make layout` | draws the bipolar core (`build/layout/bipolar_core.gds`) and runs `signoff run signoff/core.toml`, with its DRC, LVS and wiring lines |
-| `make layout-plot` | renders the drawn core to `doc/plots/bipolar_core.png` with the klayout module of `$PYTHON_EXE` |
+| `make layout` | draws the bipolar core and the PTAT bias (`build/layout/bipolar_core.gds`, `build/layout/ptat_bias.gds`) and runs `signoff run` on `signoff/core.toml` and `signoff/ptat_bias.toml`, with their DRC, LVS and wiring lines |
+| `make layout-plot` | renders the drawn core and bias to `doc/plots/bipolar_core.png` and `doc/plots/ptat_bias.png` with the klayout module of `$PYTHON_EXE` |
 | `make sweeps`, `make alpha`, `make fit` | temperature sweeps of bias, core and ladder, the alpha sizing, and the reading fit `leitho/reading_fit.toml` |
 | `make model-curves` | the model's trim sweep at every corner over 20 seeds (the model_trim bench), collected into `runs/model_trim.csv` |
 | `make loopgain` | the first integrator's loop gain in both phase setups at every corner, collected into `runs/ota1_loopgain.csv` |
@@ -335,10 +353,10 @@ commit.
 | `rtl/` | the trim controller, and its benches in `rtl/tb/` |
 | `model/` | the real-number model, its sinc2 mean and its testbench |
 | `flow/` | the trim controller's ORFS configuration and constraints, the bench script `run.sh` and `timing.tcl` |
-| `layout/` | the gdstk script that draws the bipolar core, and the script that renders it |
+| `layout/` | the gdstk scripts that draw the bipolar core and the PTAT bias, their shared parts (`parts.py`), and the script that renders them |
 | `benches/` | ngspice decks, the sensor's command bench `sensor.py`, and `studies.toml`, the configuration of the crossing and mismatch studies |
 | `leitho/` | Python: kit headers, tables, sizing, behavioural loop, measurements, alpha sizing, reading fit, netlist writers, recorded curves and the datasheet |
 | `tests/` | pytest tests of the Python; `tests/faults/` holds the planted faults |
-| `signoff/` | the locked limits, `leitho.toml` (the sensor), `core.toml` (the drawn core) and `pending` |
+| `signoff/` | the locked limits, `leitho.toml` (the sensor), `core.toml` (the drawn core), `ptat_bias.toml` (the drawn bias) and `pending` |
 | `doc/` | `design_review.rst` and `notes.md` |
 | `runs/` | recorded results of `make corners`, `make mismatch`, `make crossings` and `make loopgain` |

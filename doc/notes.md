@@ -53,6 +53,16 @@ circuit departs from the architecture, and why.
 - **Wire estimates refused by LVS.** The first `signoff run signoff/core.toml` failed LVS, because circuit/bipolar_core.spice still held cw_ve1 and cw_ve8, the 10 fF and 20 fF wire estimates, and an ideal capacitor can't be drawn. They are removed, and the extracted netlist now carries the wiring: 15.0 fF on ve1 and 23.2 fF on ve8 (`make layout`).
 - **Unequal cascode sources.** The first cascode row put both c8 fingers on one island around a shared s8 column, while each c1 finger had its own island. Extraction then gave c8 half the source junction of c1 (0.58 against 1.16 um2). Each cascode finger now has its own island (dummy, c1, c8, c8, c1, dummy), so the two cascodes extract alike, and the schematic's as, ad, ps and pd follow the drawn fingers.
 
+## PTAT bias layout
+
+- **Segment heads.** Every res_high_po segment brings its own head (about 380 Ohm at w=1 and 700 Ohm at w=0.5 in the kit's model, with 0.25 um more body), so six segments of 11 um would have put R 9% above the single w=1 l=66 resistor and lowered the bias current by as much. R is six segments of 10.025 um and the zero resistor ten of 24.05 um, which give 21.8 and 167.5 kOhm at 27 C, the values of the single resistors. The schematic holds the same segments in series, so LVS compares like with like.
+- **MIM pad too close to the plate.** The first vcm pad on metal3 sat 1.1 um from the capacitor's bottom plate, and both decks refused it (capm.2b_a, 1.2 um, and Magic's capm.11, 1.34 um to the top plate). The pad is now 2.1 um from the plate.
+- **Gate contacts under-enclosed.** The gate pads enclosed their mcon by 0.03 um on every side (m1.5). They now reach 0.06 um beyond the cuts along the gate.
+- **Latch-up distance.** With tap rings alone, the 20 um tall rows left diffusion up to 20 um from a tap (LU.2 and LU.3, 15 um). A tap stripe on local interconnect now runs above and below every row, joined to its ring.
+- **Phase margin lost to wiring.** The first extracted bias gave 58.1 degrees at slow_cold against 61.1 on the schematic, and removing the wiring capacitance of single nets from the extracted deck showed why. The mirror node am ran about 200 um to a spine beside the output tracks, with 116 fF in all, 31 fF of it to loop_o and 16 fF to loop_i. am now rises on its own metal3 strap between the load and the pair, and every channel keeps am first and the loop's nets last. am has 33 fF, and the margin is 59.4 degrees (`signoff sim signoff/ptat_bias.toml bias_loop`). The rest of the loss is spread over loop_o, lz, ea, eb and the tail.
+- **Fault that no longer reached the benches.** The bias_zero_shorted fault changed the schematic only, but the sensor's benches read the extracted layout once ptat_bias has its layout key. The fault now shortens the zero resistor in the layout and the schematic alike and rebuilds the layout, and the margins fall to 27 to 39 degrees.
+- **Unit current of the bench's load.** The unit current that bias_loop reads fell from 2.495 to 2.433 uA at typical, while the voltage across R stayed at 54.4 mV. The drawn source devices are w=8 fingers, like the core's, while the bench's load is one w=16 device, which the kit models with another bin. Drawn as two w=8 fingers, the load reads 1.764 uA at slow_cold, the schematic's 1.765 uA. The drawn core's source pair is in w=8 fingers too, so the core now runs at the bias's own current.
+
 ## Model
 
 - **dVBE steps of 36 uV between sweep points.** At ngspice's default reltol the DC temperature sweep left dVBE, the difference of two 0.7 V nodes, unconverged by up to 36 uV, and the dVBE fit missed by 20 to 35 uV. The block sweep now runs at reltol 1e-6 and vntol 1 nV, and the fit leaves 0.3 uV at typical.
