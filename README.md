@@ -208,7 +208,24 @@ the same segments (six of w=1 l=10.025, ten of w=0.5 l=24.05), because each segm
 own. Each net runs on metal2 tracks above and below its rows and meets the other rows on a metal3
 spine, and the mirror node am has its own short spine between the load and the pair.
 
-RESULTS_PLACEHOLDER
+`signoff run signoff/ptat_bias.toml` of commit 5e3b2c0 ends `SIGNOFF PASS`: no DRC error in either deck,
+an LVS match of 52 devices and 9 ports, 3362 fF of extracted wiring (most of it on vdd and vss) and
+37968 um2. The planted fault `tests/faults/layout_bias_segment_open.patch` leaves out the joins at
+the resistors' bottom heads, and LVS finds it. The bias rows of `signoff/leitho.toml` on the extracted
+bias were these (`signoff sim signoff/leitho.toml bias_loop bias_startup core_dvbe --corner
+typical,slow_cold,fast_hot -j 2`).
+
+| row | limit | typical | slow_cold | fast_hot |
+|---|---|---|---|---|
+| bias_phase_margin | 55 deg | 83.1 | 59.4 | 85.0 |
+| bias_phase_margin_high_supply, at 1.98 V | 55 deg | | 87.5 | |
+| bias_startup | 50 us | 16.7 | 16.4 | 17.4 |
+| dvbe_mismatch, 30 seeds | 0.1666 mV | 0.131 | 0.140 | 0.161 |
+
+The schematic gives 84.7, 61.1 and 86.7 degrees. The wiring costs 2.0 degrees at slow_cold, 1.7 of
+them on loop_o. With the schematic bias, dvbe_mismatch was 0.121 mV at typical and 0.147 mV at
+fast_hot. The extracted bias has other devices to draw mismatch for, so its samples differ, and a
+sigma from 30 seeds scatters by about 13%. The row is judged at typical.
 
 ![drawn bias](doc/plots/ptat_bias.png)
 
