@@ -5,7 +5,7 @@ from pathlib import Path
 
 import gdstk
 
-from bipolar_core import GATE_CONTACT, ISLAND_GAP, LAYERS, SD, STRIP, Drawing
+from parts import GATE_CONTACT, ISLAND_GAP, LAYERS, SD, STRIP, Drawing
 
 LAYERS.update({"via3": (70, 44), "met4": (71, 20), "capm": (89, 44)})
 

@@ -5,7 +5,7 @@ from pathlib import Path
 
 import gdstk
 
-from bipolar_core import LAYERS, TEXT, Drawing
+from parts import LAYERS, TEXT, Drawing
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))

@@ -268,6 +268,41 @@ The gain rows judge slow_cold alone. OTA1's offset sigma in the same run was 1.2
 
 ![drawn OTA](doc/plots/folded_cascode.png)
 
+### Drawn bias
+
+`layout/ptat_bias.py` draws the PTAT bias, and `signoff/ptat_bias.toml` checks it with one row,
+bias_phase_margin on the extracted bias at the three corners. With its layout key in
+`signoff/leitho.toml`, every bench of the sensor reads the extracted bias. The nine pnp units form the
+core's 3x3 centroid with ea in the centre. The source pair sits in an l=16 row of w=8 fingers (dummy,
+A, B, B, A) beside the tail, the pbias diode and the other pbias devices. The amplifier pair is one
+island of eight w=20 l=4 fingers, AABBBBAA, between dummies, beside the cascodes, which are
+interleaved as in the core. The NMOS load pair shares its source between dummies. R and the zero
+resistor are res_high_po segments in series with a shorted dummy at each end, and the schematic holds
+the same segments (six of w=1 l=10.025, ten of w=0.5 l=24.05), because each segment adds a head of its
+own. Each net runs on metal2 tracks above and below its rows and meets the other rows on a metal3
+spine, and the mirror node am has its own short spine between the load and the pair.
+
+`signoff run signoff/ptat_bias.toml` of commit 5e3b2c0 ends `SIGNOFF PASS`: no DRC error in either deck,
+an LVS match of 52 devices and 9 ports, 3362 fF of extracted wiring (most of it on vdd and vss) and
+37968 um2. The planted fault `tests/faults/layout_bias_segment_open.patch` leaves out the joins at
+the resistors' bottom heads, and LVS finds it. The bias rows of `signoff/leitho.toml` on the extracted
+bias were these (`signoff sim signoff/leitho.toml bias_loop bias_startup core_dvbe --corner
+typical,slow_cold,fast_hot -j 2`).
+
+| row | limit | typical | slow_cold | fast_hot |
+|---|---|---|---|---|
+| bias_phase_margin | 55 deg | 83.1 | 59.4 | 85.0 |
+| bias_phase_margin_high_supply, at 1.98 V | 55 deg | | 87.5 | |
+| bias_startup | 50 us | 16.7 | 16.4 | 17.4 |
+| dvbe_mismatch, 30 seeds | 0.1666 mV | 0.131 | 0.140 | 0.161 |
+
+The schematic gives 84.7, 61.1 and 86.7 degrees. The wiring costs 2.0 degrees at slow_cold, 1.7 of
+them on loop_o. With the schematic bias, dvbe_mismatch was 0.121 mV at typical and 0.147 mV at
+fast_hot. The extracted bias has other devices to draw mismatch for, so its samples differ, and a
+sigma from 30 seeds scatters by about 13%. The row is judged at typical.
+
+![drawn bias](doc/plots/ptat_bias.png)
+
 ### Corners, mismatch and crossings
 
 `runs/corners.txt` holds `make corners` of commit 6857212 (the figures in the table above).
@@ -374,7 +409,7 @@ make check
 The first make target that needs Python builds `build/venv` with numpy, pytest and matplotlib from
 `requirements.txt`, so no separate set-up step is needed. `make setup` builds it alone.
 
-`make check` rebuilds the generated netlists, runs pytest, draws the bipolar core and the OTA and runs
+`make check` rebuilds the generated netlists, runs pytest, draws every drawn block and runs
 `signoff run` whole on each one's configuration, runs `signoff run signoff/leitho.toml` whole and prints
 `signoff/pending`, with the time of each stage. CI runs `.ci/run`, which installs what it needs
 and calls `make check`.
@@ -413,6 +448,6 @@ commit.
 | `benches/` | ngspice decks, the sensor's command bench `sensor.py`, and `studies.toml`, the configuration of the crossing and mismatch studies |
 | `leitho/` | Python: kit headers, tables, sizing, behavioural loop, measurements, alpha sizing, reading fit, netlist writers, recorded curves and the datasheet |
 | `tests/` | pytest tests of the Python; `tests/faults/` holds the planted faults |
-| `signoff/` | the locked limits, `leitho.toml` (the sensor), `core.toml` (the drawn core), `folded_cascode.toml` (the drawn OTA) and `pending` |
+| `signoff/` | the locked limits, `leitho.toml` (the sensor), `core.toml` (the drawn core), `sc_network.toml`, `folded_cascode.toml` and `ptat_bias.toml` (the other drawn blocks) and `pending` |
 | `doc/` | `design_review.rst` and `notes.md` |
 | `runs/` | recorded results of `make corners`, `make mismatch`, `make crossings` and `make loopgain` |
