@@ -14,7 +14,8 @@ from pathlib import Path
 
 from leitho import curves
 
-CONFIGS = ("signoff/leitho.toml", "signoff/core.toml")
+CONFIGS = ("signoff/leitho.toml", "signoff/core.toml", "signoff/sc_network.toml", "signoff/folded_cascode.toml",
+           "signoff/ptat_bias.toml")
 TABLE_COLUMNS = ("Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "Status")
 VALUE_COLUMNS = ("row", "where", "value", "unit", "netlist")
 COMMIT = re.compile(r"^[0-9a-f]{7,40}$")
@@ -23,7 +24,11 @@ STATISTIC = re.compile(r"^(\w+) of (\d+) samples$")
 SAMPLE = re.compile(r"^sample \d+$")
 UNITS = {"degC": "C", "deg": "deg"}
 LARGEST_PLOT = 100_000
-CORE_PLOT = "doc/plots/bipolar_core.png"
+# each drawn block's picture and its caption
+DRAWN_PLOTS = (("doc/plots/bipolar_core.png", "drawn core"),
+               ("doc/plots/sc_network.png", "drawn switched-capacitor network"),
+               ("doc/plots/folded_cascode.png", "drawn OTA"),
+               ("doc/plots/ptat_bias.png", "drawn PTAT bias"))
 
 INTRO = """\
 leitho is a trimmed BJT temperature sensor for a SKY130 radio transceiver. It is specified to read the
@@ -500,11 +505,12 @@ def gather(root, tables, runs, configs, show):
         for setup in curves.LOOP_SETUPS:
             if (corner, setup) not in loops:
                 raise ValueError(f"{Path(runs) / 'ota1_loopgain.csv'} has no {setup} curve at {corner}")
-    core = Path(root) / CORE_PLOT
-    if not core.is_file():
-        raise ValueError(f"{core} does not exist; make layout-plot renders it")
-    core_run = f"`make layout-plot` of commit {last_commit(root, CORE_PLOT)}"
-    return sections, (trim_run, sweeps, summary), (loop_run, loops), core_run
+    drawn = []
+    for plot, caption in DRAWN_PLOTS:
+        if not (Path(root) / plot).is_file():
+            raise ValueError(f"{Path(root) / plot} does not exist; make layout-plot renders it")
+        drawn.append((plot, caption, f"`make layout-plot` of commit {last_commit(root, plot)}"))
+    return sections, (trim_run, sweeps, summary), (loop_run, loops), drawn
 
 
 def read_verdict(report):
@@ -514,7 +520,7 @@ def read_verdict(report):
         raise ValueError(f"can't read the verdict of {report}: {problem}") from None
 
 
-def document(sections, trim, loop, core_run, plots):
+def document(sections, trim, loop, drawn, plots):
     corners = sections[0][1]["corners"]
     names = [corner["name"] for corner in corners]
     trim_run, _, summary = trim
@@ -544,15 +550,16 @@ def document(sections, trim, loop, core_run, plots):
              f"The loop gain of the first integrator is drawn in both phase setups at every corner, from "
              f"{loop_run}. The phase margin is 180 deg plus the phase where the gain passes 0 dB.", "",
              f"![first integrator loop gain]({plots['loop']})", "",
-             "### Drawn core", "",
-             f"The bipolar core as drawn, from {core_run}.", "",
-             f"![drawn core]({plots['core']})", ""]
+             "### Drawn blocks", ""]
+    for plot, caption, run in drawn:
+        text += [f"The {caption.removeprefix('drawn ')} as drawn, from {run}.", "",
+                 f"![{caption}]({plots[plot]})", ""]
     return "\n".join(text)
 
 
 def build(root, tables, runs, output, plots, configs, show=None):
     root = Path(root)
-    sections, trim, loop, core_run = gather(root, tables, runs, configs, show or git_show(root))
+    sections, trim, loop, drawn = gather(root, tables, runs, configs, show or git_show(root))
     names = [corner["name"] for corner in sections[0][1]["corners"]]
     plots = Path(plots)
     output = Path(output)
@@ -560,9 +567,9 @@ def build(root, tables, runs, output, plots, configs, show=None):
         size = draw(data[1], names, data[0], plots / name)
         print(f"plotted {plots / name} ({size // 1000} kB)")
     links = {key: relative(output, plots / name) for key, name in (("trim", "trim_error.png"), ("loop", "ota1_loopgain.png"))}
-    links["core"] = relative(output, root / CORE_PLOT)
+    links.update({plot: relative(output, root / plot) for plot, _, _ in drawn})
     output.parent.mkdir(parents=True, exist_ok=True)
-    output.write_text(document(sections, trim, loop, core_run, links))
+    output.write_text(document(sections, trim, loop, drawn, links))
     count = sum(len(rows) for _, _, rows, _, _ in sections)
     print(f"wrote {output}: {count} rows, 3 plots")
 

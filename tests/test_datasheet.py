@@ -13,7 +13,7 @@ from leitho import datasheet
 CASES = Path(__file__).parent / "cases"
 SHEET = CASES / "sheet"
 TABLES = SHEET / "tables" / "sheet"
-CORE_PLOT = Path(__file__).parent.parent / "doc" / "plots" / "bipolar_core.png"
+PLOTS = Path(__file__).parent.parent / "doc" / "plots"
 
 
 def sheet_rows():
@@ -197,7 +197,8 @@ def case_project(tmp_path):
     shutil.copy(CASES / "model_trim.csv", root / "runs")
     shutil.copy(CASES / "ota1_loopgain.csv", root / "runs")
     (root / "doc" / "plots").mkdir(parents=True)
-    shutil.copy(CORE_PLOT, root / "doc" / "plots")
+    for plot, _ in datasheet.DRAWN_PLOTS:
+        shutil.copy(PLOTS / Path(plot).name, root / "doc" / "plots")
     git(root, "init", "-q")
     git(root, "add", ".")
     git(root, "commit", "-q", "-m", "case")
@@ -229,6 +230,7 @@ def test_whole_datasheet_from_a_case_project(tmp_path, capsys):
     assert "`make model-curves` of commit 0123abc" in text and "`make loopgain` of commit 4567def" in text
     assert "| typical | 2 | -2.500 | -1.200 |" in text and "| fast_hot | 2 | +3.600 | +2.400 |" in text
     assert "![drawn core](plots/bipolar_core.png)" in text
+    assert "![drawn PTAT bias](plots/ptat_bias.png)" in text
     for name in ("trim_error.png", "ota1_loopgain.png"):
         size = (root / "doc" / "plots" / name).stat().st_size
         assert 5_000 < size < 100_000
@@ -251,3 +253,11 @@ def test_a_missing_input_writes_no_datasheet(tmp_path):
     (root / "tables" / "sheet" / "commit").write_text(hashlib.sha1(b"other").hexdigest()[:7] + "\n")
     with pytest.raises(ValueError, match="not in commit"):
         build_case(root)
+
+
+def test_a_missing_block_picture_writes_no_datasheet(tmp_path):
+    root, _ = case_project(tmp_path)
+    (root / "doc" / "plots" / "sc_network.png").unlink()
+    with pytest.raises(ValueError, match="sc_network.png does not exist; make layout-plot renders it"):
+        build_case(root)
+    assert not (root / "doc" / "datasheet.md").exists()
