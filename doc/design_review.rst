@@ -250,3 +250,13 @@ sensor.
        100f8f1). The bias loop's phase margin at slow_cold fell from 69.8 to 61.1 degrees.
      - Project row supply_current_mismatch (worst of 20 seeds at typical, at most 40 uA, from eight
        clocks of the whole sensor); rows bias_phase_margin and bias_phase_margin_high_supply.
+   * - 3
+     - medium
+     - With the drawn switched-capacitor network in the sensor's benches, the 256-clock reading at
+       fast_hot rose by 0.50 C, to 0.91 C above its DC prediction against the 0.5 C of
+       reading_dc_agreement, and model_agreement gave -1.007 C. The model, which reads the extracted
+       capacitors, did not follow.
+     - Open. The wiring capacitance causes it, but no part of it taken alone does. The sensor's benches
+       simulate the network from its schematic with wire estimates, and the drawn network is signed
+       off alone with its alpha_error row.
+     - signoff/pending (sensor_on_drawn_network); ``signoff run signoff/sc_network.toml``.

@@ -51,8 +51,15 @@ def summing_node(node, bottom, sources, note=""):
     return out + gate(f"{node}r", node, "vcm", "phi1a", "phi1a_b")
 
 
-def netlist():
-    out = ["* Switched-capacitor network", "", "* written by leitho/scnet.py, do not edit by hand", "",
+# wire loads of the schematic view that the sensor's benches simulate, in place of the drawn wiring
+WIRE_ESTIMATES = (("top1", "15f"), ("vg1", "5f"), ("x1", "15f"), ("top2", "5f"), ("vg2", "5f"),
+                  ("x2", "10f"), ("sum", "10f"), ("ref", "10f"), ("bp", "10f"))
+
+
+def netlist(estimates=False):
+    """The network as drawn, or with estimated wire loads for simulation from the schematic."""
+    title = "* Switched-capacitor network" + (", with wire estimates" if estimates else "")
+    out = [title, "", "* written by leitho/scnet.py, do not edit by hand", "",
            f".subckt sc_network {PORTS}", ""]
 
     out.append("* Every transmission gate pairs nfet_01v8 with pfet_01v8_lvt, because a standard pfet leaves")
@@ -112,6 +119,9 @@ def netlist():
     out.append("* The latch decides after phi2 has opened, while both nodes float. Their kickback and switch")
     out.append("* charge are then common mode, which the stiff vcm net alone left as up to 0.12 V of offset.")
     out += summing_node("ref", "bb", ("vcm", "vcm"))
+    if estimates:
+        out += ["", "* wire estimates"]
+        out += [f"cw_{net} {net} vss {farads}   ; wire estimate" for net, farads in WIRE_ESTIMATES]
     out.append(".ends")
     return "\n".join(out) + "\n"
 
@@ -128,6 +138,9 @@ def alpha(edge=0.15):
 def main(argv):
     if argv[1:] == ["--alpha"]:
         print(f"{alpha():.3f}")
+        return
+    if argv[1:2] == ["--estimates"]:
+        write(argv[1:], "scnet --estimates", lambda: netlist(estimates=True))
         return
     write(argv, "scnet", netlist)
 

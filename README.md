@@ -107,7 +107,7 @@ simulations of the same corner and mismatch sample.
 | bias | I(T) = I(Tr) (T/Tr)^m, which scales the emitters' conductance | the same sweep, and an AC run of ve1 and ve8 at the corner's temperature |
 | trim ladder | V_CAL = s (V0(T) + sum of b_k V_k(T)), each V a cubic in T, s = -1 when TRIM[7] is set | the same sweep at word zero, each bit alone and -127 |
 | integrators | x + Q/Cint with the virtual ground at Vos - out/A, out = A/(A+1) (x + Vos), A and Vos quadratic in T | each OTA in a gain-of-10 amplifier of 1 and 10 GOhm, driven to +-5 mV |
-| sampling | Q = sum of C (V at the end of phi2 - V at the end of phi1) over the bottom plates, each core node shared with the plates that join it and settled with its conductance | the charge that each capacitor group of the extracted sc_network moves from a stepped port into its held node, every plate driven as in phi2, with its mismatch draw |
+| sampling | Q = sum of C (V at the end of phi2 - V at the end of phi1) over the bottom plates, each core node shared with the plates that join it and settled with its conductance | the charge that each capacitor group of sc_network moves from a stepped port into its held node, every plate driven as in phi2, with its mismatch draw |
 | chop | both states negated when chop_r changes, node order inverted, comparator inputs exchanged one clock later | the phase generator's registers |
 | quantizer | BS = 1 when the CIFF sum, negated while the inputs are exchanged, is above the latch offset | a bisection of the StrongARM at vcm |
 | reading | the 256-clock sinc2 mean (`model/sinc2_mean.sv`), which the benches check against the project's own sinc2 mean | |
@@ -120,7 +120,7 @@ simulations, so nothing is shared between benches or cached.
 | bench | what it runs | figures |
 |---|---|---|
 | model_trim | the production trim at 30 C through `rtl/trim_controller.sv` around the model, then readings from -40 to 105 C in 5 C steps with the word on FUSE and with word zero, at every corner over 20 seeds | error_after_c and error_before_c (worst with its sign), code_margin, word |
-| model_supply | block simulations at 1.62 and 1.98 V, the trim on the 1.62 V blocks, and a reading at 27 C with each and the word held | shift_c |
+| model_supply | block simulations at 1.62 and 1.98 V, the trim on the 1.62 V blocks, and an 8,192-clock sinc2 reading at 27 C with each and the word held, which resolves the shift far below 0.01 C | shift_c |
 | sensor | the model read over the same 256-clock window as the transistor run, with the same reset and chop | agreement_c, model_mu |
 | core_loading | the model's core voltages at the end of each phase against a 12-clock transistor run of the whole sensor | sampled_dvbe_error_uv, sampled_vbe_error_uv |
 | trim_logic | the controller's self-checking bench around the model | failures, unknown_outputs |
@@ -240,6 +240,14 @@ proportion to the units, so the ratio stays within 0.0006 of the schematic's. Th
 like the other bands', across the tracks of bp, bv and bc. It moves alpha_error to -0.072 to -0.097.
 
 ![drawn switched-capacitor network](doc/plots/sc_network.png)
+
+The sensor's benches in `signoff/leitho.toml` do not use this layout yet. With the extracted network in
+place of the schematic, the 256-clock reading at fast_hot rose by 0.50 C, to 0.91 C above its DC
+prediction, and the model did not follow it, so reading_dc_agreement and model_agreement would have
+failed there. Those benches simulate the network from `circuit/sc_network_estimated.spice`, the same
+schematic with estimated wire loads, which `leitho/scnet.py` writes beside `circuit/sc_network.spice`.
+The case is listed as sensor_on_drawn_network in `signoff/pending`, and the runs that narrowed it down
+are in the design notes.
 
 ### Drawn OTA
 

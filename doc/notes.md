@@ -60,6 +60,8 @@ circuit departs from the architecture, and why.
 - **via2 beside the capm.** A via2 cut 0.10 um from the capm passed the kit's KLayout deck, but Magic measures capm.8 from the via's metal and gave 106 errors. The cuts in the plate tabs are now 0.15 um from the capm.
 - **Tap contacted at its ends only.** The substrate tap below the gate row had licons at its two ends, and Magic found 42 n-diffusions more than 15 um from a contacted p-tap (LU.2). The strip is now contacted along its whole length.
 
+- **Reading on the extracted network.** With the drawn network in the sensor's benches, the 256-clock reading at fast_hot rose from 0.41 to 0.91 C above its DC prediction, against the 0.5 C of reading_dc_agreement, and model_agreement gave -1.007 C against 1.0 C (`signoff sim signoff/leitho.toml sensor` of commit 922aa53, with the drawn core, bias and OTA). The model, which reads the extracted capacitors, moved by 0.0003 in mu. Runs of the same extracted netlist with parts of its wiring capacitance taken out (fast_hot, not kept) showed that the devices alone give the schematic's mu exactly, that the capacitance of top1 and vg1, of the comparator side or of the bottom plates alone moves mu by 0.0002 at most, and that taking away the capacitance of the integrating capacitors' plates, to the supplies or in all, leaves the rise as it was. Exchanging swap0 and swap1 at the network, so that the top plates start on the OTA outputs, halved it (0.73 C). The cause is not found. The sensor's benches simulate the network from its schematic with wire estimates until it is, and the case is listed as sensor_on_drawn_network in signoff/pending.
+
 ## Folded-cascode OTA layout
 
 - **Wire estimates refused by LVS.** As with the core, the first LVS of the OTA failed on the seven cw_ capacitors of circuit/folded_cascode.spice. They are removed, and the extracted netlist carries the wiring (674.8 fF in all, most of it the two n-wells to the substrate).
