@@ -140,46 +140,49 @@ count = 3759 of target 3759
 
 ## Results
 
-Each figure comes from the `signoff run signoff/leitho.toml` of one `.ci/run` on commit e311d1a, in a
-fresh clone with an empty HOME, which ended `SIGNOFF PASS` with 29 of 29 spec items met and the three
-planted faults caught. Every analog block is simulated as transistors from its schematic with junction
-areas and estimated wire loads, except the bipolar core, which is simulated from its extracted layout.
-Model rows take their parameters from block simulations of the same corner and seed. "Not judged" marks
-a corner that the row does not judge. `doc/datasheet.md`, which `make datasheet` builds from the same
+Each figure comes from the `signoff run signoff/leitho.toml` of one `.ci/run` on commit 4b4f85c, in a
+fresh clone with an empty HOME, which ended `SIGNOFF OPEN`: 30 of 30 spec items were met, and of the
+three planted faults the bias and logic faults were caught while the ladder fault is a listed miss (see
+Pending below). The bipolar core, the PTAT bias and both OTAs are simulated from their extracted
+layouts. The switched-capacitor network, the trim ladder, the quantizer and the phase generator are
+simulated as transistors from their schematics with junction areas and estimated wire loads. Model
+rows take their parameters from block simulations of the same corner and seed. "Not judged" marks a
+corner that the row does not judge. `doc/datasheet.md`, which `make datasheet` builds from the same
 run's tables, has every row with its source.
 
 | row | limit | typical | slow_cold | fast_hot | bench |
 |---|---|---|---|---|---|
-| trim_error: error after the 30 C trim, -40 to 105 C, worst of 20 seeds (model) | -3.0 to 3.0 C | -0.41 to +1.03 | -0.19 to +0.99 | -0.59 to +1.11 | model_trim |
-| trim_error_before: the same with word zero (printed) | none | -1.72 to +1.41 | -2.03 to +1.08 | -1.46 to +1.66 | model_trim |
-| trim_code_margin: codes left to the nearer end code, least of 20 seeds (model) | 1 code | 117 | 116 | 119 | model_trim |
-| supply_shift: reading at 27 C, 1.98 V less 1.62 V, word held (model) | -0.3 to 0.3 C | -0.04 | 0 | 0 | model_supply |
-| model_agreement: model less transistors over the same 256-clock window | -1.0 to 1.0 C | -0.29 | 0.00 | -0.55 | sensor |
+| trim_error: error after the 30 C trim, -40 to 105 C, over 20 seeds (model) | -3.0 to 3.0 C | +0.23 to +1.20 | -0.25 to +1.28 | -0.25 to +1.49 | model_trim |
+| trim_error_before: the same with word zero (printed) | none | -1.49 to +1.19 | -1.51 to +1.18 | -1.46 to +1.19 | model_trim |
+| trim_code_margin: codes left to the nearer end code, least of 20 seeds (model) | 1 code | 117 | 115 | 117 | model_trim |
+| supply_shift: reading at 27 C over 8,192 clocks, 1.98 V less 1.62 V, word held (model) | -0.3 to 0.3 C | +0.0046 | -0.0056 | +0.0013 | model_supply |
+| model_agreement: model less transistors over the same 256-clock window | -1.0 to 1.0 C | -0.29 | -0.04 | -0.55 | sensor |
 | logic_bench and logic_reset: failures and unknown outputs of the controller's benches | 0 | 0, 0 | not judged | not judged | trim_logic |
 | flow_violations, flow_slack_slow, flow_slack_fast: the controller's routed block | 0, 0 ns, 0 ns | 0, 0.606, 0.184 | not judged | not judged | trim_flow |
-| core_loading_dvbe: sampled dVBE, transistors less model (project row) | -50 to 50 uV | 17.7 | 22.6 | 10.5 | core_loading |
-| core_loading_vbe: sampled VBE, transistors less model (project row) | -200 to 200 uV | -12.9 | 11.6 | -23.3 | core_loading |
-| reading_typical: reading less die temperature, trim word zero | -3.0 to 3.0 C at typical | 0.05 | not judged | not judged | sensor |
-| reading_corners: the same before trim | -5.0 to 5.0 C | 0.05 | -0.07 | 0.73 | sensor |
-| supply_current | 40 uA at typical | 37.6 | not judged | not judged | sensor |
-| reading_dc_agreement: transient reading less the DC prediction (project row) | -0.5 to 0.5 C | 0.27 | 0.04 | 0.40 | sensor |
-| dvbe_mismatch: sigma of 30 seeds at 27 C, extracted core | 0.1666 mV | 0.112 | not judged | not judged | core_dvbe |
-| ota1_gain | 60 dB at slow_cold | not judged | 64.9 | not judged | ota1_ac |
-| ota1_phase_margin, worse phase setup | 55 deg | 64.3 | 63.2 | 64.4 | ota1_ac |
-| ota2_gain | 60 dB at slow_cold | not judged | 69.5 | not judged | ota2_ac |
-| ota2_phase_margin, worse phase setup | 55 deg | 59.3 | 57.9 | 59.2 | ota2_ac |
+| core_loading_dvbe: sampled dVBE, transistors less model (project row) | -50 to 50 uV | 22.5 | 21.0 | 18.0 | core_loading |
+| core_loading_vbe: sampled VBE, transistors less model (project row) | -200 to 200 uV | -17.5 | 15.0 | -32.2 | core_loading |
+| reading_typical: reading less die temperature, trim word zero | -3.0 to 3.0 C at typical | 0.21 | not judged | not judged | sensor |
+| reading_corners: the same before trim | -5.0 to 5.0 C | 0.21 | 0.14 | 1.03 | sensor |
+| supply_current | 40 uA at typical | 36.9 | not judged | not judged | sensor |
+| supply_current_mismatch: worst of 20 seeds, eight clocks (project row) | 40 uA at typical | 35.3 to 38.2 | not judged | not judged | supply_current |
+| reading_dc_agreement: transient reading less the DC prediction (project row) | -0.5 to 0.5 C | 0.25 | 0.11 | 0.45 | sensor |
+| dvbe_mismatch: sigma of 30 seeds at 27 C, extracted core and bias | 0.1666 mV | 0.131 | not judged | not judged | core_dvbe |
+| ota1_gain, extracted OTA | 60 dB at slow_cold | not judged | 62.7 | not judged | ota1_ac |
+| ota1_phase_margin, worse phase setup | 55 deg | 64.2 | 63.0 | 64.5 | ota1_ac |
+| ota2_gain, extracted OTA | 60 dB at slow_cold | not judged | 66.9 | not judged | ota2_ac |
+| ota2_phase_margin, worse phase setup | 55 deg | 59.8 | 58.3 | 59.9 | ota2_ac |
 | latch_resolve, 1 mV of either sign | 20 ns at slow_cold | not judged | 1.28 | not judged | latch |
-| bias_phase_margin | 55 deg | 92.1 | 69.8 | 94.3 | bias_loop |
-| bias_phase_margin_high_supply: at 1.98 V (project row) | 55 deg | not judged | 95.8 | not judged | bias_loop |
-| bias_startup, worse of a ramp and a zero-current start | 50 us | 16.8 | 14.9 | 17.5 | bias_startup |
-| trim_polarity: V_CAL step at +127 and -127, CHOP low (project row) | 0.8 to 1.2 | 1.10 | 1.00 | 1.07 | trim_step |
-| trim_polarity_chopped: the same, CHOP high (project row) | 0.8 to 1.2 | 1.00 | 1.00 | 0.99 | trim_step |
+| bias_phase_margin, extracted bias | 55 deg | 83.1 | 59.4 | 85.0 | bias_loop |
+| bias_phase_margin_high_supply: at 1.98 V (project row) | 55 deg | not judged | 87.5 | not judged | bias_loop |
+| bias_startup, worse of a ramp and a zero-current start | 50 us | 16.7 | 16.4 | 17.4 | bias_startup |
+| trim_polarity: V_CAL step at +127 and -127, CHOP low (project row) | 0.8 to 1.2 | 1.09 | 1.07 | 1.09 | trim_step |
+| trim_polarity_chopped: the same, CHOP high (project row) | 0.8 to 1.2 | 0.98 | 1.01 | 1.00 | trim_step |
 | chop_decision: first inverted decision after CHOP at clock 6 (project row) | clock 6 | 6 | 6 | 6 | phase_generator |
-| comparator_offset: sigma of 30 seeds (project row) | 6.9 mV | 5.79 | not judged | not judged | latch_offset |
-| ota2_offset: sigma of 30 seeds (project row) | 1.33 mV | 1.14 | not judged | not judged | ota_offset |
-| reading_noise_estimate: rms noise of one reading, an estimate from .noise (stretch, no limit) | none | 0.137 C | not judged | not judged | noise |
+| comparator_offset: sigma of 30 seeds (project row) | 6.9 mV | 5.49 | not judged | not judged | latch_offset |
+| ota2_offset: sigma of 30 seeds, extracted OTA (project row) | 1.33 mV | 1.16 | not judged | not judged | ota_offset |
+| reading_noise_estimate: rms noise of one reading, an estimate from .noise (stretch, no limit) | none | 0.132 C | not judged | not judged | noise |
 
-The bitstream means were 0.45453 (typical), 0.35687 (slow_cold, -40 C) and 0.56903 (fast_hot, 105 C).
+The bitstream means were 0.45477 (typical), 0.35718 (slow_cold, -40 C) and 0.56946 (fast_hot, 105 C).
 The noise estimate takes the noise charge of each clock as white. The chopped sinc2 window passes OTA1's
 flicker noise between about 0.3 and 30 kHz with more than its white gain, so the true figure may be
 about twice the estimate.
@@ -188,7 +191,8 @@ about twice the estimate.
 
 The layout stage of the same `.ci/run` ends `SIGNOFF PASS` for `signoff/core.toml`: no DRC error in the
 kit's KLayout deck or in Magic's full rules, an LVS match of 13 devices and 6 ports, 351.7 fF of
-extracted wiring, 2668 um2, and a dVBE sigma of 0.112 mV over 30 seeds on the extracted core. The
+extracted wiring, 2668 um2, and a dVBE sigma of 0.121 mV over 30 seeds on the extracted core, fed by the
+extracted bias. The
 nine pnp_05v5_W3p40L3p40 units form a 3x3 common centroid with the ve1 unit in the centre. The source
 pair and the cascodes sit beside it in interleaved rows with dummies at both ends.
 
@@ -206,7 +210,7 @@ of its column. The input band's straps rise to a bus above the ring and come dow
 wire of top1 or vg1 crosses or runs beside a wire of bp, bv, bc, ve1, ve8, cal_p or cal_n. The gates
 form one row below the signal channel, with their clock tracks below them.
 
-`signoff run signoff/sc_network.toml` on commit 87050f4 ended `SIGNOFF PASS`: no DRC error in the
+The layout stage of the same `.ci/run` ends `SIGNOFF PASS` for `signoff/sc_network.toml`: no DRC error in the
 kit's KLayout deck or in Magic's full rules, an LVS match of 111 devices and 35 ports (the 48 shorted
 dummies are dropped), 625.4 fF of extracted wiring and 8245.5 um2.
 
@@ -259,9 +263,10 @@ same order, so each fold node has two drain columns. The tail and the load sourc
 share their vdd columns, every row has a dummy at each end, and the 350 fF MIM sits beside the pair on
 its own vss plate. nbias, which the OTA does not use, is a labelled stub of metal1.
 
-`signoff run signoff/folded_cascode.toml` ends `SIGNOFF PASS`: no DRC error in KLayout or Magic, an
+The layout stage of the same `.ci/run` ends `SIGNOFF PASS` for `signoff/folded_cascode.toml`: no DRC
+error in KLayout or Magic, an
 LVS match of 12 devices and 9 ports, 674.8 fF of extracted wiring, 5833 um2, and an offset sigma of
-1.20 mV over 30 seeds at typical on the extracted OTA, against the 1.33 mV of the ota2_offset row. The
+1.21 mV over 30 seeds at typical on the extracted OTA, against the 1.33 mV of the ota2_offset row. The
 sensor's own benches on the drawn OTA gave these figures.
 
 | row | limit | typical | slow_cold | fast_hot | command |
@@ -290,7 +295,7 @@ the same segments (six of w=1 l=10.025, ten of w=0.5 l=24.05), because each segm
 own. Each net runs on metal2 tracks above and below its rows and meets the other rows on a metal3
 spine, and the mirror node am has its own short spine between the load and the pair.
 
-`signoff run signoff/ptat_bias.toml` of commit 5e3b2c0 ends `SIGNOFF PASS`: no DRC error in either deck,
+The layout stage of the same `.ci/run` ends `SIGNOFF PASS` for `signoff/ptat_bias.toml`: no DRC error in either deck,
 an LVS match of 52 devices and 9 ports, 3362 fF of extracted wiring (most of it on vdd and vss) and
 37968 um2. The planted fault `tests/faults/layout_bias_segment_open.patch` leaves out the joins at
 the resistors' bottom heads, and LVS finds it. The bias rows of `signoff/leitho.toml` on the extracted
@@ -334,15 +339,22 @@ bias_phase_margin_high_supply. The OTA gain rows name only slow_cold; at ff and 
 
 ### Run time
 
-On this machine (8 cores of an AMD EPYC at 2.25 GHz) the `.ci/run` of commit e311d1a took 1569 s, of
-which `signoff run signoff/leitho.toml` took 1536 s with the machine otherwise idle. Its three sensor
-transients took 984 to 1064 s of CPU each, the longest runs of CI, and the 60 model_trim samples 16 to
-25 s each. The sensor bench has 45 minutes before it times out, because a CI run beside the studies
-once ran out of the default 30.
+On this machine (8 cores of an AMD EPYC at 2.25 GHz) the signoff stage of the `.ci/run` of commit
+4b4f85c took 1444 s of the run's 1500 s, with its spec rows done in 1315 s. Its three sensor transients took 899 s
+(typical and fast_hot) and 963 s (slow_cold) of CPU, with the core, the bias and both OTAs extracted. The
+`.ci/run` of commit e311d1a, with the core alone extracted, gave 984 to 1064 s a corner, and one
+typical run of commit e16627c, with the machine lightly loaded, 743 s. The extracted blocks therefore
+cost the transient no measurable time: the spread between runs comes from the load of the other benches.
+A fast_hot run with the extracted network as well (commit 922aa53, not in CI) took 709 s with two runs at
+once. The sensor bench has 45 minutes before it times out, because a CI run beside the studies once ran
+out of the default 30.
 
-Pending (see `signoff/pending`): no row, cell or fault of the specification. Three project finds stay
-listed: the sensor's CPU time (sensor_cpu_time), the behavioural loop's offset case (loop_offset_case),
-and a flip of the simulated swap flip-flop at fast_hot that reltol 1e-4 removes (swap_register_timing).
+Pending (see `signoff/pending`): no row or cell of the specification. Listed there:
+- sensor_on_drawn_network: the sensor's benches simulate the network from its schematic with wire
+  estimates, because the extracted network raised the fast_hot reading by 0.50 C, beyond the model.
+- the ladder fault (`tests/faults/ladder_source_gate_on_vss.patch`), a listed miss. The trim now ends on
+  word zero with the fault, where supply_shift can't see it (-0.06 to -0.09 C).
+- the project finds sensor_cpu_time, loop_offset_case and swap_register_timing, unchanged.
 
 ## Trim controller flow
 
