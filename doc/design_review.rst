@@ -45,7 +45,9 @@ First review
        equalises the emitters. Its output drives pbias through an NMOS driver into a diode, because a
        PMOS-input amplifier cannot reach pbias at 1.98 V and 105 C.
      - Rows bias_phase_margin and bias_startup at every corner (bench bias_loop also prints the
-       unit current and the source headroom); the sensor bench at slow_cold.
+       unit current and the source headroom); the sensor bench at slow_cold. Since commit 922aa53 the
+       bias is simulated from its extracted layout, and ``signoff/ptat_bias.toml`` holds
+       bias_phase_margin on it alone (59.4 deg or more in the ``.ci/run`` of commit 4b4f85c).
    * - 4
      - high
      - dvbe_mismatch takes sigma from 30 samples; a design at the limit passes only half the time.
@@ -72,7 +74,8 @@ First review
      - medium
      - In phi1 the feedback factor of each OTA nearly doubles, which can cost 17 degrees of margin.
      - ota1_ac and ota2_ac run both phase setups and report the worse margin.
-     - Rows ota1_phase_margin and ota2_phase_margin.
+     - Rows ota1_phase_margin and ota2_phase_margin, on the extracted OTA since commit 536c10e
+       (58.3 deg or more in the ``.ci/run`` of commit 4b4f85c).
    * - 8
      - medium
      - The budget treated dVBE mismatch as PTAT.

@@ -225,7 +225,8 @@ is at most 171.8 C per unit of relative error, so 0.006 of alpha = 10.758 is 0.0
 |---|---|---|---|---|---|
 | alpha_error: C_PTAT/Cu, extracted less schematic | -0.006 to 0.006 | -0.00054 | -0.00058 | -0.00048 | sc_ratio |
 
-At typical the extracted network moves these charges, in fF for a 1 V step.
+At typical the extracted network moved these charges, in fF for a 1 V step (the sc_ratio deck on
+commit 87050f4).
 
 | group | schematic | extracted |
 |---|---|---|
@@ -267,7 +268,7 @@ The layout stage of the same `.ci/run` ends `SIGNOFF PASS` for `signoff/folded_c
 error in KLayout or Magic, an
 LVS match of 12 devices and 9 ports, 674.8 fF of extracted wiring, 5833 um2, and an offset sigma of
 1.21 mV over 30 seeds at typical on the extracted OTA, against the 1.33 mV of the ota2_offset row. The
-sensor's own benches on the drawn OTA gave these figures.
+sensor's own benches on the drawn OTA gave these figures on commit fc696bd.
 
 | row | limit | typical | slow_cold | fast_hot | command |
 |---|---|---|---|---|---|
@@ -299,7 +300,7 @@ The layout stage of the same `.ci/run` ends `SIGNOFF PASS` for `signoff/ptat_bia
 an LVS match of 52 devices and 9 ports, 3362 fF of extracted wiring (most of it on vdd and vss) and
 37968 um2. The planted fault `tests/faults/layout_bias_segment_open.patch` leaves out the joins at
 the resistors' bottom heads, and LVS finds it. The bias rows of `signoff/leitho.toml` on the extracted
-bias were these (`signoff sim signoff/leitho.toml bias_loop bias_startup core_dvbe --corner
+bias of commit 6cb8cd5 were these (`signoff sim signoff/leitho.toml bias_loop bias_startup core_dvbe --corner
 typical,slow_cold,fast_hot -j 2`).
 
 | row | limit | typical | slow_cold | fast_hot |

@@ -127,3 +127,7 @@ OTA2's offset is not inverted by the plate swap, so at the chop the first integr
 - **C2s and Cint2 are 3 and 12 units**, twice the first sizes, with c2 still 0.25, to halve the switch charge that acts as an offset of OTA2.
 - **The model runs in Icarus Verilog, not Verilator.** Icarus also runs the controller's reset test, so one simulator serves the model, the controller and their benches.
 - **The model's block simulations are three ngspice sessions:** one sweep deck that holds the bias, core, ladder and both OTAs, one that reads the sampling network's capacitors, and the latch bisection. The OTAs share the sweep deck, because their gain and offset are DC figures of the same temperature sweep.
+
+## Planted faults
+
+- **Ladder fault no longer caught.** The fault that puts the ladder source's gate on vss was caught by supply_shift only through a nonzero trim word (+0.35 C at slow_cold with word 129 on commit e16627c). With the drawn bias the trim at 30 C ends on word 0 at every corner with the fault, where the supply-set ladder current moves V_CAL too little, and the shift was -0.06 to -0.09 C (`.ci/run` of commit a18588a). It is not mended: the fault stays in as a listed miss in signoff/pending, and a circuit fault that moves a model figure at every trim word is still to be built.
