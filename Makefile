@@ -14,7 +14,7 @@ CORNER_LIST := $(subst $(eval) ,$(comma),$(CORNERS))
 SEEDS ?= 20
 JOBS ?= 6
 
-.PHONY: all setup netlists tables sweeps alpha fit typ corners crossings mismatch model-case model-curves loopgain test signoff pending check layout layout-gds layout-plot flow flow-plot trim datasheet clean tools
+.PHONY: all setup netlists tables sweeps alpha fit typ corners crossings mismatch settings model-case model-curves loopgain test signoff pending check layout layout-gds layout-plot flow flow-plot trim datasheet clean tools
 
 all: check
 
@@ -84,6 +84,23 @@ mismatch: tools layout-gds
 	@echo "make mismatch of commit $$(git rev-parse --short HEAD), sensor at typical over $(SEEDS) seeds" > runs/mismatch.txt
 	signoff sim benches/studies.toml sensor --corner typical --samples $(SEEDS) -j $(JOBS) --out build/mismatch 2>&1 | tee -a runs/mismatch.txt
 	$(PYTHON) -m leitho.runs build/mismatch | tee -a runs/mismatch.txt
+
+# the sensor's 256-clock reading at the bench's tolerance and at one four times tighter, outside CI
+# A case is CORNER, CORNER:VDD or CORNER:VDD:SEED, where SEED draws the kit's mismatch by that seed.
+# Every case runs at once, and each runs its two simulations side by side.
+SETTINGS_CASES ?= typical slow_cold fast_hot slow_cold:1.98:9602 slow_cold:1.98:9603
+settings: tools layout-gds
+	@mkdir -p runs build/settings
+	@echo "make settings of commit $$(git rev-parse --short HEAD)" > runs/settings.txt
+	@for case in $(SETTINGS_CASES); do \
+	  saved=$$IFS; IFS=:; set -- $$case; IFS=$$saved; \
+	  LEITHO_SEED=$${3:-} signoff sim benches/studies.toml sensor_settings --corner $$1 $${2:+--at vdd=$$2} \
+	    --out build/settings/$$case > build/settings/$$case.txt 2>&1 & \
+	done; wait
+	@for case in $(SETTINGS_CASES); do \
+	  echo "== case $$case" | tee -a runs/settings.txt; \
+	  grep -E "^(sensor_settings|row) " build/settings/$$case.txt | tee -a runs/settings.txt; \
+	done
 
 # the typical block parameters that the controller's testbench runs the model with
 model-case: tools layout-gds

@@ -103,7 +103,7 @@ def main():
     if run.returncode != 0 or "Error" in log or "Transient op" in log:
         sys.exit(f"core_loading: ngspice failed, see {folder / 'loading.log'}")
     try:
-        t, bs, _, ve1, ve8 = measure.read_columns(folder / "loading.txt", 5)
+        t, bs, _, ve1, ve8 = sensor.read_run(folder / "loading.txt", vdd, CLOCKS, extra=len(PROBES))
         transistors = transistor_nodes(t, bs, ve1, ve8, vdd)
     except ValueError as problem:
         sys.exit(f"core_loading: {problem}")

@@ -1,6 +1,7 @@
 # Whole-sensor transient
 
 import os
+import re
 import resource
 import subprocess
 import sys
@@ -15,6 +16,16 @@ from leitho import fit, kit, measure, model_run  # noqa: E402
 PERIOD = 1e-6
 EDGE = 2e-9
 
+# Gear at reltol 1e-4, because at 3e-4 the slave latch of a kit flip-flop can flip in one time step
+# while its clock holds, and a 1.3 ns pulse on rst then resets both integrators. The tighter
+# tolerance adds time points only in the 12 ns after each clock edge, and the 20 ns step limit gives
+# most of them back between the edges, where the circuit only settles.
+RELTOL = 1e-4
+MAX_STEP = 20e-9
+
+# the registers of CHOP, RESET_N and the input exchange, and the SR latch, saved in every run
+SEQUENCE = ("xdut.xmod.xphase.chop_r", "xdut.xmod.rst_b", "xdut.xmod.swap", "xdut.xmod.q")
+
 
 def env(name):
     return kit.signoff_env("sensor", name)
@@ -26,7 +37,7 @@ def pulse_train(name, node, vdd):
             f"r{name} {name}_src {node} 100\n")
 
 
-def deck(header, netlist, vdd, clocks, probes=(), name="sensor"):
+def deck(header, netlist, vdd, clocks, probes=(), name="sensor", reltol=RELTOL, max_step=MAX_STEP):
     half = clocks // 2
     # reset clock 0, reading clocks 1..clocks; CHOP flips in the middle of phi2 of reading clock half-1
     chop_at = (1 + half - 1) * PERIOD + 0.75 * PERIOD
@@ -64,21 +75,50 @@ def deck(header, netlist, vdd, clocks, probes=(), name="sensor"):
         "* start the SR latch from a decision, not from its balance point",
         ".ic v(xdut.xmod.q)=0",
         "",
-        "* Gear at reltol 3e-4, because at 1e-3 a kit flip-flop's master latch can flip while its",
-        "* clock is high, which would move the decision swap by half a clock.",
-        ".option method=gear reltol=3e-4",
+        f".option method=gear reltol={reltol:g}",
         "",
         ".control",
         "set num_threads=1",
-        "save v(bs) i(vsup)" + "".join(f" v({probe})" for probe in probes),
-        f"tran 2n {stop:.6e} 0 5n",
+        "save v(bs) i(vsup)" + "".join(f" v({node})" for node in SEQUENCE + tuple(probes)),
+        f"tran 2n {stop:.6e} 0 {max_step:.6e}",
+        "rusage tranpoints traniter",
+        "",
+        "* print times to 15 digits, since a step at an edge can be shorter than 10 digits resolve",
+        "set numdgt=15",
         "set wr_singlescale",
         "set wr_vecnames",
-        f"wrdata {name}.txt v(bs) i(vsup)" + "".join(f" v({probe})" for probe in probes),
+        f"wrdata {name}.txt v(bs) i(vsup)" + "".join(f" v({node})" for node in SEQUENCE + tuple(probes)),
         ".endc",
         ".end",
     ]
     return "\n".join(lines) + "\n"
+
+
+def sequence_faults(t, columns, vdd, clocks):
+    """Register and decision upsets in a run of deck(): columns are the SEQUENCE traces in order.
+
+    RESET_N is registered in clock 1, CHOP in clock half + 1 and the exchange one clock later. The
+    exchange register powers up in either state and is cleared in clock 1, so it is checked from
+    the end of that clock's edges.
+    """
+    chop_r, rst_b, swap, q = columns
+    half = clocks // 2
+    start = 0.1 * PERIOD
+    faults = measure.register_faults("rst_b", t, rst_b, vdd / 2, PERIOD, 1, start)
+    faults += measure.register_faults("chop_r", t, chop_r, vdd / 2, PERIOD, half + 1, start)
+    faults += measure.register_faults("swap", t, swap, vdd / 2, PERIOD, half + 2 if half + 2 <= clocks else None,
+                                      1.1 * PERIOD)
+    faults += measure.decision_faults(t, q, vdd / 2, PERIOD)
+    return faults
+
+
+def read_run(path, vdd, clocks, extra=0):
+    """Time, BS, supply current and any extra probes of a run of deck(), with its sequence checked."""
+    columns = measure.read_columns(path, 3 + len(SEQUENCE) + extra)
+    faults = sequence_faults(columns[0], columns[3:3 + len(SEQUENCE)], vdd, clocks)
+    if faults:
+        raise ValueError(f"{path}: the run is void, because " + "; ".join(faults))
+    return (*columns[:3], *columns[3 + len(SEQUENCE):])
 
 
 def dc_deck(header, netlist, vdd):
@@ -169,9 +209,14 @@ def main():
         sys.exit(f"sensor: ngspice failed, see {folder / 'sensor.log'}")
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = used.ru_utime + used.ru_stime - before.ru_utime - before.ru_stime
-    print(f"ngspice took {time.time() - started:.0f} s, {cpu:.0f} s of CPU")
+    iterations = re.search(r"Transient iterations\s*=\s*(\d+)", log)
+    print(f"ngspice took {time.time() - started:.0f} s, {cpu:.0f} s of CPU and "
+          f"{iterations.group(1) if iterations else 'an unlogged number of'} Newton iterations")
 
-    t, bs, isup = measure.read_columns(folder / "sensor.txt", 3)
+    try:
+        t, bs, isup = read_run(folder / "sensor.txt", vdd, clocks)
+    except (OSError, ValueError) as problem:
+        sys.exit(f"sensor: {problem}")
 
     # the decision used in phi2 of reading clock k is on BS in the middle of that phi2
     bits = measure.decisions(t, bs, PERIOD, 1, clocks, vdd / 2)

@@ -41,7 +41,7 @@ def main():
 
     # average over the reading clocks, after the reset clock
     try:
-        t, _, isup = measure.read_columns(folder / "supply.txt", 3)
+        t, _, isup = sensor.read_run(folder / "supply.txt", vdd, CLOCKS)
         idd = -measure.mean_current(t, isup, sensor.PERIOD, (CLOCKS + 1) * sensor.PERIOD)
     except (OSError, ValueError) as problem:
         sys.exit(f"supply_current: {problem}")

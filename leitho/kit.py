@@ -94,6 +94,18 @@ def header(corner, seed=1):
     return "\n".join(lines) + "\n"
 
 
+def with_mismatch(header_text, seed):
+    """A signoff header with the kit's mismatch switched on and drawn from one given seed."""
+    lines = header_text.splitlines()
+    switches = [k for k, line in enumerate(lines) if line.replace(" ", "").startswith(".paramMC_MM_SWITCH=")]
+    seeds = [k for k, line in enumerate(lines) if line.split()[:1] == [".option"] and "seed=" in line]
+    if len(switches) != 1 or len(seeds) != 1:
+        raise ValueError("the header needs exactly one MC_MM_SWITCH line and one seed option")
+    lines[switches[0]] = ".param MC_MM_SWITCH=1"
+    lines[seeds[0]] = f".option seed={int(seed)}"
+    return "\n".join(lines) + "\n"
+
+
 class SimulationError(RuntimeError):
     pass
 

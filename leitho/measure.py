@@ -169,6 +169,54 @@ def decisions(t, bs, period, first, clocks, threshold):
     return [1 if level > threshold else 0 for level in np.interp(times, t, bs)]
 
 
+def level_changes(t, y, level):
+    """Every crossing of level, as its interpolated time and the new state (1 above, 0 below)."""
+    t, y = _check_trace(t, y)
+    above = y > level
+    found = np.nonzero(above[1:] != above[:-1])[0]
+    return [(float(_between(t, y, index, level)), int(above[index + 1])) for index in found]
+
+
+def register_faults(name, t, y, level, period, rise_clock, start):
+    """What a register output did wrong after start: it must be low there and rise exactly once,
+    within the first tenth of clock rise_clock, or never when rise_clock is None."""
+    t, y = _check_trace(t, y)
+    if not t[0] <= start < t[-1]:
+        raise ValueError(f"{name}: the check starts at {start:g} s, outside the trace")
+    changes = [(time, state) for time, state in level_changes(t, y, level) if time > start]
+    faults = []
+    if np.interp(start, t, y) > level:
+        faults.append(f"{name} is high at {start * 1e6:.4f} us")
+    expected = []
+    if rise_clock is not None:
+        opens = rise_clock * period
+        if opens + 0.1 * period > t[-1]:
+            raise ValueError(f"{name}: clock {rise_clock} runs past the end of the trace")
+        expected = [(opens, opens + 0.1 * period)]
+    rises = [time for time, state in changes if state == 1]
+    if len(changes) != len(expected) or any(not lo <= time <= hi for time, (lo, hi) in zip(rises, expected)):
+        listed = ", ".join(f"{'rise' if state else 'fall'} at {time * 1e6:.4f} us" for time, state in changes[:6])
+        if len(changes) > 6:
+            listed += f" and {len(changes) - 6} more changes"
+        wanted = f"one rise in clock {rise_clock}" if expected else "no change"
+        faults.append(f"{name} gave {listed or 'no change'} where {wanted} was due")
+    return faults
+
+
+def decision_faults(t, q, level, period, window=0.1):
+    """Clocks in which the SR latch changed more than once, or after the first window of the clock."""
+    counts = {}
+    faults = []
+    for time, _ in level_changes(t, q, level):
+        clock = int(time // period)
+        counts[clock] = counts.get(clock, 0) + 1
+        if time - clock * period > window * period:
+            faults.append(f"the decision changed at {time * 1e6:.4f} us, late in clock {clock}")
+    faults += [f"the decision changed {count} times in clock {clock}" for clock, count in sorted(counts.items())
+               if count > 1]
+    return faults
+
+
 def mean_current(t, current, start, stop):
     """Mean of a current over a window, by the trapezoid rule on the simulator's own steps."""
     t, current = _check_trace(t, current)

@@ -35,6 +35,17 @@ def test_typical_header_uses_nominal_passives_and_every_include_exists():
             assert kit.Path(line.split()[1]).is_file(), line
 
 
+def test_header_with_mismatch_draws_the_given_seed():
+    header = kit.with_mismatch(kit.header(kit.corners()["slow_cold"]), 9602).splitlines()
+    assert header[1] == ".param MC_MM_SWITCH=1"
+    assert header[-3] == ".option seed=9602"
+    assert len(header) == len(kit.header(kit.corners()["slow_cold"]).splitlines())
+    with pytest.raises(ValueError):
+        kit.with_mismatch(".temp 27\n.param vdd=1.8\n", 9602)
+    with pytest.raises(ValueError):
+        kit.with_mismatch(kit.header(kit.corners()["typical"]) + ".option seed=2\n", 9602)
+
+
 def test_missing_kit_exits(monkeypatch, tmp_path):
     monkeypatch.delenv("PDK_ROOT", raising=False)
     with pytest.raises(SystemExit) as unset:

@@ -304,3 +304,59 @@ def test_dc_mu_refuses_a_non_positive_input():
     for args in ((0.0, 0.05, 10.0), (0.6, -0.05, 10.0), (0.6, 0.05, 0.0)):
         with pytest.raises(ValueError):
             measure.dc_mu(*args)
+
+
+def register_trace(edges, stop=4e-6, vdd=1.8):
+    """A register output that starts low and toggles at each given time with a 0.2 ns edge."""
+    times, levels, level = [0.0], [0.0], 0.0
+    for edge in edges:
+        times += [edge, edge + 0.2e-9]
+        levels += [level, vdd - level]
+        level = vdd - level
+    times.append(stop)
+    levels.append(level)
+    return np.array(times), np.array(levels)
+
+
+def test_level_changes_of_a_triangle():
+    changes = measure.level_changes([0.0, 1.0, 2.0], [0.0, 1.0, 0.0], 0.5)
+    assert changes == [(pytest.approx(0.5), 1), (pytest.approx(1.5), 0)]
+
+
+def test_register_that_rises_in_its_clock_passes():
+    t, y = register_trace([1.007e-6])
+    assert measure.register_faults("rst_b", t, y, 0.9, 1e-6, 1, 0.1e-6) == []
+    t, y = register_trace([])
+    assert measure.register_faults("swap", t, y, 0.9, 1e-6, None, 1.1e-6) == []
+
+
+def test_register_upsets_are_found():
+    period = 1e-6
+
+    # a 1.3 ns pulse, a rise one clock late, a missing rise and a register that starts high
+    glitch = register_trace([1.007e-6, 6.0057e-6, 6.0071e-6], stop=8e-6)
+    late = register_trace([2.007e-6])
+    assert len(measure.register_faults("rst_b", *glitch, 0.9, period, 1, 0.1e-6)) == 1
+    assert "fall at 6.0058 us" in measure.register_faults("rst_b", *glitch, 0.9, period, 1, 0.1e-6)[0]
+    assert len(measure.register_faults("chop_r", *late, 0.9, period, 1, 0.1e-6)) == 1
+    assert len(measure.register_faults("chop_r", *register_trace([]), 0.9, period, 2, 0.1e-6)) == 1
+    assert measure.register_faults("swap", *register_trace([0.5e-6]), 0.9, period, None, 1.1e-6) == [
+        "swap is high at 1.1000 us"]
+    assert measure.register_faults("swap", *register_trace([0.5e-6]), 0.9, period, None, 0.1e-6) == [
+        "swap gave rise at 0.5001 us where no change was due"]
+
+
+def test_register_check_refuses_a_garbled_trace():
+    with pytest.raises(ValueError):
+        measure.register_faults("rst_b", [0.0, 2e-6, 1e-6], [0.0, 1.8, 1.8], 0.9, 1e-6, 1, 0.1e-6)
+    with pytest.raises(ValueError):
+        measure.register_faults("chop_r", *register_trace([]), 0.9, 1e-6, 9, 0.1e-6)
+
+
+def test_decisions_only_change_early_in_a_clock():
+    t, q = register_trace([0.007e-6, 2.0072e-6, 3.0069e-6])
+    assert measure.decision_faults(t, q, 0.9, 1e-6) == []
+    t, q = register_trace([0.007e-6, 2.5e-6])
+    assert measure.decision_faults(t, q, 0.9, 1e-6) == ["the decision changed at 2.5001 us, late in clock 2"]
+    t, q = register_trace([0.007e-6, 2.007e-6, 2.009e-6])
+    assert measure.decision_faults(t, q, 0.9, 1e-6) == ["the decision changed 2 times in clock 2"]
