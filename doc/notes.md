@@ -33,7 +33,8 @@ circuit departs from the architecture, and why.
 
 - **Slow first latch.** The first StrongARM took 15.6 ns, because pfet_01v8 has a threshold near 1 V at ss and -40 C. LVT inputs, LVT cross-coupled PMOS and LVT cross-coupled NMOS bring it to 1.2 ns at slow_cold.
 - **Latch hysteresis.** mux2i cells driven straight from the StrongARM outputs loaded them differently after each decision, which gave more than 1 mV of hysteresis at fast_hot. Inverters now buffer the outputs ahead of a non-inverting mux2.
-- **Flip-flop upset in simulation.** At reltol 1e-3 a kit dfxtp's master latch flipped while its clock was high at fast_hot, which moved the decision swap by half a clock. At reltol 3e-4 (Gear) the phase generator deck passes at every corner, and the benches that run the kit's flip-flops use that setting.
+- **Flip-flop upset in simulation.** At reltol 1e-3 a kit dfxtp's master latch flipped while its clock was high at fast_hot, which moved the decision swap by half a clock. Gear at reltol 3e-4 mended that case, and the benches that run the kit's flip-flops used that setting.
+- **Reset register upset in simulation.** At ss, -40 C and 1.98 V with the kit's mismatch drawn by seed 9602, the 256-clock sensor at reltol 3e-4 read 10.6 C high (mu 0.372375 against 0.357422 at 1e-4). In 83 of its clocks the slave latch of xrstreg, the dfxtp_1 that registers RESET_N on the rise of mid, flipped in one 182 ps time step about 5.6 ns after CLK rose, while mid was still low and the latch was holding. Its output rst_b fell for 1.3 ns until the rise of mid loaded the slave again from the master, and the pulse on rst closed the reset switches of both integrating capacitors, which took x1 13 mV toward vcm each time. Seed 9603 gave four such pulses and +3.75 C. No such flip occurred at reltol 1e-4 in either seed or at any of the three corners. The sensor, supply_current and core_loading benches now run at reltol 1e-4, and each checks from its own trace that rst_b, chop_r and swap rise exactly once, in the clock that is due, and that the SR latch changes at most once a clock and only in its first tenth. A run that fails the check is void, so a flip can no longer pass as a reading.
 - **Sensor transient too slow.** With 21 delay cells the phase generator had 412 transistors, and a 16-clock slow_cold run of the whole sensor took 115 s of CPU, which scales to 29 minutes for 257 clocks. The delay chains are now three RC stages (res_high_po into a 40 fF MIM capacitor between kit inverters), and the same run takes 46 s, about 12 minutes for 257 clocks.
 - **Sensor runs out of time under load.** A `.ci/run` beside the crossing and mismatch studies (about fifteen simulations on eight cores) and four seeds of the first `make mismatch` ran past signoff's default 30 minutes for a command bench, so they gave no figure. The sensor bench now has `minutes = 45`, and the mismatch study was run again whole.
 - **Offset outside the bisection.** The first offset bench bisected within +-40 mV, and one sample's offset was 41 mV. The bracket is now +-200 mV.
@@ -130,4 +131,4 @@ OTA2's offset is not inverted by the plate swap, so at the chop the first integr
 
 ## Planted faults
 
-- **Ladder fault no longer caught.** The fault that puts the ladder source's gate on vss was caught by supply_shift only through a nonzero trim word (+0.35 C at slow_cold with word 129 on commit e16627c). With the drawn bias the trim at 30 C ends on word 0 at every corner with the fault, where the supply-set ladder current moves V_CAL too little, and the shift was -0.06 to -0.09 C (`.ci/run` of commit a18588a). It is not mended: the fault stays in as a listed miss in signoff/pending, and a circuit fault that moves a model figure at every trim word is still to be built.
+- **Ladder fault no longer caught.** The fault that puts the ladder source's gate on vss was caught by supply_shift only through a nonzero trim word (+0.35 C at slow_cold with word 129 on commit e16627c). With the drawn bias the trim at 30 C ended on word 0 at every corner, and the shift was -0.06 to -0.09 C (`.ci/run` of commit a18588a), so the fault became a listed miss. The cause was in the bench, not the fault. With its gate on vss the ladder source is set by the supply, and word +127 moves the reading 3.1 times as far as on a clean part at 1.62 V and 4.9 times at 1.98 V, so V_CAL moves with the supply by far too much. A part that needs no trim holds word 0, where no segment is in the path, and hides it. A trimmed part can hold any word, so model_supply now reads the shift with the trimmed word and with each end word held (+127 and -127) and gives the largest, with its sign. At typical the fault gives -0.072 C at word 0, -25.4 C at +127 and +63.0 C at -127, against +0.0046, -0.0011 and +0.0008 C clean (`signoff sim signoff/leitho.toml model_supply --corner typical`, on a copy with the fault applied and on the project).
