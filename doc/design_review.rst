@@ -263,3 +263,62 @@ sensor.
        simulate the network from its schematic with wire estimates, and the drawn network is signed
        off alone with its alpha_error row.
      - signoff/pending (sensor_on_drawn_network); ``signoff run signoff/sc_network.toml``.
+
+Fifth review
+------------
+
+These cases were found by a review of commit 757b464 that ran the sensor deck, the model and the offset
+benches at points that CI does not run: a seeded mismatch sample at ss, -40 C and 1.98 V, the model with
+each end word held, and the offset benches at 1.98 V on another draw of samples.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 30 30 28
+
+   * - #
+     - severity
+     - failing case
+     - fix or status
+     - covered by
+   * - 1
+     - high
+     - The 256-clock sensor at ss, -40 C and 1.98 V, word zero, with the kit's mismatch drawn by seed
+       9602, read +10.59 C at the bench's reltol of 3e-4 and +0.31 C at 1e-4 (seed 9603: +3.75 and
+       +0.35 C). The bitstream held a 1010 pattern from about clock 5 to clock 35.
+     - Fixed. The slave latch of xrstreg, the kit dfxtp_1 that registers RESET_N on the rise of mid,
+       flipped in one 182 ps time step about 5.6 ns after the rise of CLK, while mid was low and the
+       latch held. rst_b fell for 1.3 ns until mid rose, and each pulse on rst shorted both
+       integrating capacitors for that time (83 pulses with seed 9602, four with seed 9603). The
+       sensor, supply_current and core_loading benches now run at reltol 1e-4 with a 20 ns step
+       limit, and each voids a run in which rst_b, chop_r or swap changes other than once in its due
+       clock, or the SR latch changes late in a clock. Against reltol 2.5e-5 with a 5 ns limit the
+       readings agree within one count of 1/16384 at slow_cold, at fast_hot and in both seeds, and
+       differ by 2 counts at typical, where the two runs part at one marginal decision (listed in
+       signoff/pending as sensor_settings_typical).
+     - ``make settings`` of commit 02f133e (``runs/settings.txt``); the sequence check of every
+       sensor, supply_current and core_loading run; ``tests/test_measure.py``.
+   * - 2
+     - high
+     - With the ladder source's gate on vss, the trim at 30 C ended on word 0 at every corner, where no
+       ladder segment is in the path, and supply_shift read -0.06 to -0.09 C. The fault was a listed
+       miss, and the notes said that V_CAL moved too little. The model with word +127 held read
+       -25.4 C of shift and with -127 held +63.0 C.
+     - Fixed. A trimmed part can hold any word, so model_supply reads the 27 C reading at 1.62 and
+       1.98 V with the trimmed word and with each end word held, and gives the largest shift, with
+       its sign, as shift_c. Clean, typical gives +0.0046, -0.0011 and +0.0008 C, and the fault gives
+       -0.072, -25.4 and +63.0 C (``signoff sim signoff/leitho.toml model_supply --corner typical``,
+       on the project and on a copy with the fault applied). The notes are corrected.
+     - Row supply_shift at every corner; the planted fault ``tests/faults/ladder_source_gate_on_vss.patch``.
+   * - 3
+     - medium
+     - At 1.98 V on the draw of ``--seed 9800`` the comparator's offset sigma was 7.13 mV at typical
+       and 6.03 mV at slow_cold, against the 6.9 mV of comparator_offset at 1.8 V, and OTA2's was
+       1.30 and 1.33 mV against 1.33 mV.
+     - Fixed for the comparator. On the CI's own 30 samples the comparator gave 5.37, 5.49 and
+       5.92 mV at 1.62, 1.8 and 1.98 V at typical, and 6.06, 5.97 and 6.19 mV at slow_cold, so the
+       highest supply raises it by 8% at typical. OTA2 gave 1.16, 1.16 and 1.15 mV at typical and
+       1.19, 1.18 and 1.18 mV at slow_cold, which the supply does not move, so its row is unchanged.
+       comparator_offset now runs at 1.8 and 1.98 V (``signoff sim signoff/leitho.toml latch_offset
+       ota_offset --corner typical --samples 30 --at vdd=1.62,1.8,1.98`` on commit 757b464, and the
+       same at slow_cold).
+     - Rows comparator_offset (at 1.8 and 1.98 V) and ota2_offset.

@@ -120,7 +120,7 @@ simulations, so nothing is shared between benches or cached.
 | bench | what it runs | figures |
 |---|---|---|
 | model_trim | the production trim at 30 C through `rtl/trim_controller.sv` around the model, then readings from -40 to 105 C in 5 C steps with the word on FUSE and with word zero, at every corner over 20 seeds | error_after_c and error_before_c (worst with its sign), code_margin, word |
-| model_supply | block simulations at 1.62 and 1.98 V, the trim on the 1.62 V blocks, and an 8,192-clock sinc2 reading at 27 C with each and the word held, which resolves the shift far below 0.01 C | shift_c |
+| model_supply | block simulations at 1.62 and 1.98 V, the trim on the 1.62 V blocks, and an 8,192-clock sinc2 reading at 27 C with each, which resolves the shift far below 0.01 C. It reads the shift with the trimmed word held and with each end word (+127 and -127) held, because a trimmed part can hold any word | shift_trimmed_c, shift_plus127_c, shift_minus127_c, and shift_c, the largest of them with its sign |
 | sensor | the model read over the same 256-clock window as the transistor run, with the same reset and chop | agreement_c, model_mu |
 | core_loading | the model's core voltages at the end of each phase against a 12-clock transistor run of the whole sensor | sampled_dvbe_error_uv, sampled_vbe_error_uv |
 | trim_logic | the controller's self-checking bench around the model | failures, unknown_outputs |
@@ -338,6 +338,39 @@ found the bias start-up held on (a bias phase margin of 45 degrees); it was mend
 bias_phase_margin_high_supply. The OTA gain rows name only slow_cold; at ff and 105 C the gains are
 53.5 to 59.3 dB, which the behavioural loop shows to be harmless.
 
+### Simulator settings
+
+The whole-sensor benches (sensor, supply_current and core_loading) run ngspice's Gear method at reltol
+1e-4 with a 20 ns step limit. At the former reltol of 3e-4 with a 5 ns limit, the slave latch of the kit
+flip-flop that registers RESET_N could flip in a single time step while its clock held, and each flip
+put a 1.3 ns pulse on rst that reset both integrators. At ss, -40 C and 1.98 V with the kit's mismatch
+drawn by seed 9602 that happened in 83 clocks, and the reading was 10.6 C high. The tighter tolerance
+adds time points only in the 12 ns after each clock edge, where the phase generator, the comparator
+and the switches move, and the longer step limit gives most of them back between the edges, where the
+circuit only settles.
+
+Every run of these benches also checks its own trace. rst_b, chop_r and swap must each rise exactly
+once, in the clock in which they are due, and the SR latch may change at most once a clock and only in
+the first tenth of it. A run that fails the check is void, and the bench stops with the times of the
+upset.
+
+`make settings` of commit 02f133e ran each reading again at reltol 2.5e-5 with a 5 ns step limit
+(counts of 1/16384, each case's two runs side by side, ten runs on eight cores).
+
+| case | counts at 1e-4, 20 ns | counts at 2.5e-5, 5 ns | difference | CPU s, 1e-4 and 2.5e-5 |
+|---|---|---|---|---|
+| typical | 7450 | 7452 | 2 | 1352, 1949 |
+| slow_cold | 5851 | 5851 | 0 | 1392, 1903 |
+| fast_hot | 9328 | 9328 | 0 | 1292, 1791 |
+| ss, -40 C, 1.98 V, seed 9602 | 5855 | 5856 | 1 | 1360, 2007 |
+| ss, -40 C, 1.98 V, seed 9603 | 5857 | 5858 | 1 | 1437, 1879 |
+
+At the former setting the same cases read 7451, 5852, 9330, 6101 and 5938 counts (runs of the sensor
+deck, not kept). At typical the two runs part at one marginal decision, bit 75, and then follow
+different valid sequences. The model's 256-clock reading at typical moves in steps of up to 2 counts
+for a 0.002 C change of temperature, so one count is finer than a reading resolves. The case is listed
+as sensor_settings_typical in `signoff/pending`.
+
 ### Run time
 
 On this machine (8 cores of an AMD EPYC at 2.25 GHz) the signoff stage of the `.ci/run` of commit
@@ -441,6 +474,7 @@ and calls `make check`.
 | `make typ` | the whole sensor on transistors at 27 C for 256 clocks, with its sinc2 mean, reading and error |
 | `make corners` | the same at every corner, written to `runs/corners.txt` |
 | `make mismatch` | the same at the typical corner over 20 mismatch seeds, with a table of the seeds, written to `runs/mismatch.txt` |
+| `make settings` | the 256-clock sensor at the bench's simulator settings and at settings four times tighter, at the three corners and at ss, -40 C and 1.98 V with mismatch seeds 9602 and 9603, written to `runs/settings.txt` (`SETTINGS_CASES="fast_hot::12"` runs another corner, supply or seed) |
 | `make crossings` | each block's shortest bench and a 16-clock sensor at ss, -40 C and 1.98 V, at ff, 105 C and 1.62 V, and with the passives against the transistors, written to `runs/crossings.txt` |
 | `make layout` | draws every drawn block into `build/layout/` and runs each one's configuration (`signoff/core.toml` for the core, `signoff/BLOCK.toml` for every other block), with its DRC, LVS and wiring lines |
 | `make layout-plot` | renders the drawn blocks to `doc/plots/` with the klayout module of `$PYTHON_EXE` |
@@ -471,4 +505,4 @@ commit.
 | `tests/` | pytest tests of the Python; `tests/faults/` holds the planted faults |
 | `signoff/` | the locked limits, `leitho.toml` (the sensor), `core.toml` (the drawn core), `sc_network.toml`, `folded_cascode.toml` and `ptat_bias.toml` (the other drawn blocks) and `pending` |
 | `doc/` | `design_review.rst` and `notes.md` |
-| `runs/` | recorded results of `make corners`, `make mismatch`, `make crossings` and `make loopgain` |
+| `runs/` | recorded results of `make corners`, `make mismatch`, `make crossings`, `make settings` and `make loopgain` |

@@ -21,6 +21,7 @@ circuit departs from the architecture, and why.
 - **Second integrator's phi1 margin of 3 to 20 degrees.** In phi1 the light load and a feedback factor near 0.7 left no margin. A 110 fF output capacitor, small sinks (w=5 l=0.75) and l=2 cascodes bring it to 63 degrees or more.
 - **Swing at 105 C.** At fast_hot the two-device NMOS stack needs about 0.3 V, so the gain falls to 29 dB at vcm - 0.2 V. The integrating capacitors were enlarged (Cint1 = 9 Cu, c2 = 0.25) to hold x1 within 0.15 V and x2 within 0.05 V of vcm, where the gain stays above 58 dB.
 - **Offset of 5.6 mV over mismatch.** The ota_offset deck (both OTAs as followers of vcm, 30 samples at typical) gave 4.5 mV sigma for OTA1 and 5.6 mV for OTA2, against 1.33 mV for the ota2_offset row. Most of it was the w=5 l=0.75 NMOS mirror, whose share of the offset falls with its length, and the rest the w=24 l=1.5 input pair. A mirror of w=10 l=1.5 gave 3.5 mV, but the second integrator's phase margin fell to 52.8 degrees at slow_cold. A mirror of w=20 l=3 with a w=48 l=3 pair and 200 fF at the output gave 1.75 mV and 51 degrees. The OTA now has a w=9.6 l=6 mirror, a w=80 l=4 pair and 350 fF at the output, which gives 0.89 and 1.14 mV, 63 and 58 degrees at slow_cold, and the same gain.
+- **OTA2 offset over supply.** The same runs gave OTA2 an offset sigma of 1.16, 1.16 and 1.15 mV at 1.62, 1.8 and 1.98 V at typical, and 1.19, 1.18 and 1.18 mV at slow_cold, on the extracted OTA. The supply does not move it, so ota2_offset stays at 1.8 V. The 1.33 mV that another draw gave at slow_cold and 1.98 V is the scatter of a 30-sample sigma.
 - **Bench artefacts.** Injecting both phase setups in one AC run coupled them through vcm and gave a false 409 degree margin, so each setup is injected alone. Gain is read at 100 Hz, because switch leakage lowers it at 10 Hz.
 
 ## Switched-capacitor network
@@ -35,11 +36,15 @@ circuit departs from the architecture, and why.
 - **Latch hysteresis.** mux2i cells driven straight from the StrongARM outputs loaded them differently after each decision, which gave more than 1 mV of hysteresis at fast_hot. Inverters now buffer the outputs ahead of a non-inverting mux2.
 - **Flip-flop upset in simulation.** At reltol 1e-3 a kit dfxtp's master latch flipped while its clock was high at fast_hot, which moved the decision swap by half a clock. Gear at reltol 3e-4 mended that case, and the benches that run the kit's flip-flops used that setting.
 - **Reset register upset in simulation.** At ss, -40 C and 1.98 V with the kit's mismatch drawn by seed 9602, the 256-clock sensor at reltol 3e-4 read 10.6 C high (mu 0.372375 against 0.357422 at 1e-4). In 83 of its clocks the slave latch of xrstreg, the dfxtp_1 that registers RESET_N on the rise of mid, flipped in one 182 ps time step about 5.6 ns after CLK rose, while mid was still low and the latch was holding. Its output rst_b fell for 1.3 ns until the rise of mid loaded the slave again from the master, and the pulse on rst closed the reset switches of both integrating capacitors, which took x1 13 mV toward vcm each time. Seed 9603 gave four such pulses and +3.75 C. No such flip occurred at reltol 1e-4 in either seed or at any of the three corners. The sensor, supply_current and core_loading benches now run at reltol 1e-4, and each checks from its own trace that rst_b, chop_r and swap rise exactly once, in the clock that is due, and that the SR latch changes at most once a clock and only in its first tenth. A run that fails the check is void, so a flip can no longer pass as a reading.
+- **Equal time stamps at a tight tolerance.** At reltol 2.5e-5 a slow_cold sensor run took steps shorter than the ten digits that wrdata printed at 213.5 us, so two rows had the same time and the reader refused the trace. The sensor deck now prints 15 digits.
+- **Readings against the tolerance.** Readings must not move with the simulator's settings, so every setting was held against one four times tighter. At reltol 1e-4 the 256-clock readings moved by 0 to 2 counts of 1/16384 from reltol 2.5e-5, and of the 36,000 time points that reltol 1e-4 added to seed 9602's run, 34,000 fall in the 12 ns after a clock edge and the rest within 50 ns, because the rest of each half clock is set by the 5 ns step limit. A 20 ns step limit between the edges gives back most of the cost, and the readings at reltol 1e-4 with 20 ns agree with reltol 2.5e-5 with 5 ns within one count at slow_cold, fast_hot and in both seeds, and differ by 2 counts at typical. trtol = 1, a 1 ns step limit and chgtol = 1e-16, each at reltol 3e-4, also removed the flips in a 64-clock run of seed 9602, but at 34%, 50% and 82% more CPU than the 19% of reltol 1e-4 in the same run. These runs of the sensor deck were not kept, and `make settings` repeats the comparison (`runs/settings.txt`). Where two runs differ, they part at one marginal decision and then follow different valid sequences. The model's 256-clock reading at typical (`vvp` of the model built with `tests/cases/model_typical.svh`, word zero, +low=27.0 +high=27.2 +step=0.002) moves in steps of up to 2 counts for a 0.002 C change of temperature, with a residual of 0.66 count rms about its straight line, so one count is finer than a reading resolves.
 - **Sensor transient too slow.** With 21 delay cells the phase generator had 412 transistors, and a 16-clock slow_cold run of the whole sensor took 115 s of CPU, which scales to 29 minutes for 257 clocks. The delay chains are now three RC stages (res_high_po into a 40 fF MIM capacitor between kit inverters), and the same run takes 46 s, about 12 minutes for 257 clocks.
 - **Sensor runs out of time under load.** A `.ci/run` beside the crossing and mismatch studies (about fifteen simulations on eight cores) and four seeds of the first `make mismatch` ran past signoff's default 30 minutes for a command bench, so they gave no figure. The sensor bench now has `minutes = 45`, and the mismatch study was run again whole.
 - **Offset outside the bisection.** The first offset bench bisected within +-40 mV, and one sample's offset was 41 mV. The bracket is now +-200 mV.
 - **Comparator threshold tied to the sum node.** The sensor read higher than the DC prediction of its own bias and core, more so when hot: +0.25 C at typical and +0.98 C at fast_hot (transient_less_dc_c of the sensor bench). A 64-clock fast_hot run with x1, x2, vcm and the sum saved (a copy of the sensor deck with a longer save list, not kept) showed why. The StrongARM decides after phi2 has opened, while the sum node floats on its bottom plates, so the input pair's turn-on kicked the sum by 0.28 V and left the stiff vcm input alone. The decisions split at -0.12 V on the sum, and because the decision was inverted after the comparator, that threshold changed sign against the loop at the chop. The loop then spent ten clocks at the peak of the sinc2 window moving x2 and x1 (to vcm - 0.28 V). The comparator now compares the sum with a matched reference node, a copy of the sum network with its bottom plates on vcm, and the chop exchanges the comparator's inputs rather than its outputs, so that its own offset stays in step with the loop. In the same run the decisions now split within 2 mV of the reference, x1 stays within 0.1 V and x2 within 0.035 V, and the kick (0.16 V) is the same on both nodes. transient_less_dc_c fell to +0.12 C at typical and +0.52 C at fast_hot (`signoff sim signoff/leitho.toml sensor`, before the two fixes below).
 - **Comparator offset of 14.5 mV.** The kit's pfet_01v8_lvt matching constant (10.9 mV um) gave each device of the w=2 l=0.35 input pair about 13 mV, so the StrongARM's offset was 14.5 mV sigma at typical (`latch_offset`, 30 samples), against the 6.9 mV that the comparator_offset row allows. With the exchanged inputs the loop tolerates 20.7 mV (`python3 -m leitho.tolerance`), where x1 reaches its swing limit. The pair is now w=8 l=0.7, which gives 5.8 mV. Its larger kick (0.6 V at fast_hot, 0.12 V at slow_cold) is common mode on the matched nodes, and the latch resolves in 1.28 ns at slow_cold.
+
+- **Comparator offset at the high supply.** On another draw of 30 samples the comparator's offset sigma was 7.13 mV at 1.98 V and typical, against the 6.9 mV of comparator_offset at 1.8 V. On the CI's own 30 samples (`signoff sim signoff/leitho.toml latch_offset --corner typical --samples 30 --at vdd=1.62,1.8,1.98` on commit 757b464) it is 5.37, 5.49 and 5.92 mV, and at slow_cold 6.06, 5.97 and 6.19 mV. The same devices give 8% more at 1.98 V than at 1.8 V at typical, so the supply moves it, and the row now runs at both supplies. Its margin at 1.98 V is 14%, about the scatter of a sigma from 30 samples.
 
 ## Noise estimate
 
