@@ -59,6 +59,7 @@ def main():
         cpu[label] = usage.ru_utime + usage.ru_stime
 
     a, b = fit.load_fit()
+    means = {}
     failed = []
     for label in SETTINGS:
         work = folder / label
@@ -73,7 +74,7 @@ def main():
         except (OSError, ValueError) as problem:
             failed.append(f"{label}: {problem}")
             continue
-        runs[label] = mu
+        means[label] = mu
         print(f"mu_{label} = {mu:.6f}")
         print(f"counts_{label} = {mu * COUNTS:.0f}")
         print(f"reading_{label}_c = {measure.reading(mu, a, b):.4f}")
@@ -81,7 +82,7 @@ def main():
         print(f"cpu_{label}_s = {cpu[label]:.0f}")
     if failed:
         sys.exit("sensor_settings: " + "; ".join(failed))
-    print(f"shift_counts = {(runs['tighter'] - runs['chosen']) * COUNTS:.0f}")
+    print(f"shift_counts = {(means['tighter'] - means['chosen']) * COUNTS:.0f}")
 
 
 if __name__ == "__main__":
