@@ -140,10 +140,9 @@ count = 3759 of target 3759
 
 ## Results
 
-Each figure comes from the `signoff run signoff/leitho.toml` of one `.ci/run` on commit 4b4f85c, in a
-fresh clone with an empty HOME, which ended `SIGNOFF OPEN`: 30 of 30 spec items were met, and of the
-three planted faults the bias and logic faults were caught while the ladder fault is a listed miss (see
-Pending below). The bipolar core, the PTAT bias and both OTAs are simulated from their extracted
+Each figure comes from the `signoff run signoff/leitho.toml` of one `.ci/run` on commit 48eba5d, in a
+fresh clone with an empty HOME, which ended `SIGNOFF PASS`: 30 of 30 spec items were met, and all three
+planted faults were caught. The ladder fault moved supply_shift to 61.2 to 63.0 C, at word -127. The bipolar core, the PTAT bias and both OTAs are simulated from their extracted
 layouts. The switched-capacitor network, the trim ladder, the quantizer and the phase generator are
 simulated as transistors from their schematics with junction areas and estimated wire loads. Model
 rows take their parameters from block simulations of the same corner and seed. "Not judged" marks a
@@ -155,17 +154,17 @@ run's tables, has every row with its source.
 | trim_error: error after the 30 C trim, -40 to 105 C, over 20 seeds (model) | -3.0 to 3.0 C | +0.23 to +1.20 | -0.25 to +1.28 | -0.25 to +1.49 | model_trim |
 | trim_error_before: the same with word zero (printed) | none | -1.49 to +1.19 | -1.51 to +1.18 | -1.46 to +1.19 | model_trim |
 | trim_code_margin: codes left to the nearer end code, least of 20 seeds (model) | 1 code | 117 | 115 | 117 | model_trim |
-| supply_shift: reading at 27 C over 8,192 clocks, 1.98 V less 1.62 V, word held (model) | -0.3 to 0.3 C | +0.0046 | -0.0056 | +0.0013 | model_supply |
-| model_agreement: model less transistors over the same 256-clock window | -1.0 to 1.0 C | -0.29 | -0.04 | -0.55 | sensor |
+| supply_shift: reading at 27 C over 8,192 clocks, 1.98 V less 1.62 V, the largest of the trimmed word and both end words held (model) | -0.3 to 0.3 C | +0.0046 | -0.0056 | +0.0013 | model_supply |
+| model_agreement: model less transistors over the same 256-clock window | -1.0 to 1.0 C | -0.25 | -0.00 | -0.46 | sensor |
 | logic_bench and logic_reset: failures and unknown outputs of the controller's benches | 0 | 0, 0 | not judged | not judged | trim_logic |
 | flow_violations, flow_slack_slow, flow_slack_fast: the controller's routed block | 0, 0 ns, 0 ns | 0, 0.606, 0.184 | not judged | not judged | trim_flow |
-| core_loading_dvbe: sampled dVBE, transistors less model (project row) | -50 to 50 uV | 22.5 | 21.0 | 18.0 | core_loading |
-| core_loading_vbe: sampled VBE, transistors less model (project row) | -200 to 200 uV | -17.5 | 15.0 | -32.2 | core_loading |
-| reading_typical: reading less die temperature, trim word zero | -3.0 to 3.0 C at typical | 0.21 | not judged | not judged | sensor |
-| reading_corners: the same before trim | -5.0 to 5.0 C | 0.21 | 0.14 | 1.03 | sensor |
+| core_loading_dvbe: sampled dVBE, transistors less model (project row) | -50 to 50 uV | 22.1 | 19.0 | 17.5 | core_loading |
+| core_loading_vbe: sampled VBE, transistors less model (project row) | -200 to 200 uV | -17.2 | 15.6 | -31.8 | core_loading |
+| reading_typical: reading less die temperature, trim word zero | -3.0 to 3.0 C at typical | 0.17 | not judged | not judged | sensor |
+| reading_corners: the same before trim | -5.0 to 5.0 C | 0.17 | 0.10 | 0.94 | sensor |
 | supply_current | 40 uA at typical | 36.9 | not judged | not judged | sensor |
 | supply_current_mismatch: worst of 20 seeds, eight clocks (project row) | 40 uA at typical | 35.3 to 38.2 | not judged | not judged | supply_current |
-| reading_dc_agreement: transient reading less the DC prediction (project row) | -0.5 to 0.5 C | 0.25 | 0.11 | 0.45 | sensor |
+| reading_dc_agreement: transient reading less the DC prediction (project row) | -0.5 to 0.5 C | 0.21 | 0.07 | 0.37 | sensor |
 | dvbe_mismatch: sigma of 30 seeds at 27 C, extracted core and bias | 0.1666 mV | 0.131 | not judged | not judged | core_dvbe |
 | ota1_gain, extracted OTA | 60 dB at slow_cold | not judged | 62.7 | not judged | ota1_ac |
 | ota1_phase_margin, worse phase setup | 55 deg | 64.2 | 63.0 | 64.5 | ota1_ac |
@@ -178,11 +177,12 @@ run's tables, has every row with its source.
 | trim_polarity: V_CAL step at +127 and -127, CHOP low (project row) | 0.8 to 1.2 | 1.09 | 1.07 | 1.09 | trim_step |
 | trim_polarity_chopped: the same, CHOP high (project row) | 0.8 to 1.2 | 0.98 | 1.01 | 1.00 | trim_step |
 | chop_decision: first inverted decision after CHOP at clock 6 (project row) | clock 6 | 6 | 6 | 6 | phase_generator |
-| comparator_offset: sigma of 30 seeds (project row) | 6.9 mV | 5.49 | not judged | not judged | latch_offset |
+| comparator_offset: sigma of 30 seeds at 1.8 and 1.98 V (project row) | 6.9 mV | 5.49, 5.92 | not judged | not judged | latch_offset |
 | ota2_offset: sigma of 30 seeds, extracted OTA (project row) | 1.33 mV | 1.16 | not judged | not judged | ota_offset |
 | reading_noise_estimate: rms noise of one reading, an estimate from .noise (stretch, no limit) | none | 0.132 C | not judged | not judged | noise |
 
-The bitstream means were 0.45477 (typical), 0.35718 (slow_cold, -40 C) and 0.56946 (fast_hot, 105 C).
+The bitstream means were 0.454712 (typical), 0.357117 (slow_cold, -40 C) and 0.569336 (fast_hot, 105 C),
+7450, 5851 and 9328 counts of 1/16384.
 The noise estimate takes the noise charge of each clock as white. The chopped sinc2 window passes OTA1's
 flicker noise between about 0.3 and 30 kHz with more than its white gain, so the true figure may be
 about twice the estimate.
@@ -373,22 +373,29 @@ as sensor_settings_typical in `signoff/pending`.
 
 ### Run time
 
-On this machine (8 cores of an AMD EPYC at 2.25 GHz) the signoff stage of the `.ci/run` of commit
-4b4f85c took 1444 s of the run's 1500 s, with its spec rows done in 1315 s. Its three sensor transients took 899 s
-(typical and fast_hot) and 963 s (slow_cold) of CPU, with the core, the bias and both OTAs extracted. The
-`.ci/run` of commit e311d1a, with the core alone extracted, gave 984 to 1064 s a corner, and one
-typical run of commit e16627c, with the machine lightly loaded, 743 s. The extracted blocks therefore
-cost the transient no measurable time: the spread between runs comes from the load of the other benches.
-A fast_hot run with the extracted network as well (commit 922aa53, not in CI) took 709 s with two runs at
-once. The sensor bench has 45 minutes before it times out, because a CI run beside the studies once ran
-out of the default 30.
+On this machine (8 cores of an AMD EPYC at 2.25 GHz) the `.ci/run` of commit 48eba5d took 1454 s, of
+which the signoff stage took 1386 s, with its spec rows done in 1267 s and its faults in 118 s. The
+sensor bench prints the CPU time and the Newton iterations of its transient. The iterations do not
+depend on the machine's load, so they are the benchmark figure for the simulator settings.
+
+| corner | CPU s, reltol 3e-4 and 5 ns (`.ci/run` of 4b4f85c) | CPU s, reltol 1e-4 and 20 ns (`.ci/run` of 48eba5d) | iterations, 3e-4 and 5 ns | iterations, 1e-4 and 20 ns |
+|---|---|---|---|---|
+| typical | 899 | 849 | 517,516 | 582,279 |
+| slow_cold | 963 | 895 | 559,177 | 616,130 |
+| fast_hot | 899 | 801 | 491,930 | 566,604 |
+
+The iterations at the former setting come from runs of the sensor deck on the same circuit, not kept.
+The present setting costs 10 to 15% more iterations, and the lighter load of the later run hid that
+cost in CPU time. The plan allowed 900 s a corner, which this run met with 5 s to spare at slow_cold,
+while the load of other benches moves a transient by about 10%. The sensor bench has 45 minutes before
+it times out, because a CI run beside the studies once ran out of the default 30.
 
 Pending (see `signoff/pending`): no row or cell of the specification. Listed there:
 - sensor_on_drawn_network: the sensor's benches simulate the network from its schematic with wire
   estimates, because the extracted network raised the fast_hot reading by 0.50 C, beyond the model.
-- the ladder fault (`tests/faults/ladder_source_gate_on_vss.patch`), a listed miss. The trim now ends on
-  word zero with the fault, where supply_shift can't see it (-0.06 to -0.09 C).
-- the project finds sensor_cpu_time, loop_offset_case and swap_register_timing, unchanged.
+- sensor_settings_typical: at typical the reading at four times tighter settings is 2 counts of 1/16384
+  from the bench's own, against one count asked (see Simulator settings).
+- the project finds loop_offset_case, unchanged.
 
 ## Trim controller flow
 
