@@ -85,8 +85,12 @@ First review
    * - 9
      - medium
      - The CI budget had no margin.
-     - A 16-clock slow_cold run is timed first, and CI prints each stage's time.
-     - ``.ci/run`` and ``make check`` print stage times; the README records them.
+     - A 16-clock slow_cold run is timed first, and CI prints each stage's time. The circuit fault that
+       must move a model figure is aimed at model_supply, which reads the shift with the trimmed word
+       and with both end words held.
+     - ``.ci/run`` and ``make check`` print stage times; the README records them. In the ``.ci/run`` of
+       commit 48eba5d the sensor transients took 801 to 895 s of CPU a corner, the faults 118 s with
+       the ladder fault caught by supply_shift, and the whole run 1454 s.
    * - 10
      - low
      - A plain successive-approximation search ends one-sided, up to 1 LSB away.
