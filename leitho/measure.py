@@ -193,8 +193,8 @@ def register_faults(name, t, y, level, period, rise_clock, start):
         if opens + 0.1 * period > t[-1]:
             raise ValueError(f"{name}: clock {rise_clock} runs past the end of the trace")
         expected = [(opens, opens + 0.1 * period)]
-    rises = [time for time, state in changes if state == 1]
-    if len(changes) != len(expected) or any(not lo <= time <= hi for time, (lo, hi) in zip(rises, expected)):
+    if len(changes) != len(expected) or any(state != 1 or not lo <= time <= hi
+                                            for (time, state), (lo, hi) in zip(changes, expected)):
         listed = ", ".join(f"{'rise' if state else 'fall'} at {time * 1e6:.4f} us" for time, state in changes[:6])
         if len(changes) > 6:
             listed += f" and {len(changes) - 6} more changes"

@@ -344,7 +344,8 @@ The whole-sensor benches (sensor, supply_current and core_loading) run ngspice's
 1e-4 with a 20 ns step limit. At the former reltol of 3e-4 with a 5 ns limit, the slave latch of the kit
 flip-flop that registers RESET_N could flip in a single time step while its clock held, and each flip
 put a 1.3 ns pulse on rst that reset both integrators. At ss, -40 C and 1.98 V with the kit's mismatch
-drawn by seed 9602 that happened in 83 clocks, and the reading was 10.6 C high. The tighter tolerance
+drawn by seed 9602 that happened in 83 clocks, and the reading was 10.6 C high (a run of the sensor
+deck at the former setting, not kept; `make settings` repeats the case at the present one). The tighter tolerance
 adds time points only in the 12 ns after each clock edge, where the phase generator, the comparator
 and the switches move, and the longer step limit gives most of them back between the edges, where the
 circuit only settles.
