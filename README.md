@@ -387,8 +387,10 @@ depend on the machine's load, so they are the benchmark figure for the simulator
 
 The iterations at the former setting come from runs of the sensor deck on the same circuit, not kept.
 The present setting costs 10 to 15% more iterations, and the lighter load of the later run hid that
-cost in CPU time. The plan allowed 900 s a corner, which this run met with 5 s to spare at slow_cold,
-while the load of other benches moves a transient by about 10%. The sensor bench has 45 minutes before
+cost in CPU time. The plan allowed 900 s a corner, which this run met with 5 s to spare at slow_cold.
+The `.ci/run` of commit 7e018d3 took 894, 904 and 842 s for the same iterations and the same figures,
+so slow_cold sits at the plan's figure and the load of the other benches decides which side
+(sensor_cpu_time in `signoff/pending`). The sensor bench has 45 minutes before
 it times out, because a CI run beside the studies once ran out of the default 30.
 
 Pending (see `signoff/pending`): no row or cell of the specification. Listed there:
@@ -396,6 +398,7 @@ Pending (see `signoff/pending`): no row or cell of the specification. Listed the
   estimates, because the extracted network raised the fast_hot reading by 0.50 C, beyond the model.
 - sensor_settings_typical: at typical the reading at four times tighter settings is 2 counts of 1/16384
   from the bench's own, against one count asked (see Simulator settings).
+- sensor_cpu_time: slow_cold took 895 and 904 s of CPU in two CI runs, against the plan's 900 s.
 - the project finds loop_offset_case, unchanged.
 
 ## Trim controller flow
