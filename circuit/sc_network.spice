@@ -64,17 +64,20 @@ xn_r1 a1 rst b1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 p
 xp_r1 a1 rst_b b1 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 as=0.58 ad=0.58 ps=4.58 pd=4.58
 
 * second integrator's sampling capacitor
-xc_smp20 top2 bs2 sky130_fd_pr__cap_mim_m3_1 w=4.3 l=4.3   ; c2 = 0.25 holds x2 within 0.05 V of vcm; 3 units halve the switch charge offset on OTA2
+xc_smp20 top2 bs2 sky130_fd_pr__cap_mim_m3_1 w=4.3 l=4.3   ; c2 = 0.25 holds x2 within 0.05 V of vcm; 6 units halve the switches' charge offset on OTA2 against 3
 xc_smp21 top2 bs2 sky130_fd_pr__cap_mim_m3_1 w=4.3 l=4.3
 xc_smp22 top2 bs2 sky130_fd_pr__cap_mim_m3_1 w=4.3 l=4.3
+xc_smp23 top2 bs2 sky130_fd_pr__cap_mim_m3_1 w=4.3 l=4.3
+xc_smp24 top2 bs2 sky130_fd_pr__cap_mim_m3_1 w=4.3 l=4.3
+xc_smp25 top2 bs2 sky130_fd_pr__cap_mim_m3_1 w=4.3 l=4.3
 xn_bs2s bs2 phi1 x1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xp_bs2s bs2 phi1_b x1 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 as=0.58 ad=0.58 ps=4.58 pd=4.58
 xn_bs2i bs2 phi2 vcm vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xp_bs2i bs2 phi2_b vcm vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 as=0.58 ad=0.58 ps=4.58 pd=4.58
-xn_t2s top2 phi1a vcm vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xp_t2s top2 phi1a_b vcm vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xn_t2s top2 phi1a vcm vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58   ; narrow pfet, whose gate line leaves its charge on the plate
+xp_t2s top2 phi1a_b vcm vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xn_t2i top2 phi2a vg2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xp_t2i top2 phi2a_b vg2 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xp_t2i top2 phi2a_b vg2 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 as=0.29 ad=0.29 ps=2.58 pd=2.58
 
 * second integrating capacitor with plate swap and reset
 xc_int20 a2 b2 sky130_fd_pr__cap_mim_m3_1 w=4.3 l=4.3
@@ -89,6 +92,18 @@ xc_int28 a2 b2 sky130_fd_pr__cap_mim_m3_1 w=4.3 l=4.3
 xc_int29 a2 b2 sky130_fd_pr__cap_mim_m3_1 w=4.3 l=4.3
 xc_int210 a2 b2 sky130_fd_pr__cap_mim_m3_1 w=4.3 l=4.3
 xc_int211 a2 b2 sky130_fd_pr__cap_mim_m3_1 w=4.3 l=4.3
+xc_int212 a2 b2 sky130_fd_pr__cap_mim_m3_1 w=4.3 l=4.3
+xc_int213 a2 b2 sky130_fd_pr__cap_mim_m3_1 w=4.3 l=4.3
+xc_int214 a2 b2 sky130_fd_pr__cap_mim_m3_1 w=4.3 l=4.3
+xc_int215 a2 b2 sky130_fd_pr__cap_mim_m3_1 w=4.3 l=4.3
+xc_int216 a2 b2 sky130_fd_pr__cap_mim_m3_1 w=4.3 l=4.3
+xc_int217 a2 b2 sky130_fd_pr__cap_mim_m3_1 w=4.3 l=4.3
+xc_int218 a2 b2 sky130_fd_pr__cap_mim_m3_1 w=4.3 l=4.3
+xc_int219 a2 b2 sky130_fd_pr__cap_mim_m3_1 w=4.3 l=4.3
+xc_int220 a2 b2 sky130_fd_pr__cap_mim_m3_1 w=4.3 l=4.3
+xc_int221 a2 b2 sky130_fd_pr__cap_mim_m3_1 w=4.3 l=4.3
+xc_int222 a2 b2 sky130_fd_pr__cap_mim_m3_1 w=4.3 l=4.3
+xc_int223 a2 b2 sky130_fd_pr__cap_mim_m3_1 w=4.3 l=4.3
 xn_s2a0 a2 swap0 vg2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xp_s2a0 a2 swap0_b vg2 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 as=0.58 ad=0.58 ps=4.58 pd=4.58
 xn_s2b0 b2 swap0 x2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58

@@ -36,7 +36,15 @@ N_LENGTH = 0.15
 P_LENGTH = 0.35
 P_BOTTOM = 2.9
 P_TOP_MAX = P_BOTTOM + 4
-SLOTS = (2.4, 4.4)     # gate centres within a column
+SLOTS = (2.4, 4.74)    # gate centres within a column, the second clear of the first's shields
+
+# pfet gate lane and its vss shields, left of the gate centre
+LANE = 1.1
+SHIELD_NEAR = (0.75, 0.59)
+SHIELD_FAR = (1.62, 1.46)
+
+# substrate tap below the gate row
+PTAP_BELOW = 1.25
 
 # channel tracks
 TRACK_U = 0.7
@@ -57,8 +65,8 @@ BANDS = [
         [P, ("cal", "bc", FULL), P],
         [None, P, P],
     ]),
-    ("top2", "down", [[("smp2", "bs2", FULL)] * 3]),
-    ("a2", "down", [[("int2", "b2", FULL)] * 3] * 4),
+    ("top2", "down", [[("smp2", "bs2", FULL)] * 3] * 2),
+    ("a2", "down", [[("int2", "b2", FULL)] * 3] * 8),
     ("sum", "down", [[("sum2", "ba2", FULL), ("sum1", "ba1", FULL), ("sum2", "ba2", FULL)],
                      [("sum1", "ba1", 2.15), ("sum2", "ba2", FULL), None]]),
     ("ref", "down", [[None, ("ref2", "bb2", FULL), ("ref1", "bb1", 2.15)],
@@ -66,40 +74,44 @@ BANDS = [
 ]
 
 # transmission gates: name, a, b, on gate, off gate, nfet width, array column
+# The pfet's gate lane runs beside a, so a is the driven side wherever one side is a floating plate.
 GATES = [
-    ("t1s", "top1", "vcm", "phi1a", "phi1a_b", 2, -1),
-    ("t1i", "top1", "vg1", "phi2a", "phi2a_b", 2, -1),
+    ("t1s", "vcm", "top1", "phi1a", "phi1a_b", 2, -1),
+    ("t1i", "vg1", "top1", "phi2a", "phi2a_b", 2, -1),
     ("s1a0", "a1", "vg1", "swap0", "swap0_b", 1, 0),
     ("s1b1", "b1", "vg1", "swap1", "swap1_b", 1, 0),
     ("s1a1", "a1", "x1", "swap1", "swap1_b", 1, 1),
     ("s1b0", "b1", "x1", "swap0", "swap0_b", 1, 1),
     ("r1", "a1", "b1", "rst", "rst_b", 1, 2),
-    ("bp1", "bp", "ve8", "ptat_1", "ptat_1_b", 2, 4),
-    ("bp2", "bp", "ve1", "ptat_2", "ptat_2_b", 2, 4),
-    ("bv1", "bv", "ve1", "vbe_1", "vbe_1_b", 1, 5),
-    ("bv2", "bv", "vss", "vbe_2", "vbe_2_b", 1, 5),
-    ("bc1", "bc", "cal_p", "vbe_1", "vbe_1_b", 1, 6),
-    ("bc2", "bc", "cal_n", "vbe_2", "vbe_2_b", 1, 6),
-    ("bs2s", "bs2", "x1", "phi1", "phi1_b", 1, 8),
-    ("bs2i", "bs2", "vcm", "phi2", "phi2_b", 1, 8),
-    ("t2s", "top2", "vcm", "phi1a", "phi1a_b", 1, 9),
-    ("t2i", "top2", "vg2", "phi2a", "phi2a_b", 1, 9),
+    ("bp1", "ve8", "bp", "ptat_1", "ptat_1_b", 2, 4),
+    ("bp2", "ve1", "bp", "ptat_2", "ptat_2_b", 2, 4),
+    ("bv1", "ve1", "bv", "vbe_1", "vbe_1_b", 1, 5),
+    ("bv2", "vss", "bv", "vbe_2", "vbe_2_b", 1, 5),
+    ("bc1", "cal_p", "bc", "vbe_1", "vbe_1_b", 1, 6),
+    ("bc2", "cal_n", "bc", "vbe_2", "vbe_2_b", 1, 6),
+    ("bs2s", "x1", "bs2", "phi1", "phi1_b", 1, 8),
+    ("bs2i", "vcm", "bs2", "phi2", "phi2_b", 1, 8),
+    ("t2s", "vcm", "top2", "phi1a", "phi1a_b", 1, 9),
+    ("t2i", "vg2", "top2", "phi2a", "phi2a_b", 1, 9),
     ("s2a0", "a2", "vg2", "swap0", "swap0_b", 1, 10),
     ("s2b1", "b2", "vg2", "swap1", "swap1_b", 1, 10),
     ("s2a1", "a2", "x2", "swap1", "swap1_b", 1, 11),
     ("s2b0", "b2", "x2", "swap0", "swap0_b", 1, 11),
     ("r2", "a2", "b2", "rst", "rst_b", 1, 12),
-    ("ba1r", "ba1", "vcm", "phi1", "phi1_b", 1, 13),
-    ("ba1x", "ba1", "x1", "phi2", "phi2_b", 1, 13),
-    ("ba2r", "ba2", "vcm", "phi1", "phi1_b", 1, 14),
-    ("ba2x", "ba2", "x2", "phi2", "phi2_b", 1, 14),
-    ("sumr", "sum", "vcm", "phi1a", "phi1a_b", 1, 15),
-    ("refr", "ref", "vcm", "phi1a", "phi1a_b", 1, 15),
-    ("bb1r", "bb1", "vcm", "phi1", "phi1_b", 1, 16),
-    ("bb1x", "bb1", "vcm", "phi2", "phi2_b", 1, 16),
-    ("bb2r", "bb2", "vcm", "phi1", "phi1_b", 1, 17),
-    ("bb2x", "bb2", "vcm", "phi2", "phi2_b", 1, 17),
+    ("ba1r", "vcm", "ba1", "phi1", "phi1_b", 1, 18),
+    ("ba1x", "x1", "ba1", "phi2", "phi2_b", 1, 18),
+    ("ba2r", "vcm", "ba2", "phi1", "phi1_b", 1, 19),
+    ("ba2x", "x2", "ba2", "phi2", "phi2_b", 1, 19),
+    ("sumr", "vcm", "sum", "phi1a", "phi1a_b", 1, 20),
+    ("refr", "vcm", "ref", "phi1a", "phi1a_b", 1, 20),
+    ("bb1r", "vcm", "bb1", "phi1", "phi1_b", 1, 21),
+    ("bb1x", "vcm", "bb1", "phi2", "phi2_b", 1, 21),
+    ("bb2r", "vcm", "bb2", "phi1", "phi1_b", 1, 22),
+    ("bb2x", "vcm", "bb2", "phi2", "phi2_b", 1, 22),
 ]
+
+# pfet widths other than twice the nfet's
+NARROW_P = {"t2s": 1, "t2i": 1}
 
 # channel above the gates, top to bottom: the input plates first, so that their drops cross
 # no other track, and the virtual grounds apart from them
@@ -228,7 +240,7 @@ def draw_array(drawing):
     return drops, straps
 
 
-def draw_gate(drawing, xc, y0, wn, wp):
+def draw_gate(drawing, xc, y0, wn, wp, tap_y):
     """nfet below, LVT pfet above, joined on metal1; returns the pin x positions and via1 height."""
     n_half = N_LENGTH / 2 + SD
     p_half = P_LENGTH / 2 + SD
@@ -259,10 +271,19 @@ def draw_gate(drawing, xc, y0, wn, wp):
     drawing.box("poly", xc - P_LENGTH / 2, p_bottom - 0.13, xc + P_LENGTH / 2, p_top + 0.55)
     drawing.box("licon", xc - 0.085, p_top + 0.3, xc + 0.085, p_top + 0.47)
     drawing.box("npc", xc - 0.195, p_top + 0.2, xc + 0.195, p_top + 0.57)
-    lane = xc - 0.9
+    lane = xc - LANE
     drawing.box("li", lane - 0.085, p_top + 0.22, xc + 0.085, p_top + 0.55)
     drawing.box("mcon", lane - 0.085, p_top + 0.3, lane + 0.085, p_top + 0.47)
     drawing.box("met1", lane - 0.16, p_top + 0.24, lane + 0.16, p_top + 0.53)
+
+    # shield the lane on both sides, down to the substrate tap
+    # Bare, 0.29 um from the a column over the gate's whole height, the lane put 0.55 fF of its
+    # phase onto the plate, which leaves a charge on the integrator every clock.
+    for outer, inner in (SHIELD_NEAR, SHIELD_FAR):
+        drawing.box("met1", xc - outer, tap_y + 0.02, xc - inner, p_top + 0.2)
+        middle = xc - (outer + inner) / 2
+        drawing.box("met1", middle - 0.115, tap_y + 0.02, middle + 0.115, tap_y + 0.38)
+        drawing.box("mcon", middle - 0.085, tap_y + 0.115, middle + 0.085, tap_y + 0.285)
 
     # lift a and b to metal2 over the pfet
     for left in (xc - 0.45, xc + 0.15):
@@ -291,11 +312,12 @@ def main():
         slot = used.get(column, 0)
         used[column] = slot + 1
         xc = column_x(column) + SLOTS[slot]
-        pins = draw_gate(drawing, xc, row_bottom, wn, 2 * wn)
+        wp = NARROW_P.get(name, 2 * wn)
+        pins = draw_gate(drawing, xc, row_bottom, wn, wp, row_bottom - PTAP_BELOW)
         stubs_u.append((a, pins["a"], pins["via_top"] - 0.34))
         stubs_u.append((b, pins["b"], pins["via_top"] - 0.34))
         stubs_l.append((on, pins["on"], row_bottom - 0.21))
-        stubs_l.append((off, pins["off"], row_bottom + P_BOTTOM + 2 * wn + 0.53))
+        stubs_l.append((off, pins["off"], row_bottom + P_BOTTOM + wp + 0.53))
     xs = [column_x(column) + SLOTS[0] for *_, column in GATES] + [column_x(column) + SLOTS[1] for *_, column in GATES]
     row_left, row_right = min(xs) - 1.8, max(xs) + 1.2
 
@@ -313,7 +335,7 @@ def main():
     drawing.box("met1", row_left - 0.1, ntap - 0.05, row_right + 0.1, ntap + 0.45)
     drawing.label("met1", "vdd", row_left + 1.0, ntap + 0.2)
 
-    ptap = row_bottom - 1.25
+    ptap = row_bottom - PTAP_BELOW
     drawing.box("tap", row_left - 2.0, ptap, row_right + 0.1, ptap + 0.4)
     drawing.box("psdm", row_left - 2.125, ptap - 0.125, row_right + 0.225, ptap + 0.525)
     drawing.box("li", row_left - 1.95, ptap + 0.05, row_right + 0.05, ptap + 0.35)

@@ -8,8 +8,8 @@ from leitho.netlist import junction, write
 UNIT_SIDE = 4.3
 PTAT_UNITS = 10.75
 INT1_UNITS = 9
-INT2_SAMPLE_UNITS = 3
-INT2_UNITS = 12
+INT2_SAMPLE_UNITS = 6
+INT2_UNITS = 24
 SUM1_UNITS = 1.5
 SUM2_UNITS = 3
 
@@ -51,15 +51,9 @@ def summing_node(node, bottom, sources, note=""):
     return out + gate(f"{node}r", node, "vcm", "phi1a", "phi1a_b")
 
 
-# wire loads of the schematic view that the sensor's benches simulate, in place of the drawn wiring
-WIRE_ESTIMATES = (("top1", "15f"), ("vg1", "5f"), ("x1", "15f"), ("top2", "5f"), ("vg2", "5f"),
-                  ("x2", "10f"), ("sum", "10f"), ("ref", "10f"), ("bp", "10f"))
-
-
-def netlist(estimates=False):
-    """The network as drawn, or with estimated wire loads for simulation from the schematic."""
-    title = "* Switched-capacitor network" + (", with wire estimates" if estimates else "")
-    out = [title, "", "* written by leitho/scnet.py, do not edit by hand", "",
+def netlist():
+    """The network as drawn."""
+    out = ["* Switched-capacitor network", "", "* written by leitho/scnet.py, do not edit by hand", "",
            f".subckt sc_network {PORTS}", ""]
 
     out.append("* Every transmission gate pairs nfet_01v8 with pfet_01v8_lvt, because a standard pfet leaves")
@@ -95,11 +89,11 @@ def netlist(estimates=False):
     out.append("")
 
     out.append("* second integrator's sampling capacitor")
-    out += cap("smp2", "top2", "bs2", INT2_SAMPLE_UNITS, "c2 = 0.25 holds x2 within 0.05 V of vcm; 3 units halve the switch charge offset on OTA2")
+    out += cap("smp2", "top2", "bs2", INT2_SAMPLE_UNITS, "c2 = 0.25 holds x2 within 0.05 V of vcm; 6 units halve the switches' charge offset on OTA2 against 3")
     out += gate("bs2s", "bs2", "x1", "phi1", "phi1_b")
     out += gate("bs2i", "bs2", "vcm", "phi2", "phi2_b")
-    out += gate("t2s", "top2", "vcm", "phi1a", "phi1a_b")
-    out += gate("t2i", "top2", "vg2", "phi2a", "phi2a_b")
+    out += gate("t2s", "top2", "vcm", "phi1a", "phi1a_b", 1, 1, "narrow pfet, whose gate line leaves its charge on the plate")
+    out += gate("t2i", "top2", "vg2", "phi2a", "phi2a_b", 1, 1)
     out.append("")
 
     out.append("* second integrating capacitor with plate swap and reset")
@@ -119,9 +113,6 @@ def netlist(estimates=False):
     out.append("* The latch decides after phi2 has opened, while both nodes float. Their kickback and switch")
     out.append("* charge are then common mode, which the stiff vcm net alone left as up to 0.12 V of offset.")
     out += summing_node("ref", "bb", ("vcm", "vcm"))
-    if estimates:
-        out += ["", "* wire estimates"]
-        out += [f"cw_{net} {net} vss {farads}   ; wire estimate" for net, farads in WIRE_ESTIMATES]
     out.append(".ends")
     return "\n".join(out) + "\n"
 
@@ -138,9 +129,6 @@ def alpha(edge=0.15):
 def main(argv):
     if argv[1:] == ["--alpha"]:
         print(f"{alpha():.3f}")
-        return
-    if argv[1:2] == ["--estimates"]:
-        write(argv[1:], "scnet --estimates", lambda: netlist(estimates=True))
         return
     write(argv, "scnet", netlist)
 
