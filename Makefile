@@ -42,10 +42,8 @@ netlists: $(PYTHON)
 	@mkdir -p build/netlists
 	$(PYTHON) -m leitho.ladder build/netlists/trim_ladder.spice
 	$(PYTHON) -m leitho.scnet build/netlists/sc_network.spice
-	$(PYTHON) -m leitho.scnet --estimates build/netlists/sc_network_estimated.spice
 	@cmp build/netlists/trim_ladder.spice circuit/trim_ladder.spice || { echo "error: circuit/trim_ladder.spice is stale"; exit 1; }
 	@cmp build/netlists/sc_network.spice circuit/sc_network.spice || { echo "error: circuit/sc_network.spice is stale"; exit 1; }
-	@cmp build/netlists/sc_network_estimated.spice circuit/sc_network_estimated.spice || { echo "error: circuit/sc_network_estimated.spice is stale"; exit 1; }
 
 tables: tools
 	$(PYTHON) -m leitho.tables build/tables
