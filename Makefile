@@ -14,7 +14,7 @@ CORNER_LIST := $(subst $(eval) ,$(comma),$(CORNERS))
 SEEDS ?= 20
 JOBS ?= 6
 
-.PHONY: all setup netlists tables sweeps alpha fit typ corners crossings mismatch settings model-case model-curves loopgain test signoff pending check layout layout-gds layout-plot flow flow-plot trim datasheet clean tools
+.PHONY: all setup netlists tables sweeps alpha fit typ corners crossings mismatch settings network model-case model-curves loopgain test signoff pending check layout layout-gds layout-plot flow flow-plot trim datasheet clean tools
 
 all: check
 
@@ -98,6 +98,21 @@ settings: tools layout-gds
 	@for case in $(SETTINGS_CASES); do \
 	  echo "== case $$case" | tee -a runs/settings.txt; \
 	  grep -E "^(sensor_settings|row) " build/settings/$$case.txt | tee -a runs/settings.txt; \
+	done
+
+# the sensor at the three corners with sc_network from its schematic and from its layout, outside CI
+# The schematic's configuration is signoff/leitho.toml with the network's layout key taken out.
+network: tools layout-gds
+	@mkdir -p runs build/network
+	sed 's#^layout = "build/layout/sc_network.gds"#schematic = "circuit/sc_network.spice"#' $(CONFIG) > build/network/schematic.toml
+	@grep -q '^schematic = "circuit/sc_network.spice"' build/network/schematic.toml || { echo "error: no sc_network layout key in $(CONFIG)"; exit 1; }
+	@echo "make network of commit $$(git rev-parse --short HEAD)" > runs/network.txt
+	signoff sim build/network/schematic.toml sensor --corner $(CORNER_LIST) -j 3 --out build/network/schematic > build/network/schematic.txt 2>&1 & \
+	signoff sim $(CONFIG) sensor --corner $(CORNER_LIST) -j 3 --out build/network/drawn > build/network/drawn.txt 2>&1 & \
+	wait
+	@for view in schematic drawn; do \
+	  echo "== sc_network from its $$view" | tee -a runs/network.txt; \
+	  grep -E "^(sensor|row) " build/network/$$view.txt | tee -a runs/network.txt; \
 	done
 
 # the typical block parameters that the controller's testbench runs the model with
