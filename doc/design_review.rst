@@ -273,7 +273,8 @@ Fifth review
 
 These cases were found by a review of commit 757b464 that ran the sensor deck, the model and the offset
 benches at points that CI does not run: a seeded mismatch sample at ss, -40 C and 1.98 V, the model with
-each end word held, and the offset benches at 1.98 V on another draw of samples.
+each end word held, and the offset benches at 1.98 V on another draw of samples. Cases 4 and 5 come from
+the same review's runs of the sensor on the extracted network with parts of its wiring taken out.
 
 .. list-table::
    :header-rows: 1
@@ -326,3 +327,35 @@ each end word held, and the offset benches at 1.98 V on another draw of samples.
        ota_offset --corner typical --samples 30 --at vdd=1.62,1.8,1.98`` on commit 757b464, and the
        same at slow_cold).
      - Rows comparator_offset (at 1.8 and 1.98 V) and ota2_offset.
+   * - 4
+     - high
+     - With the extracted network in place of the schematic, the 256-clock reading at fast_hot rose by
+       11 counts of 1/16384 (0.46 C) at reltol 3e-4 and by 15 counts at 1e-4. Taking out the nine
+       couplings of phase lines onto top2 and bs2 removed most of it. Each pfet gate line coupled
+       about 0.55 fF onto its gate's plate, against 0.01 to 0.03 fF for the nfet lines.
+     - Fixed. The lane of every pfet gate line runs 1.1 um from its gate between two vss shields, and
+       each floating plate sits on the side of its gate away from the lane. The charge that phi2a_b
+       leaves on top2 came mostly from t2i's own pfet, so C2s and Cint2 are doubled to 6 and 24 units
+       and the pfets of t2s and t2i are w=1. The new command bench sc_charge reads the charge that one
+       clock's phase edges leave in vg2, as an OTA2 offset: 3.6 to 4.5 mV of drawn excess on the
+       network of 757b464, and 0.41, 0.49 and 0.40 mV now at typical, slow_cold and fast_hot against
+       a bound of 0.67 mV, which is 0.05 C at 0.075 C per mV (``runs/sc_charge.txt``). The sensor's
+       benches simulate the drawn network, and ``make network`` reads the sensor on the schematic and
+       on the drawn network side by side (``runs/network.txt``). The second integrator's offset is
+       still not chopped. That change to the architecture was not taken.
+     - Row phase_charge_offset of ``signoff/sc_network.toml`` at every corner; the planted fault
+       ``tests/faults/sc_t2i_lane_beside_top2.patch``; rows reading_dc_agreement and model_agreement on
+       the drawn network.
+   * - 5
+     - medium
+     - The drawn OTA's loop gain is 62.7 dB at slow_cold, which the locked row judges, but 59.4 dB at
+       typical and 52.4 dB at fast_hot (OTA2 56.3 dB), while the transient reading at fast_hot sat
+       0.45 C above its DC prediction.
+     - No change. The model reads the OTAs' open-loop gain, 67.1 dB at fast_hot. Raising OTA1's,
+       OTA2's or both gains by 20 dB moved the mean of eleven readings at 105 C by 0.004 C at most,
+       one count in one of the eleven, and 0.008 C at -40 C (``signoff sim benches/studies.toml
+       model_gain`` at the three corners on the network with wire estimates, before case 4's change, not
+       kept). The gain is not the cause, so it was not
+       raised and no row was added. The switches' own charge on C2s, about 4 mV as an OTA2 offset at
+       fast_hot with 3 units, accounts for most of that gap, and case 4's change cut it to 1.07 mV.
+     - ``benches/model_gain.py`` in ``benches/studies.toml``, outside CI.

@@ -27,7 +27,7 @@ circuit departs from the architecture, and why.
 ## Switched-capacitor network
 
 - **Switch dead zone.** A transmission gate of nfet w=1 and pfet_01v8 w=2 measured 0.8 MOhm at 0.9 V at ss, -40 C and 1.62 V, and that cut the phase margin at vcm + 0.3 V to 17 degrees. Every gate now uses pfet_01v8_lvt (l=0.35), which gives 64 degrees or more there.
-- **Switch charge as an offset of the second integrator.** Fitting each clock's x2 step against the x1 that C2s sampled gave c2 = 0.25 and a constant step of -0.7 mV at fast_hot and -1.4 mV at slow_cold, the same as an OTA2 offset of -2.9 and -5.6 mV (32-clock sensor runs with x1, x2 and vcm saved, not kept). It comes from the top-plate switches of C2s. Like OTA2's own offset it is not inverted by the plate swap, and a 5 mV source in series with OTA2's input moved a 256-clock typical reading by +0.42 C. C2s and Cint2 are now 3 and 12 units, which halves it to -1.7 and -2.9 mV. Minimum-size top-plate switches gave -2.4 and -1.4 mV, so they were not kept.
+- **Switch charge as an offset of the second integrator.** Fitting each clock's x2 step against the x1 that C2s sampled gave c2 = 0.25 and a constant step of -0.7 mV at fast_hot and -1.4 mV at slow_cold, the same as an OTA2 offset of -2.9 and -5.6 mV (32-clock sensor runs with x1, x2 and vcm saved, not kept). It comes from the top-plate switches of C2s. Like OTA2's own offset it is not inverted by the plate swap, and a 5 mV source in series with OTA2's input moved a 256-clock typical reading by +0.42 C. C2s and Cint2 are now 3 and 12 units, which halves it to -1.7 and -2.9 mV. Minimum-size top-plate switches gave -2.4 and -1.4 mV, so they were not kept. The sc_charge bench, with x1 and x2 held at vcm, reads the same charge as 4.1, 1.0 and 0.24 mV at fast_hot, typical and slow_cold for the schematic of 3 units (runs of the bench, not kept; its sign is that of an offset that lifts vg2, and the in-loop figures above were taken with x1 and x2 moving, so the two do not compare directly). On the drawn network with shielded lanes the reading at fast_hot still sat 0.62 C above its DC prediction (`signoff sim signoff/leitho.toml sensor`, not kept), so C2s and Cint2 are now 6 and 24 units and the pfets of t2s and t2i are w=1, which gives 1.07, 0.28 and 0.09 mV (`runs/sc_charge.txt`). OTA2's phase margin at slow_cold went from 58.3 to 56.1 deg (limit 55), with the larger capacitors and the drawn network together (`signoff sim signoff/leitho.toml ota2_ac`, not kept).
 - **Plate swap could short the integrating capacitor.** The plate-swap switches were first driven from chop_r and its complement, which overlap for an edge. They now come from break-before-make lines (swap0, swap1) that are both low for one delay cell (0.7 to 1.5 ns).
 
 ## Quantizer and phase generator
@@ -66,7 +66,8 @@ circuit departs from the architecture, and why.
 - **via2 beside the capm.** A via2 cut 0.10 um from the capm passed the kit's KLayout deck, but Magic measures capm.8 from the via's metal and gave 106 errors. The cuts in the plate tabs are now 0.15 um from the capm.
 - **Tap contacted at its ends only.** The substrate tap below the gate row had licons at its two ends, and Magic found 42 n-diffusions more than 15 um from a contacted p-tap (LU.2). The strip is now contacted along its whole length.
 
-- **Reading on the extracted network.** With the drawn network in the sensor's benches, the 256-clock reading at fast_hot rose from 0.41 to 0.91 C above its DC prediction, against the 0.5 C of reading_dc_agreement, and model_agreement gave -1.007 C against 1.0 C (`signoff sim signoff/leitho.toml sensor` of commit 922aa53, with the drawn core, bias and OTA). The model, which reads the extracted capacitors, moved by 0.0003 in mu. Runs of the same extracted netlist with parts of its wiring capacitance taken out (fast_hot, not kept) showed that the devices alone give the schematic's mu exactly, that the capacitance of top1 and vg1, of the comparator side or of the bottom plates alone moves mu by 0.0002 at most, and that taking away the capacitance of the integrating capacitors' plates, to the supplies or in all, leaves the rise as it was. Exchanging swap0 and swap1 at the network, so that the top plates start on the OTA outputs, halved it (0.73 C). The cause is not found. The sensor's benches simulate the network from its schematic with wire estimates until it is, and the case is listed as sensor_on_drawn_network in signoff/pending.
+- **Reading on the extracted network.** With the drawn network in the sensor's benches, the 256-clock reading at fast_hot rose from 0.41 to 0.91 C above its DC prediction, against the 0.5 C of reading_dc_agreement (`signoff sim signoff/leitho.toml sensor` of commit 922aa53). The cause was the pfet gate lines. Each ran on metal1 0.29 um from the column of its gate's first side over the gate's whole height, and the extraction put 0.55 fF of phi1a_b, phi2a_b, phi1_b and phi2_b onto top2 and bs2 (0.79 fF from the wide gates onto top1 and bp), against 0.01 to 0.03 fF from the nfet lines. phi2a_b falls while t2i is on, so its charge goes into vg2, but most of its rise comes after t2i has opened and stays on top2, which phi1 then empties into vcm. Every clock thus leaves one edge's charge on the second integrator, as an OTA2 offset would. The sc_charge bench read 3.6 to 4.5 mV of it on the network of 757b464 (the extracted network less the schematic, `build/sc_charge` runs of the bench, not kept), where the row phase_charge_offset allows 0.67 mV. Each lane now runs 1.1 um from its gate between two vss shields, which cut the coupling to 0.127 fF and the offset to 1.3 to 1.6 mV. The rest is the pfet's own poly beside its contacts, about 0.03 fF per um of width, and the lane's contact strip. With C2s doubled (below) it read 0.62 to 0.70 mV, and with each floating plate moved to the side of its gate away from the lane, 0.60 to 0.69 mV. Copies of that extracted netlist with single couplings taken out showed that the 0.086 fF of phi2a_b onto top2 alone gave 0.75 of the 0.69 mV at fast_hot (runs of the bench on edited netlists, not kept), and it comes from t2i's own pfet, so t2s and t2i now have pfets of w=1. The row reads 0.41, 0.49 and 0.40 mV at typical, slow_cold and fast_hot, and 0.38, 0.51 and 0.37 mV at reltol 2.5e-5 with a 5 ns step limit (`runs/sc_charge.txt`). The sensor's benches now simulate the drawn network.
+- **Phase lines that remain.** Every other pfet line still couples 0.06 to 0.19 fF onto its gate's plate, most onto top1, bp and the first integrator's plates. Their charge enters the first integrator as a constant offset, which the chop removes, and the sensor on the drawn network reads within 0.3 C of its DC prediction at every corner (README, Results).
 
 ## Folded-cascode OTA layout
 
