@@ -140,49 +140,49 @@ count = 3759 of target 3759
 
 ## Results
 
-Each figure comes from the `signoff run signoff/leitho.toml` of one `.ci/run` on commit 48eba5d, in a
+Each figure comes from the `signoff run signoff/leitho.toml` of one `.ci/run` on commit 50515c0, in a
 fresh clone with an empty HOME, which ended `SIGNOFF PASS`: 30 of 30 spec items were met, and all three
-planted faults were caught. The ladder fault moved supply_shift to 61.2 to 63.0 C, at word -127. The bipolar core, the PTAT bias and both OTAs are simulated from their extracted
-layouts. The switched-capacitor network, the trim ladder, the quantizer and the phase generator are
-simulated as transistors from their schematics with junction areas and estimated wire loads. Model
+planted faults were caught. The ladder fault moved supply_shift to 61.2 to 63.0 C, at word -127. The bipolar core, the PTAT bias, both OTAs and the switched-capacitor network are simulated from
+their extracted layouts. The trim ladder, the quantizer and the phase generator are simulated as
+transistors from their schematics with junction areas and estimated wire loads. Model
 rows take their parameters from block simulations of the same corner and seed. "Not judged" marks a
 corner that the row does not judge. `doc/datasheet.md`, which `make datasheet` builds from the same
 run's tables, has every row with its source.
 
 | row | limit | typical | slow_cold | fast_hot | bench |
 |---|---|---|---|---|---|
-| trim_error: error after the 30 C trim, -40 to 105 C, over 20 seeds (model) | -3.0 to 3.0 C | +0.23 to +1.20 | -0.25 to +1.28 | -0.25 to +1.49 | model_trim |
-| trim_error_before: the same with word zero (printed) | none | -1.49 to +1.19 | -1.51 to +1.18 | -1.46 to +1.19 | model_trim |
-| trim_code_margin: codes left to the nearer end code, least of 20 seeds (model) | 1 code | 117 | 115 | 117 | model_trim |
-| supply_shift: reading at 27 C over 8,192 clocks, 1.98 V less 1.62 V, the largest of the trimmed word and both end words held (model) | -0.3 to 0.3 C | +0.0046 | -0.0056 | +0.0013 | model_supply |
-| model_agreement: model less transistors over the same 256-clock window | -1.0 to 1.0 C | -0.25 | -0.00 | -0.46 | sensor |
+| trim_error: error after the 30 C trim, -40 to 105 C, over 20 seeds (model) | -3.0 to 3.0 C | -0.28 to +1.24 | -0.27 to +1.11 | -0.30 to +1.15 | model_trim |
+| trim_error_before: the same with word zero (printed) | none | -1.17 to +1.06 | -1.34 to +1.11 | -1.13 to +1.07 | model_trim |
+| trim_code_margin: codes left to the nearer end code, least of 20 seeds (model) | 1 code | 119 | 117 | 121 | model_trim |
+| supply_shift: reading at 27 C over 8,192 clocks, 1.98 V less 1.62 V, the largest of the trimmed word and both end words held (model) | -0.3 to 0.3 C | +0.0047 | -0.0056 | +0.0013 | model_supply |
+| model_agreement: model less transistors over the same 256-clock window | -1.0 to 1.0 C | -0.13 | +0.08 | -0.38 | sensor |
 | logic_bench and logic_reset: failures and unknown outputs of the controller's benches | 0 | 0, 0 | not judged | not judged | trim_logic |
 | flow_violations, flow_slack_slow, flow_slack_fast: the controller's routed block | 0, 0 ns, 0 ns | 0, 0.606, 0.184 | not judged | not judged | trim_flow |
-| core_loading_dvbe: sampled dVBE, transistors less model (project row) | -50 to 50 uV | 22.1 | 19.0 | 17.5 | core_loading |
-| core_loading_vbe: sampled VBE, transistors less model (project row) | -200 to 200 uV | -17.2 | 15.6 | -31.8 | core_loading |
-| reading_typical: reading less die temperature, trim word zero | -3.0 to 3.0 C at typical | 0.17 | not judged | not judged | sensor |
-| reading_corners: the same before trim | -5.0 to 5.0 C | 0.17 | 0.10 | 0.94 | sensor |
-| supply_current | 40 uA at typical | 36.9 | not judged | not judged | sensor |
-| supply_current_mismatch: worst of 20 seeds, eight clocks (project row) | 40 uA at typical | 35.3 to 38.2 | not judged | not judged | supply_current |
-| reading_dc_agreement: transient reading less the DC prediction (project row) | -0.5 to 0.5 C | 0.21 | 0.07 | 0.37 | sensor |
+| core_loading_dvbe: sampled dVBE, transistors less model (project row) | -50 to 50 uV | 22.6 | 14.0 | 18.6 | core_loading |
+| core_loading_vbe: sampled VBE, transistors less model (project row) | -200 to 200 uV | -18.7 | 16.0 | -33.3 | core_loading |
+| reading_typical: reading less die temperature, trim word zero | -3.0 to 3.0 C at typical | 0.05 | not judged | not judged | sensor |
+| reading_corners: the same before trim | -5.0 to 5.0 C | 0.05 | 0.02 | 0.86 | sensor |
+| supply_current | 40 uA at typical | 37.3 | not judged | not judged | sensor |
+| supply_current_mismatch: worst of 20 seeds, eight clocks (project row) | 40 uA at typical | 35.7 to 38.6 | not judged | not judged | supply_current |
+| reading_dc_agreement: transient reading less the DC prediction (project row) | -0.5 to 0.5 C | 0.08 | -0.02 | 0.28 | sensor |
 | dvbe_mismatch: sigma of 30 seeds at 27 C, extracted core and bias | 0.1666 mV | 0.131 | not judged | not judged | core_dvbe |
-| ota1_gain, extracted OTA | 60 dB at slow_cold | not judged | 62.7 | not judged | ota1_ac |
-| ota1_phase_margin, worse phase setup | 55 deg | 64.2 | 63.0 | 64.5 | ota1_ac |
-| ota2_gain, extracted OTA | 60 dB at slow_cold | not judged | 66.9 | not judged | ota2_ac |
-| ota2_phase_margin, worse phase setup | 55 deg | 59.8 | 58.3 | 59.9 | ota2_ac |
+| ota1_gain, extracted OTA | 60 dB at slow_cold | not judged | 62.9 | not judged | ota1_ac |
+| ota1_phase_margin, worse phase setup | 55 deg | 66.3 | 65.6 | 66.3 | ota1_ac |
+| ota2_gain, extracted OTA | 60 dB at slow_cold | not judged | 69.7 | not judged | ota2_ac |
+| ota2_phase_margin, worse phase setup | 55 deg | 57.5 | 56.1 | 57.0 | ota2_ac |
 | latch_resolve, 1 mV of either sign | 20 ns at slow_cold | not judged | 1.28 | not judged | latch |
 | bias_phase_margin, extracted bias | 55 deg | 83.1 | 59.4 | 85.0 | bias_loop |
 | bias_phase_margin_high_supply: at 1.98 V (project row) | 55 deg | not judged | 87.5 | not judged | bias_loop |
 | bias_startup, worse of a ramp and a zero-current start | 50 us | 16.7 | 16.4 | 17.4 | bias_startup |
-| trim_polarity: V_CAL step at +127 and -127, CHOP low (project row) | 0.8 to 1.2 | 1.09 | 1.07 | 1.09 | trim_step |
-| trim_polarity_chopped: the same, CHOP high (project row) | 0.8 to 1.2 | 0.98 | 1.01 | 1.00 | trim_step |
+| trim_polarity: V_CAL step at +127 and -127, CHOP low (project row) | 0.8 to 1.2 | 1.08 | 0.98 | 1.05 | trim_step |
+| trim_polarity_chopped: the same, CHOP high (project row) | 0.8 to 1.2 | 1.01 | 1.01 | 1.02 | trim_step |
 | chop_decision: first inverted decision after CHOP at clock 6 (project row) | clock 6 | 6 | 6 | 6 | phase_generator |
 | comparator_offset: sigma of 30 seeds at 1.8 and 1.98 V (project row) | 6.9 mV | 5.49, 5.92 | not judged | not judged | latch_offset |
 | ota2_offset: sigma of 30 seeds, extracted OTA (project row) | 1.33 mV | 1.16 | not judged | not judged | ota_offset |
-| reading_noise_estimate: rms noise of one reading, an estimate from .noise (stretch, no limit) | none | 0.132 C | not judged | not judged | noise |
+| reading_noise_estimate: rms noise of one reading, an estimate from .noise (stretch, no limit) | none | 0.126 C | not judged | not judged | noise |
 
-The bitstream means were 0.454712 (typical), 0.357117 (slow_cold, -40 C) and 0.569336 (fast_hot, 105 C),
-7450, 5851 and 9328 counts of 1/16384.
+The bitstream means were 0.454529 (typical), 0.356995 (slow_cold, -40 C) and 0.569214 (fast_hot, 105 C),
+7447, 5849 and 9326 counts of 1/16384.
 The noise estimate takes the noise charge of each clock as white. The chopped sinc2 window passes OTA1's
 flicker noise between about 0.3 and 30 kHz with more than its white gain, so the true figure may be
 about twice the estimate.
@@ -200,19 +200,21 @@ pair and the cascodes sit beside it in interleaved rows with dummies at both end
 
 ### Drawn switched-capacitor network
 
-`layout/sc_network.py` draws the 47 MIM units and 32 transmission gates of sc_network. The array has
-17 columns of three units, in bands that each share one top-plate net (Cint1, the input capacitors,
+`layout/sc_network.py` draws the 62 MIM units and 32 transmission gates of sc_network. The array has
+22 columns of three units, in bands that each share one top-plate net (Cint1, the input capacitors,
 C2s, Cint2, the sum and its reference), inside a ring of dummy units whose plates are shorted together
 and tied to vss. In the input band the ten whole C_PTAT units and its 0.75 unit surround the Cu units
 of the VBE and calibration branches, with the VBE unit in the centre. Each bottom plate drops to the
 signal channel on metal2 under the plates, and each top plate is strapped on metal4 on the other side
 of its column. The input band's straps rise to a bus above the ring and come down at the left, so no
 wire of top1 or vg1 crosses or runs beside a wire of bp, bv, bc, ve1, ve8, cal_p or cal_n. The gates
-form one row below the signal channel, with their clock tracks below them.
+form one row below the signal channel, with their clock tracks below them. Each pfet's gate line rises
+from the clock channel in a lane 1.1 um from its gate, between two metal1 shields tied to the substrate
+tap, and each gate that switches a floating plate has the plate on the side away from the lane.
 
 The layout stage of the same `.ci/run` ends `SIGNOFF PASS` for `signoff/sc_network.toml`: no DRC error in the
-kit's KLayout deck or in Magic's full rules, an LVS match of 111 devices and 35 ports (the 48 shorted
-dummies are dropped), 625.4 fF of extracted wiring and 8245.5 um2.
+kit's KLayout deck or in Magic's full rules, an LVS match of 126 devices and 35 ports (the 58 shorted
+dummies are dropped), 776.6 fF of extracted wiring and 10399 um2.
 
 The row alpha_error holds C_PTAT/Cu of the extracted network against the schematic's at the same
 corner. The command bench sc_ratio (`benches/sc_ratio.py`) runs one deck on each netlist. It drives
@@ -225,19 +227,19 @@ is at most 171.8 C per unit of relative error, so 0.006 of alpha = 10.758 is 0.0
 |---|---|---|---|---|---|
 | alpha_error: C_PTAT/Cu, extracted less schematic | -0.006 to 0.006 | -0.00054 | -0.00058 | -0.00048 | sc_ratio |
 
-At typical the extracted network moved these charges, in fF for a 1 V step (the sc_ratio deck on
-commit 87050f4).
+At typical the extracted network moved these charges, in fF for a 1 V step (the sc_ratio deck of
+`signoff run signoff/sc_network.toml` on the working tree of commit 003cdd4, whose network is that of the CI run).
 
 | group | schematic | extracted |
 |---|---|---|
 | C_PTAT (ve8 into vg1) | 426.09 | 436.69 |
 | Cu, VBE (ve1 into vg1) | 39.61 | 40.59 |
 | Cu, calibration (cal_p into vg1) | 39.61 | 40.59 |
-| Cint1 (x1 into vg1) | 356.45 | 374.71 |
-| C2s (vcm into vg2) | 118.82 | 124.16 |
-| Cint2 (x2 into vg2) | 475.26 | 498.37 |
-| sum, 1.5 units (x1 into sum) | 60.08 | 61.90 |
-| sum, 3 units (x2 into sum) | 118.82 | 123.05 |
+| Cint1 (x1 into vg1) | 356.45 | 374.55 |
+| C2s (vcm into vg2) | 237.63 | 246.02 |
+| Cint2 (x2 into vg2) | 950.52 | 988.19 |
+| sum, 1.5 units (x1 into sum) | 60.08 | 61.91 |
+| sum, 3 units (x2 into sum) | 118.82 | 123.04 |
 
 Each input unit's strap crosses its own plate's edge, which adds about 0.98 fF a unit to top1 in
 proportion to the units, so the ratio stays within 0.0006 of the schematic's. The planted fault
@@ -246,13 +248,30 @@ like the other bands', across the tracks of bp, bv and bc. It moves alpha_error 
 
 ![drawn switched-capacitor network](doc/plots/sc_network.png)
 
-The sensor's benches in `signoff/leitho.toml` do not use this layout yet. With the extracted network in
-place of the schematic, the 256-clock reading at fast_hot rose by 0.50 C, to 0.91 C above its DC
-prediction, and the model did not follow it, so reading_dc_agreement and model_agreement would have
-failed there. Those benches simulate the network from `circuit/sc_network_estimated.spice`, the same
-schematic with estimated wire loads, which `leitho/scnet.py` writes beside `circuit/sc_network.spice`.
-The case is listed as sensor_on_drawn_network in `signoff/pending`, and the runs that narrowed it down
-are in the design notes.
+The sensor's benches in `signoff/leitho.toml` simulate this layout. The row phase_charge_offset holds the
+charge that one clock's phase edges leave in vg2, as the OTA2 offset that would move the same charge,
+extracted less schematic. The command bench sc_charge (`benches/sc_charge.py`) drives the network from
+the phase generator with x1, x2 and vcm held and vg2 held by an ideal integrator, and reads C2s from a
+10 mV step of vg2 in the same run. A 256-clock reading moves by 0.075 C per mV of OTA2 offset, so the
+bound of 0.67 mV is 0.05 C. The planted fault `tests/faults/sc_t2i_lane_beside_top2.patch` turns t2i
+so that its pfet's lane runs beside top2, and reads 0.81 to 0.91 mV.
+
+| figure | typical | slow_cold | fast_hot |
+|---|---|---|---|
+| phase_charge_offset, bench's settings (limit -0.67 to 0.67 mV) | 0.41 | 0.49 | 0.40 |
+| the same at reltol 2.5e-5 with a 5 ns step limit | 0.38 | 0.51 | 0.37 |
+| the schematic's own switch charge as an OTA2 offset | 0.28 | 0.09 | 1.07 |
+
+These come from `runs/sc_charge.txt`. The sensor's 256-clock reading at word zero, in counts of 1/16384,
+from `make network` of commit 003cdd4 (`runs/network.txt`), with sc_network from its schematic and from
+its layout:
+
+| sc_network | typical | slow_cold | fast_hot |
+|---|---|---|---|
+| schematic, mu | 0.454712 (7450) | 0.357056 (5850) | 0.569092 (9324) |
+| drawn, mu | 0.454529 (7447) | 0.356995 (5849) | 0.569214 (9326) |
+| schematic, transient less DC | 0.210 C | 0.024 C | 0.198 C |
+| drawn, transient less DC | 0.084 C | -0.018 C | 0.282 C |
 
 ### Drawn OTA
 
@@ -390,15 +409,14 @@ The present setting costs 10 to 15% more iterations, and the lighter load of the
 cost in CPU time. The plan allowed 900 s a corner, which this run met with 5 s to spare at slow_cold.
 The `.ci/run` of commit 7e018d3 took 894, 904 and 842 s for the same iterations and the same figures,
 so slow_cold sits at the plan's figure and the load of the other benches decides which side
-(sensor_cpu_time in `signoff/pending`). The sensor bench has 45 minutes before
+(sensor_cpu_time in `signoff/pending`). On the drawn network the `.ci/run` of commit 50515c0 took 879, 914
+and 811 s for 599,467, 642,621 and 569,238 iterations. The sensor bench has 45 minutes before
 it times out, because a CI run beside the studies once ran out of the default 30.
 
 Pending (see `signoff/pending`): no row or cell of the specification. Listed there:
-- sensor_on_drawn_network: the sensor's benches simulate the network from its schematic with wire
-  estimates, because the extracted network raised the fast_hot reading by 0.50 C, beyond the model.
 - sensor_settings_typical: at typical the reading at four times tighter settings is 2 counts of 1/16384
   from the bench's own, against one count asked (see Simulator settings).
-- sensor_cpu_time: slow_cold took 895 and 904 s of CPU in two CI runs, against the plan's 900 s.
+- sensor_cpu_time: slow_cold took 914 s of CPU on the drawn network (CI of 50515c0), against the plan's 900 s.
 - the project finds loop_offset_case, unchanged.
 
 ## Trim controller flow
