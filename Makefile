@@ -14,7 +14,7 @@ CORNER_LIST := $(subst $(eval) ,$(comma),$(CORNERS))
 SEEDS ?= 20
 JOBS ?= 6
 
-.PHONY: all setup netlists tables sweeps alpha fit typ corners crossings mismatch settings network model-case model-curves loopgain test signoff pending check layout layout-gds layout-plot flow flow-plot trim datasheet clean tools
+.PHONY: all setup netlists tables sweeps alpha fit typ corners crossings mismatch settings network model-case model-curves curvature fast-mode loopgain test signoff pending check layout layout-gds layout-plot flow flow-plot trim datasheet clean tools
 
 all: check
 
@@ -44,6 +44,8 @@ netlists: $(PYTHON)
 	$(PYTHON) -m leitho.scnet build/netlists/sc_network.spice
 	@cmp build/netlists/trim_ladder.spice circuit/trim_ladder.spice || { echo "error: circuit/trim_ladder.spice is stale"; exit 1; }
 	@cmp build/netlists/sc_network.spice circuit/sc_network.spice || { echo "error: circuit/sc_network.spice is stale"; exit 1; }
+	$(PYTHON) -m leitho.reader_fit build/netlists/reading_fit.svh
+	@cmp build/netlists/reading_fit.svh rtl/reading_fit.svh || { echo "error: rtl/reading_fit.svh is stale"; exit 1; }
 
 tables: tools
 	$(PYTHON) -m leitho.tables build/tables
@@ -132,6 +134,28 @@ model-curves: tools layout-gds
 	signoff sim benches/studies.toml model_trim --corner $(CORNER_LIST) --samples $(SEEDS) -j $(JOBS) --out build/model_curves 2>&1 | tee build/model_curves.txt
 	$(PYTHON) -m leitho.curves trim build/model_curves runs/model_trim.csv --commit $$(git rev-parse --short HEAD) --corners $(CORNER_LIST) --samples $(SEEDS)
 
+# the reading's curvature correction, fitted on the typical corner's nominal model after its trim
+# Both steps are checked by their own status, because a pipe through tee would hide a failure.
+CURVATURE_RUN := build/curvature_sweep
+CURVATURE_CSV := $(CURVATURE_RUN)/spec/model_curvature/typical/model_curvature.csv
+curvature: tools layout-gds
+	@mkdir -p runs
+	rm -rf $(CURVATURE_RUN) $(CURVATURE_RUN).txt
+	@echo "make curvature of commit $$(git rev-parse --short HEAD)" > runs/curvature.txt
+	@status=0; signoff sim benches/studies.toml model_curvature --corner typical --samples 0 --out $(CURVATURE_RUN) \
+	  > $(CURVATURE_RUN).txt 2>&1 || status=$$?; \
+	  tee -a runs/curvature.txt < $(CURVATURE_RUN).txt; \
+	  test $$status -eq 0 || { echo "error: signoff sim of model_curvature exited with $$status" | tee -a runs/curvature.txt; exit 1; }
+	@status=0; $(PYTHON) -m leitho.fit curvature $(CURVATURE_CSV) > $(CURVATURE_RUN)/fit.txt 2>&1 || status=$$?; \
+	  tee -a runs/curvature.txt < $(CURVATURE_RUN)/fit.txt; \
+	  exit $$status
+
+# the fast and precise windows against 8,192-clock readings on the typical model, every 0.05 C
+fast-mode: tools
+	@mkdir -p runs
+	$(PYTHON) -m leitho.fast_mode tests/cases/model_typical.svh --step 0.05 --jobs $(JOBS) --build build/fast_mode \
+	  --record runs/fast_mode.txt --commit $$(git rev-parse --short HEAD)
+
 # first integrator's loop gain in both phase setups, recorded for the datasheet
 loopgain: tools layout-gds
 	@mkdir -p runs
@@ -188,16 +212,16 @@ layout-plot: layout-gds
 	$(PYTHON_EXE) layout/render.py build/layout/folded_cascode.gds doc/plots/folded_cascode.png 720 800
 	$(PYTHON_EXE) layout/render.py build/layout/ptat_bias.gds doc/plots/ptat_bias.png 900 440
 
-# the trim controller through the stock OpenROAD flow, outside signoff
+# the sensor logic through the stock OpenROAD flow, outside signoff
 FLOW_RUN := build/flow
 flow:
 	SIGNOFF_DIR=$(FLOW_RUN) bash flow/run.sh
 
-# render the routed controller for the docs
+# render the routed sensor logic for the docs
 flow-plot:
 	@test -n "$(PYTHON_EXE)" || { echo "error: PYTHON_EXE, a Python with the klayout module, is not set"; exit 1; }
-	@test -f $(FLOW_RUN)/results/sky130hd/trim_controller/base/6_final.gds || { echo "error: run make flow first"; exit 1; }
-	$(PYTHON_EXE) layout/render.py $(FLOW_RUN)/results/sky130hd/trim_controller/base/6_final.gds doc/plots/trim_controller.png 640 640
+	@test -f $(FLOW_RUN)/results/sky130hd/sensor_logic/base/6_final.gds || { echo "error: run make flow first"; exit 1; }
+	$(PYTHON_EXE) layout/render.py $(FLOW_RUN)/results/sky130hd/sensor_logic/base/6_final.gds doc/plots/sensor_logic.png 640 640
 
 # production trim on the model with the typical corner's block parameters
 TEMP ?= 30
@@ -208,6 +232,14 @@ trim: tools layout-gds
 	signoff sim $(CONFIG) model_trim --corner typical --samples 0 --out build/trim > build/trim.txt 2>&1 || \
 	  { grep -q "model_trim typical: word=" build/trim.txt || { cat build/trim.txt; exit 1; }; }
 	@$(PYTHON) -m leitho.trim --model build/trim/spec/model_trim/typical/blocks/tb_model.vvp "$(TEMP)" "$(TARGET)"
+
+# a trim at 30 C, then readings through the sensor logic on the model with the typical corner's block parameters
+MODE ?= precise
+read: tools layout-gds
+	@$(PYTHON) -m leitho.read --check "$(TEMP)" "$(MODE)"
+	signoff sim $(CONFIG) model_trim --corner typical --samples 0 --out build/read > build/read.txt 2>&1 || \
+	  { grep -q "model_trim typical: word=" build/read.txt || { cat build/read.txt; exit 1; }; }
+	@$(PYTHON) -m leitho.read --params build/read/spec/model_trim/typical/blocks/model_params.svh "$(TEMP)" "$(MODE)"
 
 # datasheet from the recorded runs and the tables of the last signoff runs
 TABLES ?= build/signoff

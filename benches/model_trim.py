@@ -29,7 +29,8 @@ def main():
     corner = env("SIGNOFF_CORNER")
     seed = os.environ.get("SIGNOFF_SEED") or "none"
     try:
-        a, b = fit.load_fit()
+        reading = fit.load_reading()
+        a, b = reading.a, reading.b
         image, _ = model_run.prepare(folder, env("SIGNOFF_HEADER"), env("SIGNOFF_NETLIST"),
                                      float(env("SIGNOFF_VDD")), float(env("SIGNOFF_TEMP")), "blocks",
                                      f"written by benches/model_trim.py from the block simulations of {corner}, seed {seed}")
@@ -45,19 +46,21 @@ def main():
     check_means(readings)
 
     after = {r.temp: measure.reading_error(r.mu, a, b, r.temp) for r in readings if r.label == "after"}
+    corrected = {r.temp: reading.corrected(r.mu) - r.temp for r in readings if r.label == "after"}
     before = {r.temp: measure.reading_error(r.mu, a, b, r.temp) for r in readings if r.label == "before"}
     expected = int(SWEEP[1]) - int(SWEEP[0])
     if len(after) != expected // int(SWEEP[2]) + 1 or sorted(after) != sorted(before):
         sys.exit(f"model_trim: the sweep has {len(after)} and {len(before)} readings, not {expected // int(SWEEP[2]) + 1}")
 
-    lines = ["temp_c,error_before_c,error_after_c"]
-    lines += [f"{temp:g},{before[temp]:.4f},{after[temp]:.4f}" for temp in sorted(after)]
+    lines = ["temp_c,error_before_c,error_after_c,error_after_corrected_c"]
+    lines += [f"{temp:g},{before[temp]:.4f},{after[temp]:.4f},{corrected[temp]:.4f}" for temp in sorted(after)]
     (folder / "model_trim.csv").write_text("\n".join(lines) + "\n")
 
     print(f"word = {word}")
     print(f"signed_word = {model_run.signed_word(word)}")
     print(f"error_before_c = {model_run.worst(before[t] for t in sorted(before)):.4f}")
     print(f"error_after_c = {model_run.worst(after[t] for t in sorted(after)):.4f}")
+    print(f"error_after_corrected_c = {model_run.worst(corrected[t] for t in sorted(corrected)):.4f}")
     print(f"code_margin = {model_run.code_margin(word)}")
 
 

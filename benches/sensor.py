@@ -1,5 +1,6 @@
 # Whole-sensor transient
 
+import argparse
 import os
 import re
 import resource
@@ -11,7 +12,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from leitho import fit, kit, measure, model_run  # noqa: E402
+from leitho import fast_mode, fit, kit, measure, model_run  # noqa: E402
 
 PERIOD = 1e-6
 EDGE = 2e-9
@@ -177,13 +178,47 @@ def model_reading(folder, header, netlist, vdd, temp, clocks):
     return readings[0]
 
 
-def main():
+def clock_count(text):
+    try:
+        clocks = int(text)
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"{text!r} is not a whole number of clocks") from None
+    if clocks < 4 or clocks % 2:
+        raise argparse.ArgumentTypeError(f"a reading needs an even number of at least 4 clocks, not {clocks}")
+    return clocks
+
+
+def arguments(argv=None):
+    """The bench's options; LEITHO_CLOCKS sets the clocks of a shortened study run when --clocks is not given."""
+    parser = argparse.ArgumentParser(prog="python3 benches/sensor.py")
+    parser.add_argument("--clocks", type=clock_count, help="reading clocks after the reset clock (default 256)")
+    parser.add_argument("--reltol", type=float, default=RELTOL)
+    parser.add_argument("--max-step", type=float, default=MAX_STEP, help="transient step limit in s")
+    args = parser.parse_args(argv)
+    if args.clocks is None:
+        try:
+            args.clocks = clock_count(os.environ.get("LEITHO_CLOCKS", "256"))
+        except argparse.ArgumentTypeError as problem:
+            parser.error(f"LEITHO_CLOCKS: {problem}")
+    if not (0 < args.reltol < 1e-2 and 0 < args.max_step <= PERIOD / 10):
+        parser.error(f"reltol {args.reltol:g} or step limit {args.max_step:g} s is out of range")
+    return args
+
+
+def main(argv=None):
+    args = arguments(argv)
     header = env("SIGNOFF_HEADER")
     netlist = env("SIGNOFF_NETLIST")
     folder = Path(env("SIGNOFF_DIR"))
     vdd = float(env("SIGNOFF_VDD"))
     temp = float(env("SIGNOFF_TEMP"))
-    clocks = int(os.environ.get("LEITHO_CLOCKS", "256"))
+    clocks = args.clocks
+    try:
+        reading = fit.load_reading()
+    except OSError as problem:
+        sys.exit(f"sensor: the reading fit cannot be read: {problem}")
+    except ValueError as problem:
+        sys.exit(f"sensor: {problem}")
 
     print(f"solving the bias and core operating point at {env('SIGNOFF_CORNER')}")
     vbe, dvbe = dc_prediction(folder, header, netlist, vdd)
@@ -198,8 +233,9 @@ def main():
     else:
         model_readings = model_reading(folder, header, netlist, vdd, temp, clocks)
 
-    print(f"writing the sensor deck for {clocks} clocks at {env('SIGNOFF_CORNER')}")
-    (folder / "sensor.sp").write_text(deck(header, netlist, vdd, clocks))
+    print(f"writing the sensor deck for {clocks} clocks at {env('SIGNOFF_CORNER')}, "
+          f"reltol {args.reltol:g} with a {args.max_step * 1e9:g} ns step limit")
+    (folder / "sensor.sp").write_text(deck(header, netlist, vdd, clocks, reltol=args.reltol, max_step=args.max_step))
     started = time.time()
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     run = subprocess.run(["ngspice", "-b", "sensor.sp"], cwd=folder, capture_output=True, text=True)
@@ -222,24 +258,30 @@ def main():
     bits = measure.decisions(t, bs, PERIOD, 1, clocks, vdd / 2)
     mu = measure.sinc2_mean(bits)
     try:
-        a, b, alpha = fit.load_fit(with_alpha=True)
-        predicted = measure.reading(measure.dc_mu(vbe, dvbe, alpha), a, b)
-    except (OSError, ValueError) as problem:
+        dc_mu = measure.dc_mu(vbe, dvbe, reading.alpha)
+    except ValueError as problem:
         sys.exit(f"sensor: {problem}")
-    value = measure.reading(mu, a, b)
+    value = reading.corrected(mu)
+    linear = reading.linear(mu)
+    predicted = reading.corrected(dc_mu)
     # supply current over the reading, after the reset clock
     idd = -measure.mean_current(t, isup, PERIOD, (clocks + 1) * PERIOD)
 
     print("bitstream: " + "".join(str(b) for b in bits))
     print(f"mu = {mu:.6f}")
+    print(f"counts = {mu * fast_mode.counts_per_unit(clocks):.0f}")
     print(f"reading_c = {value:.4f}")
+    print(f"reading_linear_c = {linear:.4f}")
     print(f"error_c = {value - temp:.4f}")
+    print(f"error_linear_c = {linear - temp:.4f}")
     print(f"dc_reading_c = {predicted:.4f}")
     print(f"transient_less_dc_c = {value - predicted:.4f}")
+    print(f"transient_less_dc_linear_c = {linear - reading.linear(dc_mu):.4f}")
     if model_readings is not None:
         print(f"model_mu = {model_readings.mu:.6f}")
         print("model bitstream: " + model_readings.bits)
-        print(f"agreement_c = {a * (model_readings.mu - mu):.4f}")
+        print(f"agreement_c = {reading.corrected(model_readings.mu) - value:.4f}")
+        print(f"agreement_linear_c = {reading.linear(model_readings.mu) - linear:.4f}")
     print(f"idd_ua = {idd * 1e6:.3f}")
 
 

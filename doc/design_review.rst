@@ -359,3 +359,160 @@ the same review's runs of the sensor on the extracted network with parts of its 
        raised and no row was added. The switches' own charge on C2s, about 4 mV as an OTA2 offset at
        fast_hot with 3 units, accounts for most of that gap, and case 4's change cut it to 1.07 mV.
      - ``benches/model_gain.py`` in ``benches/studies.toml``, outside CI.
+
+Sixth review: reading modes
+---------------------------
+
+The temperature reader, its pin select with the trim controller and the curvature-corrected reading
+were reviewed before they were built, by reading the specification and the plan with the change, and
+by hand calculation from the plan's figures. The review ran nothing. Each case below was then built
+against and is covered by the bench named beside it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 30 30 28
+
+   * - #
+     - severity
+     - failing case
+     - fix or status
+     - covered by
+   * - 1
+     - high
+     - TRIM had no defined source while the reader held the pins. Had it followed the trim
+       controller's trial word, any reset of the logic would set it to zero, and a part trimmed to
+       +30 codes (about 3 C) would read 3 C off after the radio's first reset.
+     - Fixed. The sensor logic takes the fused word on its own input, fused[7:0], which no reset of
+       the logic changes. TRIM carries the controller's trial word only while a search runs, and the
+       fused word at every other time.
+     - read_logic checks TRIM against the fused word in every clock that the reader holds the pins,
+       after a trim and after a reset.
+   * - 2
+     - high
+     - A select change in the middle of a trim count or a reading would corrupt both: the controller
+       would count the reader's windows, or the reader would finish a window under the controller's
+       CHOP and RESET_N and give a word from it.
+     - Fixed. select passes two falling-edge flops, and the pins move to the reader only while no
+       search runs. The reader drops a reading in progress when it loses the pins, with no word and
+       no change of the flag, and starts the next one with its own reset clock. start is ignored while
+       select asks for the reader. The pins are not registered again after the select, because that
+       would move the controller's CHOP and RESET_N by a clock. Every source is a falling-edge
+       register, so the pins settle half a clock before the macro registers them.
+     - read_logic takes the pins back at counted clock 100 of a reading, asks for them during a
+       search, and starts a search while the reader holds them.
+   * - 3
+     - high
+     - A 12-bit word in 1/16 C would wrap above 128 C, and an all-ones window (402 C) would read as a
+       negative temperature and clear the flag.
+     - Fixed by the width. The word is 16 signed bits, and the generator checks that every window
+       count from 0 to 16,384 gives a word that fits (-4,565 to 6,436), so no saturation is needed.
+     - ``python3 -m leitho.reader_fit`` fails on a word out of range. read_logic reads all-zeros and
+       all-ones windows in both modes.
+   * - 4
+     - high
+     - With the hysteresis unsigned, an expression that mixes it with the signed threshold compares
+       unsigned, so a reading of -40 C would set the flag and a threshold near zero would toggle it.
+     - Fixed. The clear point is formed in 18 signed bits from the zero-extended hysteresis, and every
+       compare is signed.
+     - read_logic ramps through a threshold of -20 C and holds one at -32,768 with a hysteresis of 255.
+   * - 5
+     - high
+     - BS moves 3 to 20 ns after the rising edge, so a sample at that edge can take the new decision
+       for a fast latch and the old one for a slow one.
+     - Fixed in the reader, which takes BS on the falling edge, where it has been steady for
+       480 ns. The trim controller keeps its rising-edge sample, which takes the previous clock's
+       decision. BS holds that decision for at least 2 ns after the edge, which the flow's minimum
+       input delay on bs times as a hold check at both corners.
+     - read_logic on the model, whose BS moves 3 ns after the edge; rows flow_slack_slow and
+       flow_slack_fast.
+   * - 6
+     - high
+     - The window was not defined once. A symmetric window of 256 weights sums to 16,512, and
+       dividing its count by 16,384 would read 2.7 C high.
+     - The project's window is two boxcars of half the window convolved, as in every bench: 255
+       weights that sum to 16,384 (1,024 in fast mode), peaking on the last clock before the chop,
+       with the last clock unweighted. That placement was chosen for OTA1's offset. The fast count is
+       scaled by 16 to the same full scale, exactly, so one set of coefficients serves both modes.
+     - Known-answer counts typed into ``leitho/reader_check.py`` (all ones, the first half, the peak,
+       the first, the last weighted and the last clock, and the reset clock) in both modes, each
+       checked by read_logic and by ``tests/test_reader.py``.
+   * - 7
+     - high
+     - Integer coefficients in 1/16 C per count would round the slope of 0.67 to 1 and the curvature
+       to zero, and two truncated terms could leave the word 2 LSB low.
+     - Fixed. The word is evaluated about the trim point's count in Horner form with 20 fraction bits
+       (36 for the curvature), one bit of the offset a clock, and rounded once as floor(x + 1/2). The
+       generator checks every count against the reading fit and fails above a quarter LSB. It finds
+       0.012 LSB.
+     - ``python3 -m leitho.reader_fit`` in ``make netlists``, which also fails on a stale
+       ``rtl/reading_fit.svh``; read_logic checks each word within one LSB of the project's reading.
+   * - 8
+     - high
+     - The chop's residual of the OTA offsets scales as one over the window, not its square, so a
+       64-clock reading keeps four times the 256-clock reading's. A reader that toggles CHOP without
+       restoring it would alternate the sign from reading to reading.
+     - Every reading starts with CHOP low in its reset clock and raises it at the middle, so the
+       residual has one sign and no reading alternates. The fast mode's accuracy at typical was taken
+       from the model before the transistor run: 64-clock readings on a 0.05 C grid lie within 2.29
+       counts of 8,192-clock ones (``runs/fast_mode.txt``), which sets fast_reading_error's bound of
+       +-2.0 C with the precise reading's own 0.3 C. The mismatch of the OTAs' offsets was not run in
+       fast mode. Scaled from the 256-clock figure of 0.075 C per mV of OTA2 offset, it adds about
+       0.3 C per mV.
+     - Row fast_reading_error (transistors, typical); ``make fast-mode``, outside CI.
+   * - 9
+     - high
+     - A flag set by fast readings alone could never be set while the radio holds precise mode.
+     - Fixed. The flag is judged on every word of either mode, and is left as it is when a reading is
+       dropped.
+     - read_logic ramps through the threshold in both modes.
+   * - 10
+     - medium
+     - A fast reading moves in steps of 0.67 C, so a hysteresis below that lets the flag chatter.
+     - Fixed. The reader raises the hysteresis to at least three counts of the fast window (33 LSB,
+       2.06 C), because the model's fast reading falls by up to three counts while the temperature
+       rises (``runs/fast_mode.txt``). The threshold and hysteresis are read when each word is made.
+     - read_logic ramps with a hysteresis of zero and holds the die 0.2 C about the threshold for 150
+       fast readings. The flag changes once.
+   * - 11
+     - medium
+     - A mode change in the middle of a reading would stop, chop or weigh the window by the wrong mode.
+     - Fixed. The mode is taken at the edge that starts each reading and kept to its end. The reading
+       counter has 9 bits, and the reset clock its own edge.
+     - read_logic changes the mode at counted clocks 1, 20, 31, 33, 127 and 255, and checks each
+       window's length against the mode at its start and the words' spacing of 257 and 65 clocks.
+   * - 12
+     - medium
+     - An asynchronous release of rst_n could free some registers a clock before others, and an
+       uncleared macro would start the first reading from the state that power-up left.
+     - Fixed. The sensor logic asserts its reset at once and releases it after two falling edges, for
+       both blocks. Every reading, the first included, starts with its own reset clock, and valid
+       stays low until the first whole reading. RESET_N idles high, as the controller's does.
+     - The reset test of read_logic (row read_logic_reset), and read_logic's reset in the middle of a
+       reading.
+   * - 13
+     - medium
+     - A free quadratic fit would move the reading at 30 C, so the tester's target would no longer match
+       the reading, and a square about the trim point alone could worsen the cold end.
+     - Fixed. A, B and the target are kept. The correction is a linear and a square term in
+       (mu - mu_t), which vanishes at the trim point, fitted on the trimmed nominal typical model with
+       8,192-clock readings every 2.5 C. The fit's own constant, the nominal part's trim residual, is
+       dropped.
+     - Stretch row trim_error_corrected at every corner over 20 seeds, printed beside trim_error;
+       ``make curvature`` (``runs/curvature.txt``); ``tests/test_curvature.py``.
+   * - 14
+     - medium
+     - The bench compared the RTL with a copy of its own definition, and a window one clock late
+       moves a precise reading by only 0.7 to 1.3 LSB.
+     - Fixed. Each window's count is checked exactly against weights written independently in Python,
+       and the known-answer counts are typed in.
+     - The planted fault ``tests/faults/reader_weights_one_clock_late.patch``, caught by exact counts
+       in precise mode and by words 20 LSB off in fast mode.
+   * - 15
+     - medium
+     - The locked rows are defined on the linear reading, and the change reads the sensor with the
+       corrected one.
+     - trim_error and its stretch row stay on the linear reading. The transistor rows read with the
+       corrected reading, because it is the reader's word, and the sensor bench prints the linear
+       figure beside each.
+     - Rows reading_typical, reading_corners, reading_dc_agreement and model_agreement, with the
+       linear figures in the sensor bench's log.

@@ -1,28 +1,46 @@
-# Trim controller constraints
+# Sensor logic constraints
 
-current_design trim_controller
+current_design sensor_logic
 
 set period 1000.0
 create_clock -name clk -period $period [get_ports clk]
 set_clock_uncertainty -setup 0.2 [get_clocks clk]
 set_clock_uncertainty -hold 0.05 [get_clocks clk]
 
-# Drive and load the ports as the macro and the tester do
-set inputs [all_inputs -no_clocks]
-set_driving_cell -lib_cell sky130_fd_sc_hd__buf_4 -pin X $inputs
+# group the ports by what drives or takes them
+set tester_inputs [get_ports {rst_n start target[*]}]
+set radio_inputs [get_ports {select fused[*] fast threshold[*] hysteresis[*]}]
+set macro_inputs [get_ports bs]
+set macro_outputs [get_ports {chop reset_n trim[*]}]
+set tester_outputs [get_ports {fuse[*] done error}]
+set radio_outputs [get_ports {temp[*] temp_fast valid hot}]
+
+# drive and load the ports
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_4 -pin X [get_ports clk]
+set_driving_cell -lib_cell sky130_fd_sc_hd__buf_4 -pin X $tester_inputs
+set_driving_cell -lib_cell sky130_fd_sc_hd__buf_4 -pin X $macro_inputs
+set_driving_cell -lib_cell sky130_fd_sc_hd__dfxtp_1 -from_pin CLK -pin Q $radio_inputs
 set_load 0.01 [all_outputs]
 
-# BS settles 3 to 5 ns after the rising edge and holds until the next one
-set_input_delay -clock clk -max 10.0 $inputs
-set_input_delay -clock clk -min 2.0 $inputs
+# time the tester's and the radio's registers from the rising edge
+set_input_delay -clock clk -max 10.0 $tester_inputs
+set_input_delay -clock clk -min 2.0 $tester_inputs
+set_input_delay -clock clk -max 10.0 $radio_inputs
+set_input_delay -clock clk -min 2.0 $radio_inputs
 
-# The macro samples CHOP, RESET_N and TRIM 2 to 5 ns after the rising edge
-set macro_pins [get_ports {chop reset_n trim[*]}]
-set tester_pins [get_ports {fuse[*] done error}]
-set_output_delay -clock clk -max 20.0 $macro_pins
-set_output_delay -clock clk -min -5.0 $macro_pins
-set_output_delay -clock clk -max 20.0 $tester_pins
-set_output_delay -clock clk -min 0.0 $tester_pins
+# BS settles 3 to 20 ns after the rising edge and holds until the next one
+set_input_delay -clock clk -max 20.0 $macro_inputs
+set_input_delay -clock clk -min 3.0 $macro_inputs
+
+# The macro samples CHOP, RESET_N and TRIM 2 to 5 ns after the rising edge.
+# FUSED reaches TRIM through the pin select alone, so the flow must delay it past that window.
+set_output_delay -clock clk -max 20.0 $macro_outputs
+set_output_delay -clock clk -min -5.0 $macro_outputs
+
+# time the tester's and the radio's registers on the rising edge
+set_output_delay -clock clk -max 20.0 $tester_outputs
+set_output_delay -clock clk -min 0.0 $tester_outputs
+set_output_delay -clock clk -max 20.0 $radio_outputs
+set_output_delay -clock clk -min 0.0 $radio_outputs
 
 set_max_transition 1.5 [current_design]

@@ -1,5 +1,5 @@
 #!/usr/bin/env bash
-# Trim controller flow
+# Sensor logic flow
 
 set -euo pipefail
 
@@ -16,7 +16,10 @@ done
 [ -d "$FLOW_HOME/platforms/sky130hd" ] || fail "the flow has no sky130hd platform"
 [ -n "${PDK_ROOT:-}" ] || fail "PDK_ROOT is not set"
 [ -n "${SIGNOFF_DIR:-}" ] || fail "SIGNOFF_DIR is not set"
-[ -f rtl/trim_controller.sv ] || fail "no rtl/trim_controller.sv; run from the project's root"
+sources="rtl/sensor_logic.sv rtl/trim_controller.sv rtl/temp_reader.sv rtl/reading_fit.svh"
+for file in $sources; do
+  [ -f "$file" ] || fail "no $file; run from the project's root"
+done
 
 cells=$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib
 rules=$PDK_ROOT/sky130A/libs.tech/openlane
@@ -32,10 +35,10 @@ run=$(mkdir -p "$SIGNOFF_DIR" && cd "$SIGNOFF_DIR" && pwd)
 design=$run/design
 rm -rf "$design" "$run/results" "$run/logs" "$run/reports" "$run/objects"
 mkdir -p "$design"
-cp flow/config.mk flow/constraint.sdc rtl/trim_controller.sv "$design/"
+cp flow/config.mk flow/constraint.sdc $sources "$design/"
 
 # run the stock flow from RTL to GDS
-echo "running the OpenROAD flow on trim_controller in $run"
+echo "running the OpenROAD flow on sensor_logic in $run"
 began=$(date +%s)
 if ! (cd "$run" && make -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$design/config.mk" WORK_HOME="$run" FLOW_VARIANT=base) \
     >"$run/flow.log" 2>&1; then
@@ -44,7 +47,7 @@ if ! (cd "$run" && make -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$design/config.m
 fi
 echo "flow finished in $(( $(date +%s) - began )) s"
 
-final=$run/results/sky130hd/trim_controller/base/6_final.odb
+final=$run/results/sky130hd/sensor_logic/base/6_final.odb
 [ -f "$final" ] || fail "the flow left no $final"
 
 # time the routed design one corner at a time
@@ -57,6 +60,6 @@ for corner in slow fast; do
 done
 
 python3 -m leitho.flow \
-  --route-drc "$run/reports/sky130hd/trim_controller/base/5_route_drc.rpt" \
-  --route-log "$run/logs/sky130hd/trim_controller/base/5_2_route.log" \
+  --route-drc "$run/reports/sky130hd/sensor_logic/base/5_route_drc.rpt" \
+  --route-log "$run/logs/sky130hd/sensor_logic/base/5_2_route.log" \
   --slow "$run/timing_slow.log" --fast "$run/timing_fast.log"

@@ -15,8 +15,9 @@ FIGURE = re.compile(r"^(\w+) = (\S+)$")
 HEADER = re.compile(r"^# (make [\w-]+) of commit ([0-9a-f]{7,40})$")
 
 TRIM_BENCH = "model_trim"
-TRIM_RUN_COLUMNS = ("temp_c", "error_before_c", "error_after_c")
-TRIM_COLUMNS = ("corner", "sample", "temp_c", "error_before_c", "error_after_c", "word")
+TRIM_RUN_COLUMNS = ("temp_c", "error_before_c", "error_after_c", "error_after_corrected_c")
+TRIM_COLUMNS = ("corner", "sample", "temp_c", "error_before_c", "error_after_c", "error_after_corrected_c", "word")
+TRIM_ERRORS = ("error_before_c", "error_after_c", "error_after_corrected_c")
 
 LOOP_BENCH = "ota1_ac"
 LOOP_SETUPS = ("phi1", "phi2")
@@ -94,20 +95,20 @@ def bench_log(folder):
 
 
 def trim_run(folder):
-    """Temperature sweep and trim word of one model_trim run."""
-    temp, before, after = read_csv(Path(folder) / "model_trim.csv", TRIM_RUN_COLUMNS)
+    """Temperature sweep, errors before trim, after it and after it with the corrected reading, and the trim word."""
+    temp, before, after, corrected = read_csv(Path(folder) / "model_trim.csv", TRIM_RUN_COLUMNS)
     word = log_figure(bench_log(folder), "signed_word")
     if word != round(word) or not -127 <= word <= 127:
         raise ValueError(f"{folder}: the signed trim word {word:g} is not an integer from -127 to 127")
-    return temp, before, after, int(word)
+    return temp, before, after, corrected, int(word)
 
 
 def collect_trim(out, corners, samples):
     rows = []
     for corner, sample, folder in run_folders(out, TRIM_BENCH, corners, samples):
-        temp, before, after, word = trim_run(folder)
+        temp, before, after, corrected, word = trim_run(folder)
         for point in range(temp.size):
-            rows.append((corner, sample, temp[point], before[point], after[point], word))
+            rows.append((corner, sample, temp[point], before[point], after[point], corrected[point], word))
     return rows
 
 
@@ -212,12 +213,8 @@ def trim_curves(path):
             raise ValueError(f"{path}: {key[0]} sample {key[1]} needs 2 or more distinct temperatures")
         if len({point["word"] for point in points}) != 1:
             raise ValueError(f"{path}: {key[0]} sample {key[1]} has more than one trim word")
-        sweeps[key] = {
-            "temp_c": np.array(temps),
-            "error_before_c": np.array([point["error_before_c"] for point in points]),
-            "error_after_c": np.array([point["error_after_c"] for point in points]),
-            "word": int(points[0]["word"]),
-        }
+        sweeps[key] = {"temp_c": np.array(temps), "word": int(points[0]["word"])}
+        sweeps[key].update({name: np.array([point[name] for point in points]) for name in TRIM_ERRORS})
     return run, sweeps
 
 
@@ -230,17 +227,14 @@ def worst(values):
 
 
 def trim_summary(sweeps, corners):
-    """Worst error before and after trim at each corner, over its samples, and the sample count."""
+    """Worst error before trim, after it and after it corrected at each corner, over its samples, and the sample count."""
     summary = {}
     for corner in corners:
         chosen = [sweep for (name, _), sweep in sweeps.items() if name == corner]
         if not chosen:
             raise ValueError(f"the trim curves have no run at {corner}")
-        summary[corner] = {
-            "runs": len(chosen),
-            "error_before_c": worst(np.concatenate([sweep["error_before_c"] for sweep in chosen])),
-            "error_after_c": worst(np.concatenate([sweep["error_after_c"] for sweep in chosen])),
-        }
+        summary[corner] = {"runs": len(chosen)}
+        summary[corner].update({name: worst(np.concatenate([sweep[name] for sweep in chosen])) for name in TRIM_ERRORS})
     return summary
 
 

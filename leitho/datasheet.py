@@ -411,8 +411,10 @@ def plot_trim(sweeps, corners, run, path):
     import matplotlib.pyplot as plt
 
     colours = dict(zip(corners, ("tab:blue", "tab:green", "tab:red", "tab:purple", "tab:orange")))
-    figure, axes = plt.subplots(1, 2, figsize=(8.0, 3.4), sharex=True)
-    for axis, key, title in ((axes[0], "error_after_c", "after trim"), (axes[1], "error_before_c", "before trim")):
+    figure, axes = plt.subplots(1, 3, figsize=(11.0, 3.4), sharex=True)
+    panels = ((axes[0], "error_after_c", "after trim"), (axes[1], "error_after_corrected_c", "after trim, corrected reading"),
+              (axes[2], "error_before_c", "before trim"))
+    for axis, key, title in panels:
         for corner in corners:
             chosen = [sweep for (name, _), sweep in sorted(sweeps.items()) if name == corner]
             for index, sweep in enumerate(chosen):
@@ -424,6 +426,7 @@ def plot_trim(sweeps, corners, run, path):
         axis.tick_params(labelsize=7)
     for bound in (-3.0, 3.0):
         axes[0].axhline(bound, color="black", linestyle="--", linewidth=0.8)
+        axes[1].axhline(bound, color="black", linestyle="--", linewidth=0.8)
     axes[0].set_ylabel("reading less temperature (C)", fontsize=8)
     axes[0].legend(fontsize=7)
     figure.suptitle(run.replace("`", ""), fontsize=8)
@@ -541,11 +544,16 @@ def document(sections, trim, loop, drawn, plots):
                  results_table(config, rows, commit)]
 
     text += ["## Curves", "", "### Error after trim", "",
-             f"The error after trim is drawn against die temperature at every corner and mismatch seed, with "
-             f"the error before trim beside it. The curves come from {trim_run}. The limit of +-3.0 C after trim is dashed.", "", f"![error after and before trim]({plots['trim']})", "",
-             markdown_table(("corner", "runs", "worst error before trim (C)", "worst error after trim (C)"),
+             f"The error after trim is drawn against die temperature at every corner and mismatch seed, read "
+             f"with the linear reading and with the curvature-corrected one, and the error before trim is drawn "
+             f"beside them. The correction is zero at the 30 C trim point, so both readings share the tester's "
+             f"target count. The curves come from {trim_run}. The limit of +-3.0 C after trim is dashed.", "",
+             f"![error after and before trim]({plots['trim']})", "",
+             markdown_table(("corner", "runs", "worst error before trim (C)", "worst error after trim (C)",
+                             "worst error after trim, corrected (C)"),
                             [(corner, summary[corner]["runs"], f"{summary[corner]['error_before_c']:+.3f}",
-                              f"{summary[corner]['error_after_c']:+.3f}") for corner in names]),
+                              f"{summary[corner]['error_after_c']:+.3f}",
+                              f"{summary[corner]['error_after_corrected_c']:+.3f}") for corner in names]),
              "### First integrator's loop gain", "",
              f"The loop gain of the first integrator is drawn in both phase setups at every corner, from "
              f"{loop_run}. The phase margin is 180 deg plus the phase where the gain passes 0 dB.", "",

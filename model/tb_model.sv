@@ -129,6 +129,7 @@ module tb_model;
   initial begin
     int code, word;
     real temp, low, high, step;
+    bit sweep_long;
 
     // +target and +trim_temp trim first; +word sets the word otherwise
     if ($value$plusargs("target=%d", code)) begin
@@ -148,9 +149,11 @@ module tb_model;
       reading(temp, word[7:0], "reading", $test$plusargs("long"));
     end else if ($value$plusargs("low=%f", low) && $value$plusargs("high=%f", high)
                  && $value$plusargs("step=%f", step)) begin
+      // +sweep_long takes every reading of the sweep over LONG_CLOCKS
+      sweep_long = $test$plusargs("sweep_long");
       for (temp = low; temp <= high + 1e-6; temp += step) begin
-        reading(temp, word[7:0], "after");
-        reading(temp, 8'd0, "before");
+        reading(temp, word[7:0], "after", sweep_long);
+        reading(temp, 8'd0, "before", sweep_long);
       end
     end
     $finish;

@@ -11,7 +11,8 @@ module trim_controller (
   output logic [7:0]  trim,
   output logic [7:0]  fuse,
   output logic        done,
-  output logic        error
+  output logic        error,
+  output logic        busy
 );
 
   localparam logic [13:0] FULL_SCALE = 14'd8192;
@@ -42,6 +43,8 @@ module trim_controller (
   logic [7:0]  best_next;
   logic [7:0]  kept_next;
   logic [6:0]  probe_next;
+
+  assign busy = state != IDLE;
 
   // sample the bitstream
   always_ff @(posedge clk or negedge rst_n)

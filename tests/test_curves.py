@@ -13,7 +13,7 @@ CASES = Path(__file__).parent / "cases"
 def write_trim_run(out, name, rows, word=5, log="command.log"):
     folder = out / "spec" / "model_trim" / name
     folder.mkdir(parents=True)
-    (folder / "model_trim.csv").write_text("temp_c,error_before_c,error_after_c\n" + rows)
+    (folder / "model_trim.csv").write_text("temp_c,error_before_c,error_after_c,error_after_corrected_c\n" + rows)
     (folder / log).write_text(f"sweeping\nsigned_word = {word}\nerror_after_c = 0.5\n")
     return folder
 
@@ -28,16 +28,16 @@ def write_loop_run(out, corner, gains):
 
 
 def test_trim_runs_collect_by_corner_and_sample(tmp_path):
-    write_trim_run(tmp_path, "slow_cold_sample_2", "-40,1.5,-0.2\n105,-1.0,0.4\n", word=-7)
-    write_trim_run(tmp_path, "slow_cold_sample_1", "-40,2.5,0.1\n105,0.5,-0.3\n", word=11, log="run.log")
-    write_trim_run(tmp_path, "typical_sample_1", "30,0.0,0.0\n105,1.0,1.0\n")
-    write_trim_run(tmp_path, "typical_sample_2", "30,0.2,0.1\n105,1.2,1.1\n")
-    write_trim_run(tmp_path, "typical", "30,9.0,9.0\n105,9.0,9.0\n")
+    write_trim_run(tmp_path, "slow_cold_sample_2", "-40,1.5,-0.2,-0.1\n105,-1.0,0.4,0.3\n", word=-7)
+    write_trim_run(tmp_path, "slow_cold_sample_1", "-40,2.5,0.1,0.05\n105,0.5,-0.3,-0.15\n", word=11, log="run.log")
+    write_trim_run(tmp_path, "typical_sample_1", "30,0.0,0.0,0.0\n105,1.0,1.0,0.5\n")
+    write_trim_run(tmp_path, "typical_sample_2", "30,0.2,0.1,0.1\n105,1.2,1.1,0.6\n")
+    write_trim_run(tmp_path, "typical", "30,9.0,9.0,9.0\n105,9.0,9.0,9.0\n")
     rows = curves.collect_trim(tmp_path, ["typical", "slow_cold"], 2)
     assert rows[0][:2] == ("typical", 0)
     assert [row[:2] for row in rows[2::2]] == [("typical", 1), ("typical", 2), ("slow_cold", 1), ("slow_cold", 2)]
-    assert rows[6][2:] == (-40.0, 2.5, 0.1, 11)
-    assert rows[-1][2:] == (105.0, -1.0, 0.4, -7)
+    assert rows[6][2:] == (-40.0, 2.5, 0.1, 0.05, 11)
+    assert rows[-1][2:] == (105.0, -1.0, 0.4, 0.3, -7)
 
     path = tmp_path / "model_trim.csv"
     curves.write_rows(path, "make model-curves", "abc1234", curves.TRIM_COLUMNS, rows)
@@ -45,10 +45,11 @@ def test_trim_runs_collect_by_corner_and_sample(tmp_path):
     assert run == "`make model-curves` of commit abc1234"
     assert sweeps[("slow_cold", 2)]["word"] == -7
     assert list(sweeps[("slow_cold", 2)]["error_after_c"]) == [-0.2, 0.4]
+    assert list(sweeps[("slow_cold", 2)]["error_after_corrected_c"]) == [-0.1, 0.3]
 
 
 def test_a_missing_sample_column_or_word_fails(tmp_path):
-    write_trim_run(tmp_path, "typical_sample_1", "30,0.0,0.0\n105,1.0,1.0\n")
+    write_trim_run(tmp_path, "typical_sample_1", "30,0.0,0.0,0.0\n105,1.0,1.0,0.5\n")
     with pytest.raises(ValueError, match="typical_sample_2"):
         curves.collect_trim(tmp_path, ["typical"], 2)
     with pytest.raises(ValueError, match="no run slow_cold_sample_1"):
@@ -56,13 +57,16 @@ def test_a_missing_sample_column_or_word_fails(tmp_path):
     with pytest.raises(ValueError, match="has not run"):
         curves.collect_trim(tmp_path / "elsewhere", ["typical"], 1)
 
-    folder = write_trim_run(tmp_path, "fast_hot_sample_1", "30,0.0\n")
-    with pytest.raises(ValueError, match="line 2 is not 3"):
-        curves.trim_run(folder)
-    (folder / "model_trim.csv").write_text("temp_c,error_after_c,error_before_c\n30,0,0\n105,1,1\n")
-    with pytest.raises(ValueError, match="header"):
+    folder = write_trim_run(tmp_path, "fast_hot_sample_1", "30,0.0,0.0\n")
+    with pytest.raises(ValueError, match="line 2 is not 4"):
         curves.trim_run(folder)
     (folder / "model_trim.csv").write_text("temp_c,error_before_c,error_after_c\n30,0,0\n105,1,1\n")
+    with pytest.raises(ValueError, match="header"):
+        curves.trim_run(folder)
+    (folder / "model_trim.csv").write_text("temp_c,error_before_c,error_after_corrected_c,error_after_c\n30,0,0,0\n")
+    with pytest.raises(ValueError, match="header"):
+        curves.trim_run(folder)
+    (folder / "model_trim.csv").write_text("temp_c,error_before_c,error_after_c,error_after_corrected_c\n30,0,0,0\n105,1,1,1\n")
     (folder / "command.log").write_text("signed_word = 3\nsigned_word = 4\n")
     with pytest.raises(ValueError, match="2 times"):
         curves.trim_run(folder)
@@ -79,9 +83,12 @@ def test_recorded_trim_curves_and_their_worst_with_sign():
     assert run == "`make model-curves` of commit 0123abc"
     assert list(sweeps[("typical", 2)]["temp_c"]) == [-40, 30, 105]
     assert list(sweeps[("typical", 2)]["error_after_c"]) == [0.8, 0.1, 0.3]
+    assert list(sweeps[("typical", 2)]["error_after_corrected_c"]) == [0.6, 0.1, 0.2]
     summary = curves.trim_summary(sweeps, ["typical", "slow_cold", "fast_hot"])
-    assert summary["typical"] == {"runs": 2, "error_before_c": -2.5, "error_after_c": -1.2}
+    assert summary["typical"] == {"runs": 2, "error_before_c": -2.5, "error_after_c": -1.2,
+                                  "error_after_corrected_c": -0.7}
     assert summary["slow_cold"]["error_after_c"] == 1.1
+    assert summary["slow_cold"]["error_after_corrected_c"] == -0.95
     assert summary["fast_hot"]["error_before_c"] == 3.6
     with pytest.raises(ValueError, match="no run at ss_passives_low"):
         curves.trim_summary(sweeps, ["ss_passives_low"])
@@ -97,9 +104,9 @@ def test_a_garbled_recorded_csv_fails(tmp_path):
     text = (CASES / "model_trim.csv").read_text().splitlines()
     cases = {
         "first line": ["corner,sample"] + text[1:],
-        "header": [text[0], "corner,sample,temp_c,error_after_c,error_before_c,word"] + text[2:],
-        "not a number": text[:3] + ["typical,1,hot,1.0,0.5,12"] + text[4:],
-        "fields": text[:3] + ["typical,1,30,1.0,0.5"] + text[4:],
+        "header": [text[0], "corner,sample,temp_c,error_after_c,error_before_c,error_after_corrected_c,word"] + text[2:],
+        "not a number": text[:3] + ["typical,1,hot,1.0,0.5,0.4,12"] + text[4:],
+        "fields": text[:3] + ["typical,1,30,1.0,0.5,12"] + text[4:],
         "no data": text[:2],
         "more than one trim word": text[:3] + [text[3].replace(",12", ",13")] + text[4:],
     }

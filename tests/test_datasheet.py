@@ -228,7 +228,8 @@ def test_whole_datasheet_from_a_case_project(tmp_path, capsys):
     assert (f"| `amp_gain`: DC loop gain of the amplifier | at least 60 dB | not judged | 58.2 | not judged | "
             f"fail, listed as pending | schematic, with the extracted core | {commit} |") in text
     assert "`make model-curves` of commit 0123abc" in text and "`make loopgain` of commit 4567def" in text
-    assert "| typical | 2 | -2.500 | -1.200 |" in text and "| fast_hot | 2 | +3.600 | +2.400 |" in text
+    assert "| typical | 2 | -2.500 | -1.200 | -0.700 |" in text and "| fast_hot | 2 | +3.600 | +2.400 | +1.900 |" in text
+    assert "| slow_cold | 2 | -1.300 | +1.100 | -0.950 |" in text
     assert "![drawn core](plots/bipolar_core.png)" in text
     assert "![drawn PTAT bias](plots/ptat_bias.png)" in text
     for name in ("trim_error.png", "ota1_loopgain.png"):

@@ -93,6 +93,91 @@ and `unknown_outputs = 0` in 13 s. The planted fault `tests/faults/trim_controll
 raises CHOP one clock early, and `signoff run signoff/leitho.toml --only faults` of commit e0cfec5 found it
 with 88 failures of logic_bench.
 
+## Temperature reader
+
+`rtl/temp_reader.sv` turns the bitstream into a temperature word for the radio. It runs readings back to
+back whenever it holds the macro's pins. Each reading starts with one reset clock (RESET_N low, CHOP
+low), counts BS through a triangular (sinc2) window of two boxcars convolved, raises CHOP for the second
+half of the window, and ends with the next reading's reset clock. The window is the one that every bench
+reads: its peak is on the last clock before the chop and its last clock carries no weight.
+
+| mode | window | a word every | count at full scale | one count |
+|---|---|---|---|---|
+| precise (fast = 0) | 256 clocks | 257 clocks, 257 us at 1 MHz | 16,384 | 0.042 C |
+| fast (fast = 1) | 64 clocks | 65 clocks, 65 us at 1 MHz | 1,024, scaled by 16 | 0.671 C |
+
+The mode is taken at the edge that starts a reading and holds to its end, so a change takes effect
+with the next reading. The word follows 32 clocks after the window's last clock, as the reading
+
+T = A mu + B + s (mu - mu_t) + c (mu - mu_t)^2, with mu_t = (30 C - B) / A,
+
+in signed 1/16 C, where A, B, s and c come from `leitho/reading_fit.toml` (below). The correction
+vanishes at the trim point, so the tester's target count for the 30 C trim is the one that the linear
+reading gives. The reader evaluates it about the trim point's count in Horner form, one bit of the count
+a clock, with 20 fraction bits, and rounds once. `python3 -m leitho.reader_fit` writes the coefficients
+into `rtl/reading_fit.svh`, whose macros are the module's parameter defaults, and checks that every
+count from 0 to 16,384 gives a word within a quarter LSB of the reading fit and inside 16 signed bits.
+`make netlists` fails when the committed header is stale.
+
+The over-temperature flag hot is judged on every word of either mode. It is set by a word at or above
+threshold and cleared by a word below threshold less the hysteresis, and it holds between the two. The
+reader raises a hysteresis below 33 (2.06 C) to 33, because the fast reading can fall by up to three
+counts while the temperature rises (`make fast-mode`, `runs/fast_mode.txt`), and a smaller band would
+let the flag chatter. A dropped reading leaves the flag as it is, and a reset clears it.
+
+### Sensor logic and the shared pins
+
+`rtl/sensor_logic.sv` is the digital block beside the macro. It holds the trim controller and the reader
+and gives the macro's pins to one of them.
+
+| port | direction | function |
+|---|---|---|
+| clk | in | the macro's 1 MHz clock |
+| rst_n | in | asynchronous reset, active low, released inside after two falling edges |
+| select | in | 0 gives the pins to the trim controller, 1 to the reader |
+| fused[7:0] | in | the trim word from the fuses, on TRIM except during a search |
+| start, target[13:0] | in | the trim controller's, as above; start is ignored while select is 1 |
+| fuse[7:0], done, error | out | the trim controller's, as above |
+| fast | in | 1 for fast readings, 0 for precise ones |
+| threshold[15:0] | in | signed, 1/16 C, the flag's set point |
+| hysteresis[7:0] | in | 1/16 C, the flag's band below the set point, at least 33 |
+| temp[15:0] | out | signed, 1/16 C, the last word, zero after reset |
+| temp_fast | out | 1 when the last word came from a fast reading |
+| valid | out | high for one clock when a new word is on temp |
+| hot | out | the over-temperature flag, low after reset |
+| bs | in | the macro's BS |
+| chop, reset_n, trim[7:0] | out | the macro's CHOP, RESET_N and TRIM |
+
+| pin | while select gives the controller the pins | while it gives the reader the pins |
+|---|---|---|
+| CHOP | the controller's: low when idle, high in the second half of each count | the reader's: low in each reset clock and first half, high in the second half |
+| RESET_N | the controller's: high when idle, low in the reset clock of each count | the reader's: low in each reset clock |
+| TRIM | the trial word during a search, the fused word otherwise | the fused word |
+
+select passes two falling-edge flops, and the pins move only while no search runs. A select that asks
+for the reader during a search takes effect when the search ends. When the reader loses the pins, the
+reading in progress is dropped with no word, and the next reading after it gets them back starts with its
+own reset clock. Every pin source is a falling-edge register, so CHOP, RESET_N and TRIM change on the
+falling edge, half a clock before the macro registers them. The reader takes BS on the falling edge, in
+the middle of the clock that made the decision, and the trim controller on the rising edge after it.
+
+The command bench read_logic (`benches/read_logic.py`) compiles two Icarus benches from `rtl/tb/`
+around the sensor logic. The first runs a trim on the model with the typical corner's block parameters
+(`tests/cases/model_typical.svh`), fuses the word and reads in both modes at -40, 27 and 105 C, on
+ramps up and down through thresholds of 75 C and -20 C, with the die held 0.2 C about the threshold,
+with mode changes at counted clocks 1 to 255, on scripted windows, across select changes in the middle of
+a reading and of a search, and across a reset in the middle of a reading. It checks every window's
+length and CHOP against the mode at its start, TRIM against the fused word, and each word's clock.
+Python then checks each word within one LSB of the project's corrected reading of the same bits, each
+window's count exactly against the triangle's weights, the scripted windows against counts typed into
+`leitho/reader_check.py`, the flag against threshold and hysteresis word by word, and the spacing of
+257 and 65 clocks. The second bench checks that no output is unknown after reset at power-up, in the
+middle of a reading of each mode, of a trim count and after a refused target.
+
+`make read TEMP=<C> MODE=precise|fast` runs the block simulations of the typical corner, trims the model
+at 30 C through the sensor logic and prints three words and the flag at TEMP. A temperature outside -40
+to 105 C or another mode stops it with a message and exit code 2.
+
 ## Model
 
 `model/leitho_model.sv` is a real-number SystemVerilog model of the macro with its pins, run in Icarus
