@@ -266,10 +266,81 @@ def curvature_main(argv):
     return 0
 
 
+def load_recorded(path, reading):
+    """Corner, temperature and mu of every trimmed point of a recorded model_trim CSV.
+
+    mu is recovered from the linear error after trim, which the CSV gives to 0.1 mC.
+    """
+    path = Path(path)
+    lines = [line for line in path.read_text().splitlines() if line.strip() and not line.startswith("#")]
+    if not lines:
+        raise ValueError(f"{path} is empty")
+    header = [field.strip() for field in lines[0].split(",")]
+    if not {"corner", "temp_c", "error_after_c"} <= set(header):
+        raise ValueError(f"{path}: the header has no corner, temp_c or error_after_c")
+    corners, temps, errors = [], [], []
+    for number, line in enumerate(lines[1:], start=2):
+        fields = dict(zip(header, (field.strip() for field in line.split(","))))
+        try:
+            temps.append(float(fields["temp_c"]))
+            errors.append(float(fields["error_after_c"]))
+        except (KeyError, ValueError):
+            raise ValueError(f"{path}: line {number} has no number for temp_c or error_after_c") from None
+        corners.append(fields["corner"])
+    temp = np.array(temps)
+    error = np.array(errors)
+    if not np.all(np.isfinite(error)):
+        raise ValueError(f"{path} has an error that is not finite")
+    return np.array(corners), temp, (temp + error - reading.b) / reading.a
+
+
+def minimax_correction(reading, temp, mu, slopes, curvatures):
+    """The slope and curvature on the given grids whose worst trimmed error is least."""
+    offset = mu - reading.trim_mu
+    error = reading.linear(mu) - temp
+    best = None
+    for slope in slopes:
+        for curvature in curvatures:
+            worst = float(np.max(np.abs(error + slope * offset + curvature * offset * offset)))
+            if best is None or worst < best[0]:
+                best = (worst, float(slope), float(curvature))
+    return best[1], best[2]
+
+
+def compare_main(argv):
+    parser = argparse.ArgumentParser(prog="python3 -m leitho.fit compare")
+    parser.add_argument("curves", help="recorded trim sweeps, runs/model_trim.csv of make model-curves")
+    parser.add_argument("--fit", type=Path, default=READING_FIT)
+    args = parser.parse_args(argv)
+
+    print(f"reading {args.curves} with the corrections of {args.fit} and two others", flush=True)
+    try:
+        reading = load_reading(args.fit)
+        corner, temp, mu = load_recorded(args.curves, reading)
+    except (OSError, ValueError) as problem:
+        print(f"error: {problem}", file=sys.stderr)
+        return 1
+    every_slope, every_curvature, _ = fit_curvature(reading, temp, mu)
+    best_slope, best_curvature = minimax_correction(reading, temp, mu, np.linspace(-10, 10, 201),
+                                                    np.linspace(-80, 40, 241))
+    choices = [("linear", 0.0, 0.0), ("fit", reading.slope, reading.curvature),
+               ("every_sweep", every_slope, every_curvature), ("minimax", best_slope, best_curvature)]
+    for name, slope, curvature in choices:
+        corrected = Reading(reading.a, reading.b, reading.alpha, reading.trim_c, slope, curvature)
+        error = corrected.corrected(mu) - temp
+        print(f"{name}: slope_c = {slope:.4f}, curvature_c = {curvature:.4f}")
+        for place in dict.fromkeys(corner):
+            inside = error[corner == place]
+            print(f"  {place}: {inside.min():+.4f} to {inside.max():+.4f} C, worst {np.abs(inside).max():.4f} C")
+    return 0
+
+
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else list(argv)
     if argv and argv[0] == "curvature":
         return curvature_main(argv[1:])
+    if argv and argv[0] == "compare":
+        return compare_main(argv[1:])
     return linear_main(argv)
 
 

@@ -162,3 +162,46 @@ def test_load_reading_fails_on_a_garbled_value(tmp_path):
     path.write_text(LINEAR_FIT.replace("a_c = 687.2", "a_c = 687.2.1"))
     with pytest.raises(ValueError, match="not TOML"):
         fit.load_reading(path)
+
+
+# comparison of corrections on recorded sweeps
+
+def write_recorded(path, corners, temp, error):
+    lines = ["# make model-curves of commit 0000000", "corner,sample,temp_c,error_before_c,error_after_c,word"]
+    lines += [f"{corner},1,{t:.4f},0.0,{e:.6f},0" for corner, t, e in zip(corners, temp, error)]
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def test_recorded_sweeps_give_back_their_mu(tmp_path):
+    temp, mu = trimmed_curve(30)
+    error = reading().linear(mu) - temp
+    path = write_recorded(tmp_path / "curves.csv", ["typical"] * 30, temp, error)
+    corner, back_temp, back_mu = fit.load_recorded(path, reading())
+    assert set(corner) == {"typical"}
+    assert np.allclose(back_mu, mu, atol=1e-8)
+
+
+def test_minimax_finds_the_correction_that_cancels_a_known_bow():
+    temp, mu = trimmed_curve(40)
+    temp = temp + OFFSET
+    slope, curvature = fit.minimax_correction(reading(), temp, mu, np.linspace(-5, 5, 101), np.linspace(-80, 80, 161))
+    assert slope == pytest.approx(SLOPE, abs=0.1)
+    assert curvature == pytest.approx(CURVATURE, abs=1.0)
+
+
+def test_compare_prints_each_correction_and_refuses_a_garbled_file(tmp_path, capsys):
+    temp, mu = trimmed_curve(30)
+    error = reading().linear(mu) - temp
+    curves = write_recorded(tmp_path / "curves.csv", ["typical"] * 15 + ["fast_hot"] * 15, temp, error)
+    fit_file = tmp_path / "fit.toml"
+    fit_file.write_text(LINEAR_FIT)
+    assert fit.main(["compare", str(curves), "--fit", str(fit_file)]) == 0
+    out = capsys.readouterr().out
+    for name in ("linear:", "fit:", "every_sweep:", "minimax:", "typical:", "fast_hot:"):
+        assert name in out
+    assert f"every_sweep: slope_c = {SLOPE:.4f}, curvature_c = {CURVATURE:.4f}" in out
+    garbled = tmp_path / "garbled.csv"
+    garbled.write_text("corner,temp_c,error_after_c\ntypical,20,nope\n")
+    assert fit.main(["compare", str(garbled), "--fit", str(fit_file)]) != 0
+    assert fit.main(["compare", str(tmp_path / "absent.csv"), "--fit", str(fit_file)]) != 0
