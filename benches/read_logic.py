@@ -122,7 +122,7 @@ def main():
         errors = [record.word / reader_fit.WORD_STEP - HELD[record.case] for record in records
                   if record.case in HELD and record.mode == mode and record.case.startswith(mode)]
         if errors:
-            print(f"{mode}_model_error_c = {reader_check.worst(errors):.4f}")
+            print(f"{mode}_model_error_c = {model_run.worst(errors):.4f}")
     for name, case in (("fast_set_c", "fast ramp up"), ("fast_clear_c", "fast ramp down")):
         switched = [record for before, record in zip(records, records[1:])
                     if record.case == case and before.case == case and before.hot != record.hot]

@@ -12,7 +12,7 @@ import sys
 import tomllib
 from pathlib import Path
 
-from leitho import curves
+from leitho import curves, fit, reader_fit
 
 CONFIGS = ("signoff/leitho.toml", "signoff/core.toml", "signoff/sc_network.toml", "signoff/folded_cascode.toml",
            "signoff/ptat_bias.toml")
@@ -38,9 +38,11 @@ modulator balances the charge of alpha·dVBE against that of VBE + V_CAL, so the
 bitstream BS gives the temperature as T = A·mu + B. V_CAL comes from a binary-weighted res_high_po
 ladder fed by a copy of the PTAT current, and the trim word sets it with its sign.
 
-The trim controller sits beside the macro. During production trim it drives RESET_N, CHOP and TRIM
-from the bitstream, runs an eight-step search of 8,192-clock counts toward the code that the tester
-writes for its known temperature, and leaves the best word on its fuse pins.
+The sensor logic sits beside the macro. During production trim its trim controller drives RESET_N,
+CHOP and TRIM from the bitstream, runs an eight-step search of 8,192-clock counts toward the code that
+the tester writes for its known temperature, and leaves the best word on its fuse pins. In use, its
+temperature reader reads the bitstream in a precise or a fast mode into a temperature word and an
+over-temperature flag for the radio.
 """
 
 MACRO_PINS = (
@@ -53,19 +55,30 @@ MACRO_PINS = (
     ("BS", "out", "bitstream, 1 when the VBE and calibration branch is selected"),
 )
 
-CONTROLLER_PINS = (
+LOGIC_PINS = (
     ("clk", "in", "the macro's 1 MHz clock"),
     ("rst_n", "in", "asynchronous reset, active low"),
-    ("start", "in", "starts a trim"),
+    ("select", "in", "0 gives the macro's pins to the trim controller, 1 to the reader; they move only while no trim runs"),
+    ("fused[7:0]", "in", "the trim word from the fuses, on TRIM except during a trim"),
+    ("start", "in", "starts a trim while select is 0"),
     ("target[13:0]", "in", "count that the tester writes for its known temperature, round(8192·(T - B)/A)"),
-    ("bs", "in", "the macro's bitstream"),
-    ("chop", "out", "drives CHOP"),
-    ("reset_n", "out", "drives RESET_N"),
-    ("trim[7:0]", "out", "drives TRIM during the search"),
     ("fuse[7:0]", "out", "the tested word whose count came nearest the target"),
     ("done", "out", "asserted when the search has ended"),
     ("error", "out", "asserted when the target is above 8192, with the trim word left at zero"),
+    ("fast", "in", "1 for fast readings, 0 for precise ones, taken at the start of each reading"),
+    ("threshold[15:0]", "in", "signed, in 1/16 C, the word at or above which hot is set"),
+    ("hysteresis[7:0]", "in", "in 1/16 C, how far below threshold a word must fall to clear hot"),
+    ("temp[15:0]", "out", "signed temperature word in 1/16 C, zero after reset"),
+    ("temp_fast", "out", "1 when the word on temp came from a fast reading"),
+    ("valid", "out", "high for one clock with each new word"),
+    ("hot", "out", "the over-temperature flag, low after reset"),
+    ("bs", "in", "the macro's BS"),
+    ("chop, reset_n, trim[7:0]", "out", "drive the macro's CHOP, RESET_N and TRIM"),
 )
+
+# rows that give each mode's accuracy
+MODE_ROWS = {"precise": "trim_error_corrected", "fast": "fast_reading_error"}
+FAST_RECORD = "fast_mode.txt"
 
 
 def load_config(path, root):
@@ -523,7 +536,77 @@ def read_verdict(report):
         raise ValueError(f"can't read the verdict of {report}: {problem}") from None
 
 
-def document(sections, trim, loop, drawn, plots):
+def read_record(path):
+    """Run line and figures of a recorded study: a '# ... of commit X ...' line, then 'name = value' lines."""
+    path = Path(path)
+    lines = path.read_text().splitlines()
+    if not lines or not lines[0].startswith("# "):
+        raise ValueError(f"{path} does not begin with the line that names its run")
+    match = re.search(r"^# (.*) of commit ([0-9a-f]{7,40})\b", lines[0])
+    if not match:
+        raise ValueError(f"{path}: the first line names no commit")
+    values = {}
+    for line in lines[1:]:
+        if not line.strip():
+            break
+        name, equals, value = line.partition(" = ")
+        try:
+            values[name.strip()] = float(value)
+        except ValueError:
+            raise ValueError(f"{path}: unreadable line {line!r}") from None
+        if not equals:
+            raise ValueError(f"{path}: unreadable line {line!r}")
+    return f"`{match.group(1)}` of commit {match.group(2)}", values
+
+
+def mode_row(sections, name):
+    """A row and the commit of its run, from whichever configuration holds it."""
+    for _, config, rows, commit, _ in sections:
+        for row in rows:
+            if row["name"] == name:
+                return row, config, commit
+    raise ValueError(f"no configuration holds the row {name}, which the datasheet's modes section reads")
+
+
+def modes_section(sections, modes):
+    """Conversion time, resolution and accuracy of each mode, and the flag."""
+    record_run, record, found, a_c = modes["record"], modes["values"], modes["found"], modes["a_c"]
+    for name in ("fast_lsb_c", "fast_less_long_counts", "fast_less_long_c", "fast_drop_counts", "precise_less_long_c"):
+        if name not in record:
+            raise ValueError(f"the fast-mode record has no {name}")
+    lines = []
+    for mode, clocks in (("precise", reader_fit.PRECISE_CLOCKS), ("fast", reader_fit.FAST_CLOCKS)):
+        row, config, commit = mode_row(sections, modes["rows"][mode])
+        corners = [corner["name"] for corner in config["corners"]]
+        judged = ", ".join(f"{row['figures'][corner]} at {corner}" for corner in corners
+                           if row["figures"][corner] != "not judged")
+        count = a_c / (clocks // 2) ** 2
+        lines.append((mode, f"{clocks} clocks", f"{clocks + 1} clocks ({clocks + 1} us)",
+                      f"{reader_fit.WORD_LATENCY} clocks", f"{count:.3f} C",
+                      f"`{row['name']}` {row['limit']}: {judged} ({row['source']}, run {commit})"))
+    band = found.hysteresis_min / reader_fit.WORD_STEP
+    return [
+        "## Reading modes", "",
+        "The reader runs readings back to back while select gives it the macro's pins. Each reading is one "
+        "reset clock and a window read through the triangular window, with CHOP raised at its middle. The "
+        "word on temp is the curvature-corrected reading in 1/16 C, and valid marks each new word a fixed "
+        "time after the window's last clock. The mode is taken at the start of a reading, so a change takes "
+        "effect with the next one. The accuracy of the precise mode is the error after the 30 C trim over "
+        "-40 to 105 C, and that of the fast mode the error of one untrimmed 64-clock reading at 27 C.", "",
+        markdown_table(("mode", "window", "a word every", "word after the window", "one count", "accuracy"), lines),
+        f"On the typical corner's model ({record_run}), 64-clock readings from -40 to 105 C lay within "
+        f"{abs(record['fast_less_long_counts']):.2f} counts ({abs(record['fast_less_long_c']):.2f} C) of "
+        f"8,192-clock readings at the same temperature, and 256-clock readings within "
+        f"{abs(record['precise_less_long_c']):.3f} C. The fast reading fell by up to "
+        f"{record['fast_drop_counts']:.0f} counts while the temperature rose.", "",
+        f"The flag hot is judged on every word of either mode. A word at or above threshold sets it, and a word "
+        f"below threshold less the hysteresis clears it. A hysteresis below {found.hysteresis_min} "
+        f"({band:.2f} C) is raised to {found.hysteresis_min}, three counts of the fast window, so the flag "
+        f"does not chatter on a fast reading that sits at the threshold.", "",
+    ]
+
+
+def document(sections, trim, loop, drawn, plots, modes):
     corners = sections[0][1]["corners"]
     names = [corner["name"] for corner in corners]
     trim_run, _, summary = trim
@@ -531,7 +614,8 @@ def document(sections, trim, loop, drawn, plots):
 
     text = ["# leitho datasheet", "", INTRO, "## Pins", "",
             "The macro has these pins.", "", markdown_table(("pin", "direction", "function"), MACRO_PINS),
-            "The trim controller has these pins.", "", markdown_table(("pin", "direction", "function"), CONTROLLER_PINS),
+            "The sensor logic has these pins.", "", markdown_table(("pin", "direction", "function"), LOGIC_PINS),
+            *modes_section(sections, modes),
             "## Operating conditions", "",
             "Every row is judged at these corners unless its table entry says otherwise.", "", corner_table(corners), "## Results", ""]
     text.append("Every figure below is taken from the tables that `signoff run` left for each configuration. "
@@ -565,19 +649,35 @@ def document(sections, trim, loop, drawn, plots):
     return "\n".join(text)
 
 
-def build(root, tables, runs, output, plots, configs, show=None):
+def gather_modes(root, runs, mode_rows):
+    """The fast-mode record and the reader's coefficients from the reading fit."""
+    path = Path(runs) / FAST_RECORD
+    if not path.is_file():
+        raise ValueError(f"{path} does not exist; make fast-mode records it")
+    print(f"reading {path}")
+    run, values = read_record(path)
+    reading = fit.load_reading(Path(root) / "leitho" / "reading_fit.toml")
+    return {"record": run, "values": values, "found": reader_fit.coefficients(reading), "a_c": reading.a,
+            "rows": dict(mode_rows)}
+
+
+def build(root, tables, runs, output, plots, configs, show=None, mode_rows=None):
     root = Path(root)
     sections, trim, loop, drawn = gather(root, tables, runs, configs, show or git_show(root))
+    modes = gather_modes(root, runs, mode_rows or MODE_ROWS)
     names = [corner["name"] for corner in sections[0][1]["corners"]]
     plots = Path(plots)
     output = Path(output)
+
+    # compose the text first, so a missing row stops the build before any plot is written
+    links = {key: relative(output, plots / name) for key, name in (("trim", "trim_error.png"), ("loop", "ota1_loopgain.png"))}
+    links.update({plot: relative(output, root / plot) for plot, _, _ in drawn})
+    text = document(sections, trim, loop, drawn, links, modes)
     for name, draw, data in (("trim_error.png", plot_trim, trim), ("ota1_loopgain.png", plot_loop, loop)):
         size = draw(data[1], names, data[0], plots / name)
         print(f"plotted {plots / name} ({size // 1000} kB)")
-    links = {key: relative(output, plots / name) for key, name in (("trim", "trim_error.png"), ("loop", "ota1_loopgain.png"))}
-    links.update({plot: relative(output, root / plot) for plot, _, _ in drawn})
     output.parent.mkdir(parents=True, exist_ok=True)
-    output.write_text(document(sections, trim, loop, drawn, links))
+    output.write_text(text)
     count = sum(len(rows) for _, _, rows, _, _ in sections)
     print(f"wrote {output}: {count} rows, 3 plots")
 

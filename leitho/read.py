@@ -6,22 +6,12 @@ import sys
 from pathlib import Path
 
 from leitho import fit, model_run
+from leitho.trim import parse_temp
 from leitho.kit import ROOT
 
-RANGE = (-40.0, 105.0)
 MODES = ("precise", "fast")
 SOURCES = [ROOT / "rtl" / name for name in ("sensor_logic.sv", "trim_controller.sv", "temp_reader.sv")]
 SOURCES += [ROOT / "model" / "leitho_model.sv", ROOT / "model" / "tb_read.sv"]
-
-
-def parse_temp(text):
-    try:
-        value = float(text)
-    except ValueError:
-        raise ValueError(f"TEMP must be a temperature in C, not {text!r}") from None
-    if not RANGE[0] <= value <= RANGE[1]:
-        raise ValueError(f"TEMP must lie from {RANGE[0]:g} to {RANGE[1]:g} C, not {text}")
-    return value
 
 
 def parse_mode(text):

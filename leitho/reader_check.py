@@ -125,14 +125,3 @@ def cadence_problems(records):
                                 f"not {CLOCKS[after.mode] + 1}")
     return problems
 
-
-def worst(values):
-    """The value of largest magnitude, with its sign; the first one on a tie."""
-    values = list(values)
-    if not values:
-        raise ValueError("no values to take the worst of")
-    best = values[0]
-    for value in values[1:]:
-        if abs(value) > abs(best):
-            best = value
-    return best

@@ -19,6 +19,9 @@ FAST_SCALE = FULL_COUNT // (FAST_CLOCKS // 2) ** 2
 
 # word in 1/16 C, coefficients with FRACTION bits below the word's LSB
 WORD_STEP = 16
+
+# clocks from the window's last clock to the word: two passes over the offset's 15 bits, and two more
+WORD_LATENCY = 32
 WORD_BITS = 16
 FRACTION = 20
 CURVE_SHIFT = 16

@@ -196,6 +196,9 @@ def case_project(tmp_path):
     (root / "runs").mkdir()
     shutil.copy(CASES / "model_trim.csv", root / "runs")
     shutil.copy(CASES / "ota1_loopgain.csv", root / "runs")
+    shutil.copy(CASES / "fast_mode.txt", root / "runs")
+    (root / "leitho").mkdir()
+    shutil.copy(CASES / "reading_fit.toml", root / "leitho")
     (root / "doc" / "plots").mkdir(parents=True)
     for plot, _ in datasheet.DRAWN_PLOTS:
         shutil.copy(PLOTS / Path(plot).name, root / "doc" / "plots")
@@ -208,9 +211,13 @@ def case_project(tmp_path):
     return root, commit
 
 
-def build_case(root):
+# the case project's rows stand in for the modes' accuracy rows
+CASE_MODE_ROWS = {"precise": "whole_spread", "fast": "whole_error"}
+
+
+def build_case(root, mode_rows=None):
     datasheet.build(root, root / "tables", root / "runs", root / "doc" / "datasheet.md", root / "doc" / "plots",
-                    ["signoff/sheet.toml"])
+                    ["signoff/sheet.toml"], mode_rows=mode_rows or CASE_MODE_ROWS)
 
 
 def test_whole_datasheet_from_a_case_project(tmp_path, capsys):
@@ -230,6 +237,12 @@ def test_whole_datasheet_from_a_case_project(tmp_path, capsys):
     assert "`make model-curves` of commit 0123abc" in text and "`make loopgain` of commit 4567def" in text
     assert "| typical | 2 | -2.500 | -1.200 | -0.700 |" in text and "| fast_hot | 2 | +3.600 | +2.400 | +1.900 |" in text
     assert "| slow_cold | 2 | -1.300 | +1.100 | -0.950 |" in text
+    assert "| precise | 256 clocks | 257 clocks (257 us) | 32 clocks | 0.042 C |" in text
+    assert "| fast | 64 clocks | 65 clocks (65 us) | 32 clocks | 0.671 C |" in text
+    assert "`whole_error` -3 to 3 C: 0.0452 at typical, -0.0675 at slow_cold, 0.7348 at fast_hot" in text
+    assert "`python3 -m leitho.fast_mode tests/cases/model_typical.svh --step 0.05` of commit 89abcde" in text
+    assert "within 2.29 counts (1.54 C)" in text and "fell by up to 3 counts" in text
+    assert "A hysteresis below 33 (2.06 C) is raised to 33" in text
     assert "![drawn core](plots/bipolar_core.png)" in text
     assert "![drawn PTAT bias](plots/ptat_bias.png)" in text
     for name in ("trim_error.png", "ota1_loopgain.png"):
@@ -262,3 +275,23 @@ def test_a_missing_block_picture_writes_no_datasheet(tmp_path):
     with pytest.raises(ValueError, match="sc_network.png does not exist; make layout-plot renders it"):
         build_case(root)
     assert not (root / "doc" / "datasheet.md").exists()
+
+
+def test_a_missing_mode_row_or_record_writes_no_datasheet(tmp_path):
+    root, _ = case_project(tmp_path)
+    with pytest.raises(ValueError, match="no configuration holds the row fast_reading_error"):
+        build_case(root, mode_rows={"precise": "whole_spread", "fast": "fast_reading_error"})
+    assert not (root / "doc" / "datasheet.md").exists()
+    assert not (root / "doc" / "plots" / "trim_error.png").exists()
+
+    record = root / "runs" / "fast_mode.txt"
+    lines = record.read_text().splitlines()
+    record.write_text("\n".join(line for line in lines if not line.startswith("fast_drop_counts")) + "\n")
+    with pytest.raises(ValueError, match="no fast_drop_counts"):
+        build_case(root)
+    record.write_text("fast_lsb_c = 0.67\n")
+    with pytest.raises(ValueError, match="names its run"):
+        build_case(root)
+    record.unlink()
+    with pytest.raises(ValueError, match="make fast-mode records it"):
+        build_case(root)

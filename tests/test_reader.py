@@ -151,14 +151,6 @@ def test_cadence_of_each_mode():
     assert reader_check.cadence_problems([record(clock=10, **precise), record(clock=75, **precise)])
 
 
-def test_worst_keeps_the_sign_in_either_order():
-    assert reader_check.worst([0.2, -0.5]) == -0.5
-    assert reader_check.worst([-0.5, 0.2]) == -0.5
-    assert reader_check.worst([0.5, -0.2]) == 0.5
-    with pytest.raises(ValueError):
-        reader_check.worst([])
-
-
 def test_word_line_round_trip_and_garbled_lines():
     line = ("word mode = fast case = fast ramp up, hysteresis 0 clock = 12 count = 7456 word = 439 hot = 0 "
             "threshold = -320 hysteresis = 24 temp_c = 27.0000 bits = " + "01" * 32)

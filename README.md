@@ -111,13 +111,21 @@ with the next reading. The word follows 32 clocks after the window's last clock,
 
 T = A mu + B + s (mu - mu_t) + c (mu - mu_t)^2, with mu_t = (30 C - B) / A,
 
-in signed 1/16 C, where A, B, s and c come from `leitho/reading_fit.toml` (below). The correction
+in signed 1/16 C, where A, B, s and c come from `leitho/reading_fit.toml`. The correction
 vanishes at the trim point, so the tester's target count for the 30 C trim is the one that the linear
 reading gives. The reader evaluates it about the trim point's count in Horner form, one bit of the count
 a clock, with 20 fraction bits, and rounds once. `python3 -m leitho.reader_fit` writes the coefficients
 into `rtl/reading_fit.svh`, whose macros are the module's parameter defaults, and checks that every
 count from 0 to 16,384 gives a word within a quarter LSB of the reading fit and inside 16 signed bits.
 `make netlists` fails when the committed header is stale.
+
+`make fit` fits A and B by least squares on the typical corner's DC sweep from -40 to 105 C. `make
+curvature` fits s and c on the typical corner's nominal model after its trim at 30 C, read over 8,192
+clocks every 2.5 C, and leaves out the fit's own constant, which is that part's trim residual. A refit
+of A and B writes s and c as zero until `make curvature` runs again. The sensor bench reads its
+transistor runs with the corrected reading and prints the linear figures beside them. The locked row
+trim_error stays on the linear reading, and the stretch row trim_error_corrected reads the same sweeps
+with the correction.
 
 The over-temperature flag hot is judged on every word of either mode. It is set by a word at or above
 threshold and cleared by a word below threshold less the hysteresis, and it holds between the two. The
@@ -504,11 +512,12 @@ Pending (see `signoff/pending`): no row or cell of the specification. Listed the
 - sensor_cpu_time: slow_cold took 914 s of CPU on the drawn network (CI of 50515c0), against the plan's 900 s.
 - the project finds loop_offset_case, unchanged.
 
-## Trim controller flow
+## Logic flow
 
-The trim controller (`rtl/trim_controller.sv`) goes through the kit's stock OpenROAD flow on sky130hd by
+The sensor logic (`rtl/sensor_logic.sv` with `rtl/trim_controller.sv`, `rtl/temp_reader.sv` and the
+generated `rtl/reading_fit.svh`) goes through the kit's stock OpenROAD flow on sky130hd by
 one script, `flow/run.sh`, which is the command bench trim_flow. The script copies `flow/config.mk`,
-`flow/constraint.sdc` and the RTL into its run folder (`$SIGNOFF_DIR`) and points WORK_HOME there, so the
+`flow/constraint.sdc` and the RTL with its include file into its run folder (`$SIGNOFF_DIR`) and points WORK_HOME there, so the
 flow writes nothing into the repository. It runs `make -f $FLOW_HOME/Makefile` from RTL to the final GDS
 and then times the routed design in one openroad session a corner (`flow/timing.tcl`). Each session
 loads that corner's Liberty alone, extracts the wiring with sky130A's OpenRCX rules (max at the slow
@@ -523,16 +532,17 @@ You can run it alone with `make flow`, which works in `build/flow`, or as sign-o
 signoff sim signoff/leitho.toml trim_flow --corner typical --out build/tf
 ```
 
-| figure | what it counts | `make flow` of commit 7a33da3 |
+| figure | what it counts | `signoff sim signoff/leitho.toml trim_flow` of commit 6c0ea5d |
 |---|---|---|
 | violations | detailed-route DRC markers (the larger of `5_route_drc.rpt` and the router's last count) plus nets that break the antenna rule in `check_antennas` on `6_final.odb` | 0 |
-| slack_slow_ns | worse of setup and hold slack at ss_n40C_1v60 with max RC | 0.6058 (setup 476.96) |
-| slack_fast_ns | the same at ff_n40C_1v95 with min RC | 0.1841 (setup 478.97) |
+| slack_slow_ns | worse of setup and hold slack at ss_n40C_1v60 with max RC | 0.97 (setup 465.12) |
+| slack_fast_ns | the same at ff_n40C_1v95 with min RC | 0.2525 (setup 476.12) |
 
 The script also prints route_drc, antenna_nets and each corner's setup and hold slack. The routed block
-is a 139.9 um square die holding 791 cells, 104 of them registers, at 41% utilization. On this machine
-the flow took 204 to 237 s in four runs (about 105 s of it detailed routing) and the whole bench
-3.5 to 4 minutes.
+is a die of about 227 um square holding 3,022 cells, 672 of them taps, 246 registers and 376 timing
+repair buffers, mostly hold padding, at 46% utilization of its 50,068 um2 core. On this machine the flow
+took 515 to 588 s in two runs beside other simulations (about 330 s of it detailed routing), and the whole
+bench about 10 minutes. The trim controller alone took 204 to 237 s.
 
 The ORFS variables that `flow/config.mk` sets beyond the design's name and files are these.
 
@@ -540,20 +550,23 @@ The ORFS variables that `flow/config.mk` sets beyond the design's name and files
 |---|---|---|
 | SYNTH_HDL_FRONTEND | slang | the RTL is SystemVerilog, read by Yosys's read_slang |
 | CORNERS, SLOW_LIB_FILES, FAST_LIB_FILES | slow fast, ss_n40C_1v60, ff_n40C_1v95 | the flow repairs at both sign-off corners, not at the platform's typical Liberty alone; 1.60 V is the kit's nearest to the macro's 1.62 V |
-| HOLD_SLACK_MARGIN | 0.15 ns | hold is repaired with room for the 5% derate |
+| HOLD_SLACK_MARGIN | 0.3 ns | hold is repaired with room for the 5% derate; fused reaches trim through about 3 ns of hold padding, 5% of which is 0.15 ns |
 | CORE_UTILIZATION, PLACE_DENSITY | 35%, 0.55 | the block is small and routes cleanly when spread |
 | NUM_CORES | 2 | the flow shares the machine with the simulations |
 | OR_SEED | 1 | placement and routing repeat from run to run |
 
 `flow/constraint.sdc` sets a 1000 ns clock on clk with 0.2 ns of setup and 0.05 ns of hold uncertainty.
-Inputs arrive 2 to 10 ns after the rising edge, because the macro's BS settles 3 to 5 ns after it. The
-macro samples CHOP, RESET_N and TRIM 2 to 5 ns after the rising edge, so those outputs get a 20 ns setup
-and a 5 ns hold budget. The controller changes them on the falling edge, which leaves them half a period.
+Inputs arrive 2 to 10 ns after the rising edge, and BS 3 to 20 ns after it, because the latch resolves
+within 20 ns at the slow corner. The radio's register inputs (select, fused, fast, threshold, hysteresis)
+are driven by a register's output. The macro samples CHOP, RESET_N and TRIM 2 to 5 ns after the rising
+edge, so those outputs get a 20 ns setup and a 5 ns hold budget, and the outputs to the tester and the
+radio a 20 ns setup budget. The logic changes the macro's pins on the falling edge, which leaves them half
+a period.
 
 `make flow-plot` renders the routed block from the GDS of `make flow`, because the flow's own pictures in
 `reports/` are over 1 MB.
 
-![routed trim controller](doc/plots/trim_controller.png)
+![routed sensor logic](doc/plots/sensor_logic.png)
 
 ## Tools
 
@@ -596,9 +609,12 @@ and calls `make check`.
 | `make model-curves` | the model's trim sweep at every corner over 20 seeds (the model_trim bench), collected into `runs/model_trim.csv` |
 | `make loopgain` | the first integrator's loop gain in both phase setups at every corner, collected into `runs/ota1_loopgain.csv` |
 | `make datasheet` | `doc/datasheet.md` and its plots in `doc/plots/`, from `runs/` and the tables that `make signoff` and `make layout` leave in `build/signoff/` (`TABLES=` names another folder) |
-| `make flow` | the trim controller through the stock OpenROAD flow in `build/flow`, with its violations and slack |
-| `make flow-plot` | renders the routed controller to `doc/plots/trim_controller.png` |
+| `make flow` | the sensor logic through the stock OpenROAD flow in `build/flow`, with its violations and slack |
+| `make flow-plot` | renders the routed sensor logic to `doc/plots/sensor_logic.png` |
 | `make trim TEMP=30 TARGET=<code>` | the production trim on the model at the typical corner, with the word and the count it reached |
+| `make read TEMP=<C> MODE=precise\|fast` | a trim at 30 C, then three words and the flag at TEMP through the sensor logic on the typical model |
+| `make curvature` | the reading's correction, fitted on the typical corner's nominal model after its trim, written into `leitho/reading_fit.toml` and recorded in `runs/curvature.txt` |
+| `make fast-mode` | 64-clock and 256-clock readings of the typical model against 8,192-clock ones every 0.05 C, recorded in `runs/fast_mode.txt` |
 
 `make signoff` and `make layout` write the commit that they ran on to `build/signoff/NAME/commit`, beside
 the tables. `make datasheet` stops with a message when a table, that record or a file in `runs/` is
@@ -610,13 +626,13 @@ commit.
 | folder | contents |
 |---|---|
 | `circuit/` | one subcircuit a block, and the parents `modulator.spice` and `leitho.spice` |
-| `rtl/` | the trim controller, and its benches in `rtl/tb/` |
-| `model/` | the real-number model, its sinc2 mean and its testbench |
-| `flow/` | the trim controller's ORFS configuration and constraints, the bench script `run.sh` and `timing.tcl` |
+| `rtl/` | the sensor logic, the trim controller, the temperature reader and its generated coefficients, and their benches in `rtl/tb/` |
+| `model/` | the real-number model, its sinc2 mean and its testbenches |
+| `flow/` | the sensor logic's ORFS configuration and constraints, the bench script `run.sh` and `timing.tcl` |
 | `layout/` | one gdstk script a drawn block, their shared drawing parts, and the script that renders them |
 | `benches/` | ngspice decks, the sensor's command bench `sensor.py`, and `studies.toml`, the configuration of the crossing and mismatch studies |
 | `leitho/` | Python: kit headers, tables, sizing, behavioural loop, measurements, alpha sizing, reading fit, netlist writers, recorded curves and the datasheet |
 | `tests/` | pytest tests of the Python; `tests/faults/` holds the planted faults |
 | `signoff/` | the locked limits, `leitho.toml` (the sensor), `core.toml` (the drawn core), `sc_network.toml`, `folded_cascode.toml` and `ptat_bias.toml` (the other drawn blocks) and `pending` |
 | `doc/` | `design_review.rst` and `notes.md` |
-| `runs/` | recorded results of `make corners`, `make mismatch`, `make crossings`, `make settings` and `make loopgain` |
+| `runs/` | recorded results of `make corners`, `make mismatch`, `make crossings`, `make settings`, `make network`, `make model-curves`, `make curvature`, `make fast-mode` and `make loopgain`, and the fast mode's check at a tighter tolerance |

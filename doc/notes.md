@@ -108,6 +108,14 @@ circuit departs from the architecture, and why.
 ## Reading
 
 - **alpha.** The architecture's hand figure was near 11.3. The sizing script on this core's DC sweeps at the three corners (`python3 -m leitho.alpha`) puts the optimum at 10.69. The PTAT capacitor is 10.75 units, an alpha of 10.76 once the kit's 0.15 um edge growth is counted.
+- **The trimmed bow is not the one first seen.** The curves of commit dbe2538 rose by about +0.5 C at 105 C and were flat below 30 C. On the drawn network the nominal typical part trims to word 0 and its trimmed error bows up at both ends, +0.21 C at -40 C and +0.23 C at 105 C against 30 C, so the fitted curvature is negative (-20.1 C) and the slope small (`make curvature`, `runs/curvature.txt`). The correction cuts the worst error over 20 seeds by 0.2 C at each corner but leaves +1.04 C at typical against the stretch row's 1.0 C, because each seed keeps its own slope after the one-point trim. A correction fitted on all 60 recorded sweeps would reach 0.94 C (`python3 -m leitho.fit compare runs/model_trim.csv`); the product keeps the fit on the nominal part, and the miss is listed.
+- **Fast reading not monotonic.** The flag's least hysteresis was first two counts of the fast window (22 LSB), from a 0.25 C grid on which the fast reading fell by at most two counts while the temperature rose. A 0.05 C grid found falls of three counts (2.02 C at -27.35 C), so a die sitting there could set and clear the flag. The least hysteresis is now three counts, 33 LSB (`make fast-mode`, `runs/fast_mode.txt`).
+- **Fast reading at a tighter tolerance.** The 64-clock sensor at typical read 465 counts of 1/1024 at the bench's reltol of 1e-4 with a 20 ns limit and 466 at 2.5e-5 with 5 ns (`runs/settings_fast.txt`). The bitstreams part at bit 34, two clocks after the chop, as the 256-clock runs part at a single marginal decision. One count is the agreement that the settings check asks for, so the setting is kept.
+
+## Temperature reader
+
+- **No reset in the reader's testbench.** The first bench declared rst_n low from time zero, so the asynchronous reset saw no falling edge, and every register of the logic stayed unknown until its first clock. The bench now starts rst_n high and drops it at 10 ns, as the controller's does.
+- **Hold on fused.** The select puts fused straight onto TRIM, a path with no register, so the flow pads each bit with about 3 ns of hold buffers against the 5 ns that the macro needs. With a repair margin of 0.15 ns the 5% derate left 0.046 ns of fast-corner hold slack on fused[6] to trim[6]. The margin is now 0.3 ns, which leaves 0.25 ns.
 
 ## Error budget
 
