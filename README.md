@@ -212,11 +212,12 @@ simulations, so nothing is shared between benches or cached.
 
 | bench | what it runs | figures |
 |---|---|---|
-| model_trim | the production trim at 30 C through `rtl/trim_controller.sv` around the model, then readings from -40 to 105 C in 5 C steps with the word on FUSE and with word zero, at every corner over 20 seeds | error_after_c and error_before_c (worst with its sign), code_margin, word |
+| model_trim | the production trim at 30 C through `rtl/trim_controller.sv` around the model, then readings from -40 to 105 C in 5 C steps with the word on FUSE and with word zero, at every corner over 20 seeds | error_after_c and error_before_c (worst with its sign, linear reading), error_after_corrected_c (corrected reading), code_margin, word |
 | model_supply | block simulations at 1.62 and 1.98 V, the trim on the 1.62 V blocks, and an 8,192-clock sinc2 reading at 27 C with each, which resolves the shift far below 0.01 C. It reads the shift with the trimmed word held and with each end word (+127 and -127) held, because a trimmed part can hold any word | shift_trimmed_c, shift_plus127_c, shift_minus127_c, and shift_c, the largest of them with its sign |
 | sensor | the model read over the same 256-clock window as the transistor run, with the same reset and chop | agreement_c, model_mu |
 | core_loading | the model's core voltages at the end of each phase against a 12-clock transistor run of the whole sensor | sampled_dvbe_error_uv, sampled_vbe_error_uv |
 | trim_logic | the controller's self-checking bench around the model | failures, unknown_outputs |
+| read_logic | the sensor logic's self-checking bench around the model: a trim, then readings in both modes | failures, unknown_outputs |
 
 `make trim TEMP=30 TARGET=<code>` runs the production trim on the model with the typical corner's block
 parameters and prints the word and the count that it reached with that word. A temperature outside -40
