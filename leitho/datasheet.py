@@ -444,7 +444,7 @@ def plot_trim(sweeps, corners, run, path):
     axes[0].legend(fontsize=7)
     figure.suptitle(run.replace("`", ""), fontsize=8)
     # 60 curves a panel, so a lower resolution keeps the picture small
-    return save(figure, plt, path, dpi=72)
+    return save(figure, plt, path, dpi=64)
 
 
 def plot_loop(loops, corners, run, path):

@@ -234,8 +234,8 @@ count = 3759 of target 3759
 
 ## Results
 
-Each figure comes from the `signoff run signoff/leitho.toml` of one `.ci/run` on commit 50515c0, in a
-fresh clone with an empty HOME, which ended `SIGNOFF PASS`: 30 of 30 spec items were met, and all three
+Each figure comes from the `signoff run signoff/leitho.toml` of one `.ci/run` on commit 2d710dd, in a
+fresh clone with an empty HOME, which ended `SIGNOFF PASS`: 33 of 33 spec items were met, and all four
 planted faults were caught. The ladder fault moved supply_shift to 61.2 to 63.0 C, at word -127. The bipolar core, the PTAT bias, both OTAs and the switched-capacitor network are simulated from
 their extracted layouts. The trim ladder, the quantizer and the phase generator are simulated as
 transistors from their schematics with junction areas and estimated wire loads. Model
@@ -245,17 +245,20 @@ run's tables, has every row with its source.
 
 | row | limit | typical | slow_cold | fast_hot | bench |
 |---|---|---|---|---|---|
-| trim_error: error after the 30 C trim, -40 to 105 C, over 20 seeds (model) | -3.0 to 3.0 C | -0.28 to +1.24 | -0.27 to +1.11 | -0.30 to +1.15 | model_trim |
+| trim_error: error after the 30 C trim, -40 to 105 C, over 20 seeds, linear reading (model) | -3.0 to 3.0 C | -0.28 to +1.24 | -0.27 to +1.11 | -0.30 to +1.15 | model_trim |
+| trim_error_corrected: the same read with the corrected reading (stretch, printed, listed as missed) | -1.0 to 1.0 C | -0.91 to +1.04 | -0.79 to +0.92 | -0.91 to +0.96 | model_trim |
 | trim_error_before: the same with word zero (printed) | none | -1.17 to +1.06 | -1.34 to +1.11 | -1.13 to +1.07 | model_trim |
 | trim_code_margin: codes left to the nearer end code, least of 20 seeds (model) | 1 code | 119 | 117 | 121 | model_trim |
 | supply_shift: reading at 27 C over 8,192 clocks, 1.98 V less 1.62 V, the largest of the trimmed word and both end words held (model) | -0.3 to 0.3 C | +0.0047 | -0.0056 | +0.0013 | model_supply |
 | model_agreement: model less transistors over the same 256-clock window | -1.0 to 1.0 C | -0.13 | +0.08 | -0.38 | sensor |
 | logic_bench and logic_reset: failures and unknown outputs of the controller's benches | 0 | 0, 0 | not judged | not judged | trim_logic |
-| flow_violations, flow_slack_slow, flow_slack_fast: the controller's routed block | 0, 0 ns, 0 ns | 0, 0.606, 0.184 | not judged | not judged | trim_flow |
+| flow_violations, flow_slack_slow, flow_slack_fast: the sensor logic's routed block, the trim controller in it | 0, 0 ns, 0 ns | 0, 0.921, 0.252 | not judged | not judged | trim_flow |
+| read_logic_bench and read_logic_reset: failures and unknown outputs of the reader's benches (project rows) | 0 | 0, 0 | not judged | not judged | read_logic |
 | core_loading_dvbe: sampled dVBE, transistors less model (project row) | -50 to 50 uV | 22.6 | 14.0 | 18.6 | core_loading |
 | core_loading_vbe: sampled VBE, transistors less model (project row) | -200 to 200 uV | -18.7 | 16.0 | -33.3 | core_loading |
-| reading_typical: reading less die temperature, trim word zero | -3.0 to 3.0 C at typical | 0.05 | not judged | not judged | sensor |
-| reading_corners: the same before trim | -5.0 to 5.0 C | 0.05 | 0.02 | 0.86 | sensor |
+| reading_typical: reading less die temperature, trim word zero, corrected reading | -3.0 to 3.0 C at typical | 0.04 | not judged | not judged | sensor |
+| fast_reading_error: the same over a 64-clock window (project row) | -2.0 to 2.0 C at typical | -0.25 | not judged | not judged | sensor_fast |
+| reading_corners: the same before trim | -5.0 to 5.0 C | 0.04 | -0.24 | 0.67 | sensor |
 | supply_current | 40 uA at typical | 37.3 | not judged | not judged | sensor |
 | supply_current_mismatch: worst of 20 seeds, eight clocks (project row) | 40 uA at typical | 35.7 to 38.6 | not judged | not judged | supply_current |
 | reading_dc_agreement: transient reading less the DC prediction (project row) | -0.5 to 0.5 C | 0.08 | -0.02 | 0.28 | sensor |
@@ -277,6 +280,12 @@ run's tables, has every row with its source.
 
 The bitstream means were 0.454529 (typical), 0.356995 (slow_cold, -40 C) and 0.569214 (fast_hot, 105 C),
 7447, 5849 and 9326 counts of 1/16384.
+The transistor rows read with the curvature-corrected reading, which moves them from the linear one
+(printed beside each in the sensor bench's log) as the correction s (mu - mu_t) + c (mu - mu_t)^2 sets at
+each corner's temperature: reading_typical from 0.045 to 0.043 C at 27 C, near the trim point, and
+reading_corners by -0.25 C at -40 C (0.016 to -0.238 C) and by -0.20 C at 105 C (0.861 to 0.665 C).
+reading_dc_agreement and model_agreement take the difference of two readings a few counts apart, so they
+move by the correction's slope alone, under 0.003 C at every corner.
 The noise estimate takes the noise charge of each clock as white. The chopped sinc2 window passes OTA1's
 flicker noise between about 0.3 and 30 kHz with more than its white gain, so the true figure may be
 about twice the estimate.
@@ -504,13 +513,17 @@ cost in CPU time. The plan allowed 900 s a corner, which this run met with 5 s t
 The `.ci/run` of commit 7e018d3 took 894, 904 and 842 s for the same iterations and the same figures,
 so slow_cold sits at the plan's figure and the load of the other benches decides which side
 (sensor_cpu_time in `signoff/pending`). On the drawn network the `.ci/run` of commit 50515c0 took 879, 914
-and 811 s for 599,467, 642,621 and 569,238 iterations. The sensor bench has 45 minutes before
-it times out, because a CI run beside the studies once ran out of the default 30.
+and 811 s for 599,467, 642,621 and 569,238 iterations. The `.ci/run` of commit 2d710dd took 3355, 3702
+and 3172 s for the same iterations, and 943 s for the 152,487 of the 65-clock sensor_fast run, so each
+iteration cost nearly four times as much, and the whole run took 5076 s. The sensor bench has 90 minutes
+before it times out, because the `.ci/run` of commit a06c0e3 ran past the former 45.
 
 Pending (see `signoff/pending`): no row or cell of the specification. Listed there:
 - sensor_settings_typical: at typical the reading at four times tighter settings is 2 counts of 1/16384
   from the bench's own, against one count asked (see Simulator settings).
-- sensor_cpu_time: slow_cold took 914 s of CPU on the drawn network (CI of 50515c0), against the plan's 900 s.
+- sensor_cpu_time: slow_cold took 3702 s of CPU in the CI of 2d710dd, against the plan's 900 s, for the same
+  iterations that took 914 s in the CI of 50515c0.
+- trim_error_corrected_stretch: the stretch row trim_error_corrected reads +1.040 C at typical against 1.0 C.
 - the project finds loop_offset_case, unchanged.
 
 ## Logic flow

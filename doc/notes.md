@@ -116,6 +116,7 @@ circuit departs from the architecture, and why.
 
 - **No reset in the reader's testbench.** The first bench declared rst_n low from time zero, so the asynchronous reset saw no falling edge, and every register of the logic stayed unknown until its first clock. The bench now starts rst_n high and drops it at 10 ns, as the controller's does.
 - **Sensor bench past its time-out in CI.** The `.ci/run` of commit a06c0e3 stopped all three 257-clock sensor runs at the bench's 45 minutes. A run at typical of the same deck beside six other simulations took 2,050 s of CPU for 599,467 Newton iterations, the count of the `.ci/run` of 50515c0, which took 879 s. In CI the 65-clock run took 853 s of CPU for 152,487 iterations, 5.6 ms an iteration against 1.5 ms in the run of 50515c0, so the time went into each iteration and not into more of them. The sensor bench now gets 90 minutes and the fast one 45.
+- **Trim plot over 100 kB again.** The third panel of the corrected reading made `doc/plots/trim_error.png` 110 kB at 72 dpi. It is now drawn at 64 dpi, which gives 92 kB.
 - **Hold on fused.** The select puts fused straight onto TRIM, a path with no register, so the flow pads each bit with about 3 ns of hold buffers against the 5 ns that the macro needs. With a repair margin of 0.15 ns the 5% derate left 0.046 ns of fast-corner hold slack on fused[6] to trim[6]. The margin is now 0.3 ns, which leaves 0.25 ns.
 
 ## Error budget
