@@ -17,12 +17,12 @@ csum sum 0 {csum}
 rref ref_src ref {rsum}
 cref ref 0 {csum}
 
-* chain the comparator, the swap gates of the phase generator with chop_r low, and the SR latch
+* chain the comparator, the phase generator's set and reset gates, and the SR latch
 xlatch vdd 0 latch_clk sum ref outp outn strongarm_latch
-xbufp outp 0 0 vdd vdd outp_b sky130_fd_sc_hd__inv_1
-xbufn outn 0 0 vdd vdd outn_b sky130_fd_sc_hd__inv_1
-xswap_s outp_b outn_b 0 0 0 vdd vdd s_n sky130_fd_sc_hd__mux2_1
-xswap_r outn_b outp_b 0 0 0 vdd vdd r_n sky130_fd_sc_hd__mux2_1
+xoutp_inv outp 0 0 vdd vdd outp_b sky130_fd_sc_hd__inv_1
+xoutn_inv outn 0 0 vdd vdd outn_b sky130_fd_sc_hd__inv_1
+xset outp outn_b 0 0 vdd vdd s_n sky130_fd_sc_hd__nand2_1
+xreset outn outp_b 0 0 vdd vdd r_n sky130_fd_sc_hd__nand2_1
 xsr vdd 0 s_n r_n q qb sr_latch
 
 * load q as the phase generator does

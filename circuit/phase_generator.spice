@@ -64,8 +64,13 @@ xswapreg c0 chop_r vss vss vdd vdd swap sky130_fd_sc_hd__dfxtp_1
 xswapinv swap vss vss vdd vdd swap_b sky130_fd_sc_hd__inv_1
 
 * set the SR latch from the comparator
-xoutp_inv outp vss vss vdd vdd s_n sky130_fd_sc_hd__inv_1
-xoutn_inv outn vss vss vdd vdd r_n sky130_fd_sc_hd__inv_1
+* Each side sets only while the other output is low. Both outputs rise together from reset before
+* regeneration parts them, and plain inverters then drove set and reset low at once. An inverter
+* switches below a NAND's series input, so both lines stay high until the loser falls back.
+xoutp_inv outp vss vss vdd vdd outp_b sky130_fd_sc_hd__inv_1
+xoutn_inv outn vss vss vdd vdd outn_b sky130_fd_sc_hd__inv_1
+xset outp outn_b vss vss vdd vdd s_n sky130_fd_sc_hd__nand2_1
+xreset outn outp_b vss vss vdd vdd r_n sky130_fd_sc_hd__nand2_1
 
 * select the branch from BS, with every first and second node exchanged under chop_r
 xsel_b q chop_r vss vss vdd vdd sel_b sky130_fd_sc_hd__xnor2_1
