@@ -13,7 +13,8 @@ cbs2 bs2 0 50f
 cbs3 bs3 0 50f
 cbs4 bs4 0 50f
 .ic v(xs1.xmod.q)=0 v(xs2.xmod.q)=0 v(xs3.xmod.q)=0 v(xs4.xmod.q)=0
-.option method=gear reltol=3e-4
+* the whole sensor's settings, since a flip-flop upset at reltol 3e-4 can reset an integrator
+.option method=gear reltol=1e-4
 
 * supply through its pin
 vsup vsup 0 {vdd}
@@ -34,9 +35,11 @@ rlo lo_s lo 100
 set num_threads=1
 save v(xs1.xmod.x1) v(xs2.xmod.x1) v(xs3.xmod.x1) v(xs4.xmod.x1) v(bs1) v(bs2) v(bs3) v(bs4)
 + v(xs1.ve1) v(xs1.cal_p) v(xs1.cal_n) v(xs2.cal_p) v(xs2.cal_n) v(vdd)
-tran 2n 7u 0 5n
++ v(xs1.xmod.xphase.chop_r) v(xs1.xmod.rst_b) v(xs1.xmod.swap) v(xs1.xmod.q) v(xs2.xmod.xphase.chop_r) v(xs2.xmod.rst_b) v(xs2.xmod.swap) v(xs2.xmod.q) v(xs3.xmod.xphase.chop_r) v(xs3.xmod.rst_b) v(xs3.xmod.swap) v(xs3.xmod.q) v(xs4.xmod.xphase.chop_r) v(xs4.xmod.rst_b) v(xs4.xmod.swap) v(xs4.xmod.q)
+tran 2n 7u 0 20n
+set numdgt=15
 set wr_singlescale
 set wr_vecnames
-wrdata trim_step.txt v(xs1.xmod.x1) v(xs2.xmod.x1) v(xs3.xmod.x1) v(xs4.xmod.x1) v(bs1) v(bs2) v(bs3) v(bs4) v(xs1.ve1) v(xs1.cal_p) v(xs1.cal_n) v(xs2.cal_p) v(xs2.cal_n) v(vdd)
+wrdata trim_step.txt v(xs1.xmod.x1) v(xs2.xmod.x1) v(xs3.xmod.x1) v(xs4.xmod.x1) v(bs1) v(bs2) v(bs3) v(bs4) v(xs1.ve1) v(xs1.cal_p) v(xs1.cal_n) v(xs2.cal_p) v(xs2.cal_n) v(vdd) v(xs1.xmod.xphase.chop_r) v(xs1.xmod.rst_b) v(xs1.xmod.swap) v(xs1.xmod.q) v(xs2.xmod.xphase.chop_r) v(xs2.xmod.rst_b) v(xs2.xmod.swap) v(xs2.xmod.q) v(xs3.xmod.xphase.chop_r) v(xs3.xmod.rst_b) v(xs3.xmod.swap) v(xs3.xmod.q) v(xs4.xmod.xphase.chop_r) v(xs4.xmod.rst_b) v(xs4.xmod.swap) v(xs4.xmod.q)
 .endc
 .end

@@ -286,16 +286,51 @@ def _label(path, taken):
     return label
 
 
+def held_faults(name, t, y, level, high, start):
+    """A static register output must stay at its state from start to the end of the trace."""
+    t, y = _check_trace(t, y)
+    if not t[0] <= start < t[-1]:
+        raise ValueError(f"{name}: the check starts at {start:g} s, outside the trace")
+    faults = []
+    if (np.interp(start, t, y) > level) != high:
+        faults.append(f"{name} is {'low' if high else 'high'} at {start * 1e6:.4f} us")
+    changes = [time for time, _ in level_changes(t, y, level) if time > start]
+    if changes:
+        faults.append(f"{name} changed at {changes[0] * 1e6:.4f} us" +
+                      (f" and {len(changes) - 1} more times" if len(changes) > 1 else ""))
+    return faults
+
+
+def trim_step_faults(t, sequences, chops, level, period):
+    """Upsets in the trim_step deck's four sensors, each with CHOP held low or high from the start.
+
+    RESET_N is registered in clock 1. CHOP is registered before the reading, and the exchange takes
+    chop_r from the end of clock 1's edges, so both hold still after those.
+    """
+    faults = []
+    for run, ((chop_r, rst_b, swap, q), high) in enumerate(zip(sequences, chops), start=1):
+        found = register_faults("rst_b", t, rst_b, level, period, 1, 0.1 * period)
+        found += held_faults("chop_r", t, chop_r, level, high, 0.1 * period)
+        found += held_faults("swap", t, swap, level, high, 1.1 * period)
+        found += decision_faults(t, q, level, period)
+        faults += [f"run {run}: {fault}" for fault in found]
+    return faults
+
+
 def print_trim_steps(path, period, clocks):
     """Trim gain at codes +127 and -127, with CHOP low (runs 1, 2) and high (runs 3, 4)."""
-    columns = read_columns(path, 15)
+    columns = read_columns(path, 31)
     t = columns[0]
+    vdd = float(np.mean(columns[14]))
+    sequences = [columns[15 + 4 * run:19 + 4 * run] for run in range(4)]
+    faults = trim_step_faults(t, sequences, (False, False, True, True), vdd / 2, period)
+    if faults:
+        raise ValueError(f"{path}: the run is void, because " + "; ".join(faults))
     x1 = columns[1:5]
     bs = columns[5:9]
     vbe = float(np.mean(columns[9]))
     vcal = float(np.mean(columns[10] - columns[11]))
     vcal_minus = float(np.mean(columns[12] - columns[13]))
-    vdd = float(np.mean(columns[14]))
     if vcal <= 0 or vcal_minus >= 0:
         raise ValueError(f"{path}: V_CAL is {vcal:.4g} V at +127 and {vcal_minus:.4g} V at -127")
     steps = [phase2_steps(t, x1[k], bs[k], period, 1, clocks, vdd / 2) for k in range(4)]

@@ -360,3 +360,48 @@ def test_decisions_only_change_early_in_a_clock():
     assert measure.decision_faults(t, q, 0.9, 1e-6) == ["the decision changed at 2.5001 us, late in clock 2"]
     t, q = register_trace([0.007e-6, 2.007e-6, 2.009e-6])
     assert measure.decision_faults(t, q, 0.9, 1e-6) == ["the decision changed 2 times in clock 2"]
+
+
+def test_held_register_passes_in_either_state_and_catches_a_flip():
+    low = register_trace([])
+    high = register_trace([0.005e-6])
+    assert measure.held_faults("chop_r", *low, 0.9, False, 0.1e-6) == []
+    assert measure.held_faults("chop_r", *high, 0.9, True, 0.1e-6) == []
+    assert measure.held_faults("chop_r", *low, 0.9, True, 0.1e-6) == ["chop_r is low at 0.1000 us"]
+    assert measure.held_faults("chop_r", *high, 0.9, False, 0.1e-6) == ["chop_r is high at 0.1000 us"]
+    flipped = register_trace([0.005e-6, 2.0056e-6, 2.0069e-6])
+    assert measure.held_faults("swap", *flipped, 0.9, True, 1.1e-6) == [
+        "swap changed at 2.0057 us and 1 more times"]
+    with pytest.raises(ValueError):
+        measure.held_faults("swap", *low, 0.9, False, 5e-6)
+
+
+def trim_step_runs(chops, rst_edges=(1.006e-6,), q_edges=((0.007e-6,),) * 4):
+    """Sequence traces of the trim_step deck's four sensors on one time axis."""
+    grid = np.linspace(0.0, 7e-6, 70001)
+
+    def on_grid(edges):
+        t, y = register_trace(list(edges), stop=7e-6)
+        return np.interp(grid, t, y)
+
+    runs = [[on_grid([0.005e-6] if chop else []), on_grid(rst_edges),
+             on_grid([0.003e-6] if chop else []), on_grid(q)] for chop, q in zip(chops, q_edges)]
+    return grid, runs
+
+
+def test_trim_step_sequence_passes_and_names_the_upset_run():
+    chops = (False, False, True, True)
+    t, runs = trim_step_runs(chops)
+    assert measure.trim_step_faults(t, runs, chops, 0.9, 1e-6) == []
+
+    # the chop states given the other way round fail chop_r and swap in every run
+    assert len(measure.trim_step_faults(t, runs, chops[::-1], 0.9, 1e-6)) == 8
+
+    # a decision that changes twice in clock 3 of run 2
+    _, glitched = trim_step_runs(chops, q_edges=((0.007e-6,), (0.007e-6, 3.0075e-6, 3.0077e-6),
+                                                  (0.007e-6,), (0.007e-6,)))
+    assert measure.trim_step_faults(t, glitched, chops, 0.9, 1e-6) == ["run 2: the decision changed 2 times in clock 3"]
+
+    # a reset register that never rises
+    _, stuck = trim_step_runs(chops, rst_edges=())
+    assert len(measure.trim_step_faults(t, stuck, chops, 0.9, 1e-6)) == 4
