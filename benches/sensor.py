@@ -38,7 +38,7 @@ def pulse_train(name, node, vdd):
             f"r{name} {name}_src {node} 100\n")
 
 
-def deck(header, netlist, vdd, clocks, probes=(), name="sensor", reltol=RELTOL, max_step=MAX_STEP):
+def deck(header, netlist, vdd, clocks, probes=(), name="sensor", reltol=RELTOL, max_step=MAX_STEP, word=0):
     half = clocks // 2
     # reset clock 0, reading clocks 1..clocks; CHOP flips in the middle of phi2 of reading clock half-1
     chop_at = (1 + half - 1) * PERIOD + 0.75 * PERIOD
@@ -64,10 +64,10 @@ def deck(header, netlist, vdd, clocks, probes=(), name="sensor", reltol=RELTOL, 
         f"vchop chop_src 0 pwl(0 0 {chop_at} 0 {chop_at + EDGE} {vdd})",
         "rchop chop_src chop 100",
         "",
-        "* trim word zero",
+        f"* trim word {word}",
     ]
     for k in range(8):
-        lines.append(f"rtrim{k} trim{k} 0 100")
+        lines.append(f"rtrim{k} trim{k} {'vdd' if word >> k & 1 else 0} 100")
     lines += [
         "",
         f"xdut vdd 0 clk reset_n chop {trims} bs leitho",
@@ -165,12 +165,12 @@ def dc_prediction(folder, header, netlist, vdd):
     return values["vbe_v"], values["dvbe_v"]
 
 
-def model_reading(folder, header, netlist, vdd, temp, clocks):
-    print(f"reading the model at {env('SIGNOFF_CORNER')}, {temp:g} C, word zero")
+def model_reading(folder, header, netlist, vdd, temp, clocks, word=0):
+    print(f"reading the model at {env('SIGNOFF_CORNER')}, {temp:g} C, word {word}")
     try:
         image, _ = model_run.prepare(folder, header, netlist, vdd, temp, "blocks",
                                      f"written by benches/sensor.py from the block simulations of {env('SIGNOFF_CORNER')}")
-        _, readings = model_run.simulate(image, ["+word=0", f"+temp={temp}"], "model_reading.log")
+        _, readings = model_run.simulate(image, [f"+word={word}", f"+temp={temp}"], "model_reading.log")
     except ValueError as problem:
         sys.exit(f"sensor: {problem}")
     if len(readings) != 1 or len(readings[0].bits) != clocks:
@@ -188,13 +188,30 @@ def clock_count(text):
     return clocks
 
 
+def trim_word(text):
+    try:
+        word = int(text)
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"{text!r} is not a whole number") from None
+    if not 0 <= word <= 255:
+        raise argparse.ArgumentTypeError(f"a trim word is 0 to 255, not {word}")
+    return word
+
+
 def arguments(argv=None):
-    """The bench's options; LEITHO_CLOCKS sets the clocks of a shortened study run when --clocks is not given."""
+    """The bench's options; LEITHO_CLOCKS and LEITHO_WORD set a study run's clocks and trim word
+    when --clocks and --word are not given."""
     parser = argparse.ArgumentParser(prog="python3 benches/sensor.py")
     parser.add_argument("--clocks", type=clock_count, help="reading clocks after the reset clock (default 256)")
     parser.add_argument("--reltol", type=float, default=RELTOL)
     parser.add_argument("--max-step", type=float, default=MAX_STEP, help="transient step limit in s")
+    parser.add_argument("--word", type=trim_word, help="trim word on TRIM[7:0] (default 0)")
     args = parser.parse_args(argv)
+    if args.word is None:
+        try:
+            args.word = trim_word(os.environ.get("LEITHO_WORD", "0"))
+        except argparse.ArgumentTypeError as problem:
+            parser.error(f"LEITHO_WORD: {problem}")
     if args.clocks is None:
         try:
             args.clocks = clock_count(os.environ.get("LEITHO_CLOCKS", "256"))
@@ -231,11 +248,12 @@ def main(argv=None):
     if clocks != 256:
         print(f"no model reading for a {clocks}-clock run, since the model reads 256 clocks")
     else:
-        model_readings = model_reading(folder, header, netlist, vdd, temp, clocks)
+        model_readings = model_reading(folder, header, netlist, vdd, temp, clocks, args.word)
 
-    print(f"writing the sensor deck for {clocks} clocks at {env('SIGNOFF_CORNER')}, "
+    print(f"writing the sensor deck for {clocks} clocks at {env('SIGNOFF_CORNER')}, word {args.word}, "
           f"reltol {args.reltol:g} with a {args.max_step * 1e9:g} ns step limit")
-    (folder / "sensor.sp").write_text(deck(header, netlist, vdd, clocks, reltol=args.reltol, max_step=args.max_step))
+    (folder / "sensor.sp").write_text(deck(header, netlist, vdd, clocks, reltol=args.reltol, max_step=args.max_step,
+                                           word=args.word))
     started = time.time()
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     run = subprocess.run(["ngspice", "-b", "sensor.sp"], cwd=folder, capture_output=True, text=True)
@@ -274,9 +292,13 @@ def main(argv=None):
     print(f"reading_linear_c = {linear:.4f}")
     print(f"error_c = {value - temp:.4f}")
     print(f"error_linear_c = {linear - temp:.4f}")
-    print(f"dc_reading_c = {predicted:.4f}")
-    print(f"transient_less_dc_c = {value - predicted:.4f}")
-    print(f"transient_less_dc_linear_c = {linear - reading.linear(dc_mu):.4f}")
+    # The operating point holds no V_CAL, so it predicts the reading at word zero alone.
+    if args.word == 0:
+        print(f"dc_reading_c = {predicted:.4f}")
+        print(f"transient_less_dc_c = {value - predicted:.4f}")
+        print(f"transient_less_dc_linear_c = {linear - reading.linear(dc_mu):.4f}")
+    else:
+        print(f"no DC prediction at word {args.word}, since the operating point holds no V_CAL")
     if model_readings is not None:
         print(f"model_mu = {model_readings.mu:.6f}")
         print("model bitstream: " + model_readings.bits)

@@ -200,3 +200,23 @@ def test_sensor_bench_clocks(monkeypatch):
     monkeypatch.setenv("LEITHO_CLOCKS", "sixteen")
     with pytest.raises(SystemExit):
         sensor.arguments([])
+
+
+def test_sensor_bench_word(monkeypatch):
+    sensor = load_sensor()
+    monkeypatch.delenv("LEITHO_WORD", raising=False)
+    assert sensor.arguments([]).word == 0
+    assert sensor.arguments(["--word", "144"]).word == 144
+    monkeypatch.setenv("LEITHO_WORD", "16")
+    assert sensor.arguments([]).word == 16
+    for bad in (["--word", "256"], ["--word", "-1"], ["--word", "x"]):
+        with pytest.raises(SystemExit):
+            sensor.arguments(bad)
+    monkeypatch.setenv("LEITHO_WORD", "word")
+    with pytest.raises(SystemExit):
+        sensor.arguments([])
+
+    # word 144 is -16: bit 4 and the sign bit to vdd, the rest to ground
+    text = sensor.deck("header.spice", "cells.spice", 1.8, 8, word=144)
+    tied = {line.split()[1]: line.split()[2] for line in text.splitlines() if line.startswith("rtrim")}
+    assert tied == {f"trim{k}": ("vdd" if k in (4, 7) else "0") for k in range(8)}
