@@ -14,7 +14,4 @@ xp_bp p swap_b b vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 as=0.58 ad=0.58 ps=4
 xn_an n swap a vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xp_an n swap_b a vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 as=0.58 ad=0.58 ps=4.58 pd=4.58
 
-* add wire loads
-cw_p p vss 2f   ; wire estimate
-cw_n n vss 2f   ; wire estimate
 .ends
