@@ -3,7 +3,7 @@
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
 CONFIG := signoff/leitho.toml
-DRAWN := bipolar_core sc_network folded_cascode ptat_bias input_exchange
+DRAWN := bipolar_core sc_network folded_cascode ptat_bias input_exchange sr_latch
 LAYOUT := build/layout/bipolar_core.gds
 
 # benches and post scripts run python3 from PATH, so put the project's own first

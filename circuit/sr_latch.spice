@@ -6,8 +6,4 @@
 xset s_n qb vss vss vdd vdd q sky130_fd_sc_hd__nand2_1
 xreset r_n q vss vss vdd vdd qb sky130_fd_sc_hd__nand2_1
 
-* add wire loads
-cw_q q vss 1f   ; wire estimate
-cw_qb qb vss 1f   ; wire estimate
-
 .ends
