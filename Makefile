@@ -211,6 +211,8 @@ layout-plot: layout-gds
 	$(PYTHON_EXE) layout/render.py build/layout/sc_network.gds doc/plots/sc_network.png 1400 700
 	$(PYTHON_EXE) layout/render.py build/layout/folded_cascode.gds doc/plots/folded_cascode.png 720 800
 	$(PYTHON_EXE) layout/render.py build/layout/ptat_bias.gds doc/plots/ptat_bias.png 900 440
+	$(PYTHON_EXE) layout/render.py build/layout/input_exchange.gds doc/plots/input_exchange.png 720 500
+	$(PYTHON_EXE) layout/render.py build/layout/sr_latch.gds doc/plots/sr_latch.png 540 400
 
 # the sensor logic through the stock OpenROAD flow, outside signoff
 FLOW_RUN := build/flow
