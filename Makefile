@@ -14,7 +14,7 @@ CORNER_LIST := $(subst $(eval) ,$(comma),$(CORNERS))
 SEEDS ?= 20
 JOBS ?= 6
 
-.PHONY: all setup netlists tables sweeps alpha fit typ corners crossings mismatch settings network model-case model-curves curvature fast-mode loopgain test signoff pending check layout layout-gds layout-plot flow flow-plot trim datasheet clean tools
+.PHONY: all setup netlists tables sweeps alpha fit typ corners crossings mismatch settings trim-symmetry network model-case model-curves curvature fast-mode loopgain test signoff pending check layout layout-gds layout-plot flow flow-plot trim datasheet clean tools
 
 all: check
 
@@ -100,6 +100,20 @@ settings: tools layout-gds
 	@for case in $(SETTINGS_CASES); do \
 	  echo "== case $$case" | tee -a runs/settings.txt; \
 	  grep -E "^(sensor_settings|row) " build/settings/$$case.txt | tee -a runs/settings.txt; \
+	done
+
+# the model's trim steps about word zero over 256 and 8,192 clocks at 30 C, outside CI
+# A case is CORNER:SEED, where SEED draws the kit's mismatch by that seed.
+SYMMETRY_CASES ?= typical:9911 slow_cold:9912
+trim-symmetry: tools layout-gds
+	@mkdir -p runs build/trim_symmetry
+	@echo "make trim-symmetry of commit $$(git rev-parse --short HEAD)" > runs/trim_symmetry.txt
+	@for case in $(SYMMETRY_CASES); do \
+	  corner=$${case%%:*}; seed=$${case#*:}; \
+	  echo "== case $$case at 30 C" | tee -a runs/trim_symmetry.txt; \
+	  LEITHO_SEED=$$seed signoff sim benches/studies.toml trim_symmetry --corner $$corner --at temp=30 \
+	    --out build/trim_symmetry/$$corner > build/trim_symmetry/$$corner.txt 2>&1; \
+	  cat build/trim_symmetry/$$corner/spec/trim_symmetry/*/command.log | tee -a runs/trim_symmetry.txt; \
 	done
 
 # the sensor at the three corners with sc_network from its schematic and from its layout, outside CI
