@@ -218,7 +218,7 @@ def decision_faults(t, q, level, period, window=0.1):
 
 
 def mean_current(t, current, start, stop):
-    """Mean of a current over a window, by the trapezoid rule on the simulator's own steps."""
+    """Mean of a current (or any trace) over a window, by the trapezoid rule on the simulator's own steps."""
     t, current = _check_trace(t, current)
     if not t[0] <= start < stop <= t[-1]:
         raise ValueError(f"the window {start} to {stop} is not inside the trace")
@@ -328,15 +328,24 @@ def print_trim_steps(path, period, clocks):
         raise ValueError(f"{path}: the run is void, because " + "; ".join(faults))
     x1 = columns[1:5]
     bs = columns[5:9]
-    vbe = float(np.mean(columns[9]))
-    vcal = float(np.mean(columns[10] - columns[11]))
-    vcal_minus = float(np.mean(columns[12] - columns[13]))
+
+    # average over time, since the simulator's steps crowd at the edges where the sampling dips the nodes
+    window = (period, (clocks + 1) * period)
+    vbe = mean_current(t, columns[9], *window)
+    vcal = mean_current(t, columns[10] - columns[11], *window)
+    vcal_minus = mean_current(t, columns[12] - columns[13], *window)
     if vcal <= 0 or vcal_minus >= 0:
         raise ValueError(f"{path}: V_CAL is {vcal:.4g} V at +127 and {vcal_minus:.4g} V at -127")
     steps = [phase2_steps(t, x1[k], bs[k], period, 1, clocks, vdd / 2) for k in range(4)]
+    low, high = trim_gain(steps[0], steps[1], vbe, vcal), trim_gain(steps[2], steps[3], vbe, vcal)
     print(f"vcal_mv = {1e3 * vcal:.3f}")
-    print(f"trim_gain_chop0 = {trim_gain(steps[0], steps[1], vbe, vcal):.4f}")
-    print(f"trim_gain_chop1 = {trim_gain(steps[2], steps[3], vbe, vcal):.4f}")
+    print(f"vcal_minus_mv = {1e3 * vcal_minus:.3f}")
+    print(f"trim_gain_chop0 = {low:.4f}")
+    print(f"trim_gain_chop1 = {high:.4f}")
+
+    # Each clock's offset charge adds to the BS = 1 steps in one chop state and takes from them in the
+    # other, so it moves the two gains apart, and their mean is free of it to first order.
+    print(f"trim_gain_both = {(low + high) / 2:.4f}")
 
 
 def main(argv=None):

@@ -405,3 +405,55 @@ def test_trim_step_sequence_passes_and_names_the_upset_run():
     # a reset register that never rises
     _, stuck = trim_step_runs(chops, rst_edges=())
     assert len(measure.trim_step_faults(t, stuck, chops, 0.9, 1e-6)) == 4
+
+
+def trim_step_file(path, offset=0.0, vbe=0.7, vcal=0.06, gain=0.1, clocks=7, period=1e-6):
+    """A trim_step trace: four sensors at +-V_CAL with CHOP low and high, an offset step in every
+    phi2, and time points crowded into the first 10 ns of each half clock, where VBE and V_CAL dip."""
+    times = []
+    for k in range(2 * clocks):
+        start = k * period / 2
+        times += list(start + np.linspace(0, 10e-9, 50, endpoint=False))
+        times += list(start + np.linspace(10e-9, period / 2, 5, endpoint=False)) + [start + period / 2 - 1e-11]
+    t = np.array(times + [clocks * period])
+    decisions = [1, 0, 1, 1, 0, 1, 0]
+    x1, bs = [], []
+    for chop, sign in ((1, 1), (1, -1), (-1, 1), (-1, -1)):
+        level, trace, bits = 0.5, [], []
+        for time in t:
+            clock = min(int(time // period), clocks - 1)
+            decision = decisions[clock]
+            step = chop * gain * ((vbe + sign * vcal) if decision else -0.6) + offset
+            in_phi2 = time - clock * period >= period / 2
+            trace.append(0.5 + sum(chop * gain * ((vbe + sign * vcal) if d else -0.6) + offset
+                                   for d in decisions[:clock]) + (step if in_phi2 else 0.0))
+            bits.append(1.8 * decision)
+        x1.append(trace)
+        bs.append(bits)
+    dip = np.array([0.2 if (time % (period / 2)) < 9.9e-9 else 1.0 for time in t])
+    columns = [t, *x1, *bs, vbe * dip, vcal * dip, 0 * t, 0 * t, vcal * dip, 1.8 + 0 * t]
+    rst = np.where(t > 1.005e-6, 1.8, 0.0)
+    # the latch takes each decision 1 ns after its clock edge
+    q = np.array([1.8 * decisions[max(0, int((time - 1e-9) // period))] for time in t])
+    for chop in (0, 0, 1, 1):
+        level = np.where(t > 0.005e-6, 1.8, 0.0) if chop else 0 * t
+        columns += [level, rst, np.where(t > 0.003e-6, 1.8, 0.0) if chop else 0 * t, np.where(t > 0.5e-9, q, 0)]
+    np.savetxt(path, np.array(columns).T)
+
+
+def test_trimstep_reads_time_averaged_nodes_and_splits_an_offset(tmp_path, capsys):
+    path = tmp_path / "trim_step.txt"
+    trim_step_file(path)
+    assert measure.main(["trimstep", str(path), "--clocks", "5"]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    # the dips take 2% of the time, so a plain mean over the crowded points would read V_CAL near 30 mV
+    assert float(printed["vcal_mv"]) == pytest.approx(60 * (1 - 0.8 * 0.02), rel=1e-3)
+    assert float(printed["trim_gain_chop0"]) == pytest.approx(1.0, abs=2e-3)
+    assert float(printed["trim_gain_chop1"]) == pytest.approx(1.0, abs=2e-3)
+
+    trim_step_file(path, offset=-0.005)
+    assert measure.main(["trimstep", str(path), "--clocks", "5"]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    low, high = float(printed["trim_gain_chop0"]), float(printed["trim_gain_chop1"])
+    assert low > 1.05 and high < 0.95
+    assert float(printed["trim_gain_both"]) == pytest.approx(1.0, abs=0.01)
