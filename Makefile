@@ -112,8 +112,11 @@ trim-symmetry: tools layout-gds
 	  corner=$${case%%:*}; seed=$${case#*:}; \
 	  echo "== case $$case at 30 C" | tee -a runs/trim_symmetry.txt; \
 	  LEITHO_SEED=$$seed signoff sim benches/studies.toml trim_symmetry --corner $$corner --at temp=30 \
-	    --out build/trim_symmetry/$$corner > build/trim_symmetry/$$corner.txt 2>&1; \
-	  cat build/trim_symmetry/$$corner/spec/trim_symmetry/*/command.log | tee -a runs/trim_symmetry.txt; \
+	    --out build/trim_symmetry/$$corner > build/trim_symmetry/$$corner.txt 2>&1 || \
+	    { cat build/trim_symmetry/$$corner.txt; echo "error: the case $$case failed" | tee -a runs/trim_symmetry.txt; exit 1; }; \
+	  log=build/trim_symmetry/$$corner/spec/trim_symmetry/$${corner}_temp_30.0/command.log; \
+	  grep -q "^sweep_ratio_most_long = " $$log || { echo "error: $$log has no sweep figures" | tee -a runs/trim_symmetry.txt; exit 1; }; \
+	  tee -a runs/trim_symmetry.txt < $$log; \
 	done
 
 # the sensor at the three corners with sc_network from its schematic and from its layout, outside CI
