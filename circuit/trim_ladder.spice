@@ -169,9 +169,4 @@ xpp cal_p sign_b top vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4
 xpn cal_n sign_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
 xnp cal_p sign vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
 xnn cal_n sign top vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
-
-* wire estimates
-cw_top top vss 30f   ; wire estimate
-cw_cal_p cal_p vss 5f   ; wire estimate
-cw_cal_n cal_n vss 5f   ; wire estimate
 .ends

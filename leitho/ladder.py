@@ -54,12 +54,6 @@ def netlist():
     lines.append(mos("xpn", "cal_n", "sign_b", "vss", "vss", "nfet_01v8", 2, 0.15))
     lines.append(mos("xnp", "cal_p", "sign", "vss", "vss", "nfet_01v8", 2, 0.15))
     lines.append(mos("xnn", "cal_n", "sign", "top", "vss", "nfet_01v8", 2, 0.15))
-    lines.append("")
-
-    lines.append("* wire estimates")
-    lines.append("cw_top top vss 30f   ; wire estimate")
-    lines.append("cw_cal_p cal_p vss 5f   ; wire estimate")
-    lines.append("cw_cal_n cal_n vss 5f   ; wire estimate")
     lines.append(".ends")
     return "\n".join(lines) + "\n"
 
