@@ -37,7 +37,7 @@ def segment_rows():
 
     Row 0 holds half of segments 6, 4, 2 and 1 from the left, row 2 is row 0 turned about the
     array's centre, and row 1 holds segments 5 and 3 in mirrored halves with segment 0 in the
-    centre. Every unit then has a partner of its own segment at the point reflection about
+    centre and a spare site at each end. Every unit then has a partner of its own segment at the point reflection about
     the centre, so a linear gradient in either direction moves every segment by the same
     fraction. None is a spare site, drawn as a dummy.
     """
@@ -67,7 +67,7 @@ def segment_nodes(segment):
 class Plan:
     def __init__(self):
         self.pins = []       # (net, channel, x0, x1, side, edge): side is "below" or "above" the channel
-        self.risers = {}     # net: x
+        self.risers = {}     # net: (x, lowest channel, highest channel)
 
     def pin(self, net, channel, x0, side, edge):
         self.pins.append((net, channel, snap(x0), snap(x0 + STRIP), side, edge))
@@ -76,11 +76,12 @@ class Plan:
 def plan_array(plan, rows, array_x):
     """Chain each segment's runs in series and list the run ends as pins.
 
-    Row r faces channel r + 1 below it and channel r + 2 above it. The free heads of a run face
-    the channel named in SIDES, so most run ends meet in channels 1 and 3.
+    Row r faces channel r + 1 below it and channel r + 2 above it. The free heads of row 0's runs
+    face down and those of rows 1 and 2 face channel 3 between them, so most run ends meet in
+    channels 1 and 3. Returns the head-to-head joins as (row, left column, face).
     """
     sides = ["below", "above", "below"]
-    joins = []   # (row, left column, "top" or "bottom")
+    joins = []
     runs = {segment: [] for segment in range(7)}
     for row, units in enumerate(rows):
         column = 0
@@ -156,7 +157,7 @@ def plan_devices(plan, x):
     for bit in bits:
         add([f"{bit}_b", "vss"], bit, 0.5, GATE_LENGTH, "n")
 
-    # inverter pfets and the PTAT copy inside the n-well, with a tap stripe at each end
+    # inverter pfets and the PTAT copy inside the n-well, with tap stripes at both ends and between them
     x += WELL_GAP - ISLAND_GAP
     stripes = [x]
     x += 0.5 + 0.6
@@ -171,6 +172,7 @@ def plan_devices(plan, x):
     x += 1.0 - ISLAND_GAP
     stripes.append(x)
 
+    # list the columns and gates as pins
     for island_x, nets, gate, width, length, kind, lvt in islands:
         for index, net in enumerate(nets):
             centre = island_x + SD / 2 + index * (SD + length)
@@ -192,14 +194,16 @@ def place_risers(plan, ring_x):
             continue
         low, high = min(channels[net]), max(channels[net])
         lowest = channels[net][low]
-        wanted = sum(lowest) / len(lowest)
-        for step in range(4000):
-            x = snap(wanted + (step // 2 + 1) * 0.1 * (1 if step % 2 else -1)) if step else snap(wanted)
-            if x < ring_x[0] + 1.5 or x > ring_x[1] - 1.5:
-                continue
+        wanted = snap(sum(lowest) / len(lowest))
+
+        # search outwards from the pins of the lowest channel
+        offsets = [0.0] + [sign * step * 0.1 for step in range(1, 2000) for sign in (-1, 1)]
+        for offset in offsets:
+            x = snap(wanted + offset)
+            inside = ring_x[0] + 1.5 <= x <= ring_x[1] - 1.5
             clear = all(abs(x - other) >= RISER + RISER_GAP or other_high < low or other_low > high
                         for other, other_low, other_high in placed)
-            if clear:
+            if inside and clear:
                 break
         else:
             sys.exit(f"error: no free place for the riser of {net}")
@@ -224,6 +228,7 @@ def assign_tracks(plan, ring_x):
             right = ring_x[1] - max(points)
             points.append(ring_x[0] + 0.05 if left < right else ring_x[1] - 0.05)
 
+    # pack the tracks of each channel
     tracks = {}
     counts = {}
     for (channel, net), points in sorted(spans.items(), key=lambda item: (item[0][0], min(item[1]))):
