@@ -14,7 +14,7 @@ CORNER_LIST := $(subst $(eval) ,$(comma),$(CORNERS))
 SEEDS ?= 20
 JOBS ?= 6
 
-.PHONY: all setup netlists tables sweeps alpha fit typ corners crossings mismatch settings trim-symmetry network model-case model-curves curvature fast-mode loopgain test signoff pending check layout layout-gds layout-plot flow flow-plot trim datasheet clean tools
+.PHONY: all setup netlists tables sweeps alpha fit typ corners crossings mismatch settings trim-symmetry trim-words network model-case model-curves curvature fast-mode loopgain test signoff pending check layout layout-gds layout-plot flow flow-plot trim datasheet clean tools
 
 all: check
 
@@ -118,6 +118,22 @@ trim-symmetry: tools layout-gds
 	  grep -q "^sweep_ratio_most_long = " $$log || { echo "error: $$log has no sweep figures" | tee -a runs/trim_symmetry.txt; exit 1; }; \
 	  tee -a runs/trim_symmetry.txt < $$log; \
 	done
+
+# the 256-clock sensor at typical with words 0, +16 and -16 (16 and 144) at three temperatures, outside CI
+WORDS ?= 0 16 144
+WORD_TEMPS ?= 30 30.05 30.1
+trim-words: tools layout-gds
+	@mkdir -p runs build/trim_words
+	@echo "make trim-words of commit $$(git rev-parse --short HEAD)" > runs/trim_words.txt
+	@for temp in $(WORD_TEMPS); do for word in $(WORDS); do \
+	  LEITHO_WORD=$$word signoff sim benches/studies.toml sensor --corner typical --at temp=$$temp --samples 0 \
+	    --out build/trim_words/$${word}_$$temp > build/trim_words/$${word}_$$temp.txt 2>&1 & \
+	done; done; wait
+	@for temp in $(WORD_TEMPS); do for word in $(WORDS); do \
+	  echo "== word $$word at $$temp C" | tee -a runs/trim_words.txt; \
+	  grep -E "^sensor " build/trim_words/$${word}_$$temp.txt | tee -a runs/trim_words.txt; \
+	  grep -q "counts=" build/trim_words/$${word}_$$temp.txt || { echo "error: no reading for word $$word at $$temp C" | tee -a runs/trim_words.txt; exit 1; }; \
+	done; done
 
 # the sensor at the three corners with sc_network from its schematic and from its layout, outside CI
 # The schematic's configuration is signoff/leitho.toml with the network's layout key taken out.
