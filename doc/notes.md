@@ -45,7 +45,7 @@ circuit departs from the architecture, and why.
 - **Comparator offset of 14.5 mV.** The kit's pfet_01v8_lvt matching constant (10.9 mV um) gave each device of the w=2 l=0.35 input pair about 13 mV, so the StrongARM's offset was 14.5 mV sigma at typical (`latch_offset`, 30 samples), against the 6.9 mV that the comparator_offset row allows. With the exchanged inputs the loop tolerates 20.7 mV (`python3 -m leitho.tolerance`), where x1 reaches its swing limit. The pair is now w=8 l=0.7, which gives 5.8 mV. Its larger kick (0.6 V at fast_hot, 0.12 V at slow_cold) is common mode on the matched nodes, and the latch resolves in 1.28 ns at slow_cold.
 
 - **Comparator offset at the high supply.** On another draw of 30 samples the comparator's offset sigma was 7.13 mV at 1.98 V and typical, against the 6.9 mV of comparator_offset at 1.8 V. On the CI's own 30 samples (`signoff sim signoff/leitho.toml latch_offset --corner typical --samples 30 --at vdd=1.62,1.8,1.98` on commit 757b464) it is 5.37, 5.49 and 5.92 mV, and at slow_cold 6.06, 5.97 and 6.19 mV. The same devices give 8% more at 1.98 V than at 1.8 V at typical, so the supply moves it, and the row now runs at both supplies. Its margin at 1.98 V is 14%, about the scatter of a sigma from 30 samples.
-- **Set and reset asserted together on a marginal decision.** At ss, -40 C and 1.98 V, word zero, with the kit's mismatch drawn by seed 9604, the sensor read +0.23 C at the bench's settings, but at reltol 2.5e-5 with a 5 ns limit the sequence check voided the run, because the decision changed twice in clock 205. A copy of the sensor deck that saved outp, outn, s_n, r_n and qb (not kept) showed why. Both StrongARM outputs rose together from their reset, to 0.56 and 0.54 V at 7.2 ns after the clock edge and 0.93 and 0.89 V at 7.3 ns, above the threshold of the inverters that then drove s_n and r_n. Both fell below 0.5 V by 7.46 ns, q and qb were both high, and q reached 1.87 V before outp lost, at 7.6 ns, and s_n rose again. The circuit did it, not the simulator: the outputs rose smoothly together over some 40 time steps, as any decision does that lands within a few microvolts of the reference, and which run meets such a decision depends on the settings. Each side of the latch is now set by a NAND2 of its own output and the inverse of the other one (s_n = nand(outp, not outn)), so set needs the loser below an inverter's threshold, and an inverter switches below a NAND2's series input. Both lines stay high while the outputs rise together, and the winner sets the latch once the loser falls back. latch_resolve at slow_cold went from 1.28 to 1.06 ns, since the NAND2 is a lighter load than the former multiplexers of the latch benches (`signoff sim signoff/leitho.toml latch --corner slow_cold`).
+- **Set and reset asserted together on a marginal decision.** At ss, -40 C and 1.98 V, word zero, with the kit's mismatch drawn by seed 9604, the sensor read +0.23 C at the bench's settings, but at reltol 2.5e-5 with a 5 ns limit the sequence check voided the run, because the decision changed twice in clock 205. A copy of the sensor deck that saved outp, outn, s_n, r_n and qb (not kept) showed why. Both StrongARM outputs rose together from their reset, to 0.56 and 0.54 V at 7.2 ns after the clock edge and 0.93 and 0.89 V at 7.3 ns, above the threshold of the inverters that then drove s_n and r_n. Both fell below 0.5 V by 7.46 ns, q and qb were both high, and q reached 1.87 V before outp lost, at 7.6 ns, and s_n rose again. The circuit did it, not the simulator: the outputs rose smoothly together over some 40 time steps, as any decision does that lands within a few microvolts of the reference, and which run meets such a decision depends on the settings. Each side of the latch is now set by a NAND2 of its own output and the inverse of the other one (s_n = nand(outp, not outn)), so set needs the loser below an inverter's threshold, and an inverter switches below a NAND2's series input. Both lines stay high while the outputs rise together, and the winner sets the latch once the loser falls back. In the former run both outputs rose above 0.93 V together in four clocks (1, 205, 227 and 230), and in each the higher of s_n and r_n fell to between 0.02 and 0.23 V, so set and reset were asserted together four times and only one of them showed on q. The same case with the mended circuit at the same tighter setting (a copy of the sensor deck with the same save list, not kept) passed the sequence check and read 5854 counts. Its outputs rose together to 0.95 V at most (clock 103), and the higher of s_n and r_n never fell below 1.53 V in the whole run. latch_resolve at slow_cold went from 1.28 to 1.06 ns, since the NAND2 is a lighter load than the former multiplexers of the latch benches (`signoff sim signoff/leitho.toml latch --corner slow_cold`).
 
 ## Noise estimate
 
@@ -55,6 +55,7 @@ circuit departs from the architecture, and why.
 ## Trim ladder
 
 - **LSB of 0.65 mV.** With a 0.31 uA ladder current, the four-square unit of 2.1 kOhm (body and head) gave 0.65 mV a code. The ladder now runs at 0.2 uA (source w=1.25 l=16), which gives 0.47 mV at typical.
+- **Unequal steps of +16 and -16 codes in 256-clock readings.** Whole-sensor runs at 30 C with words 0, +16 and -16 read steps of 1.68 and 2.14 C at typical with one mismatch seed and 2.06 and 1.76 C at ss and 1.62 V with another, though the mean over the 32 codes was 0.1193 C a code in both. The cause is the 256-clock reading's own quantization error. At typical with no mismatch, the same three words read 7524, 7476 and 7567 counts of 1/16384 at 30 C, 7525, 7476 and 7567 at 30.05 C and 7527, 7478 and 7577 at 30.1 C (`runs/trim_words.txt`). The ratio of the two steps went from 0.90 to 0.86 and then to 1.02, because the -16 reading jumped by 10 counts for a 0.05 C step that moves the reading by 1.2 counts. The model shows the same over both windows (`make trim-symmetry`, `runs/trim_symmetry.txt`). Over 256 clocks the ratio ranges from 1.00 to 1.14 between 29.5 and 30.5 C, and the reading departs from the 8,192-clock one by up to 0.19 C at ss. Over 8,192 clocks the ratio holds at 1.052 to 1.055. That fixed 5% is the polarity switch's share: the seven closed segment switches leave 0.15 mV (0.31 LSB) of V_CAL at word zero, which the sign bit turns over with the rest, so the step across zero is 1.6 LSB (the trim_dnl row's 0.58 LSB). The sampling of cal_p and cal_n scales both signs alike, so it can't part the two steps. trim_step's V_CAL, read from the integrator's steps as the mean of both chop states, is 1.000, 0.970 and 1.013 of the time-averaged node difference at typical, slow_cold and fast_hot, with the node difference equal at +127 and -127 within 0.2% (`signoff sim signoff/leitho.toml trim_step` on the drawn ladder, not kept). A trimmed part is not moved by any of this, because the trim counts 8,192 clocks, whose steps are smooth to 0.0003 in the ratio, and the nearest-word search absorbs the 0.6 LSB step at zero. Its 256-clock reading carries the same few counts of quantization error as any other, which the error budget's 0.3 C line for count quantization covers.
 - **trim_step's gain moved with the chop state and the tolerance.** At typical the V_CAL step at +-127 read 1.08 with CHOP low and 1.01 with CHOP high at reltol 3e-4, and 1.10 and 1.04 at the sensor's reltol 1e-4 with a 20 ns limit. Two parts of the measurement, not of the circuit, made it. VBE and V_CAL were plain means of the trace's points, which crowd into the nanoseconds after each edge, where the sampling dips ve1 and the ladder's top. That read V_CAL as 55.6 mV against 60.4 mV averaged over time, and the crowding moves with the tolerance. The other part is each clock's offset charge, about -2.5 mV on x1 (the BS = 0 steps are -66.1 mV with CHOP low and +60.8 mV with CHOP high), which adds to the BS = 1 steps in one chop state and takes from them in the other. The bench now averages over time and prints the mean of the two chop states' gains, which the offset charge leaves alone to first order. At typical it reads 1.032 and 0.970, mean 1.0006, against 1.032 and 0.969, mean 1.0004, at reltol 2.5e-5 with a 5 ns limit, and V_CAL is +60.41 and -60.30 mV at +-127 (`signoff sim signoff/leitho.toml trim_step` and a copy of the deck at the tighter setting, not kept). The deck now runs at the sensor's settings and voids a run whose registers or decisions upset.
 
 ## Bipolar core layout
