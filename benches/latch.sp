@@ -25,11 +25,10 @@ xset outp outn_b 0 0 vdd vdd s_n sky130_fd_sc_hd__nand2_1
 xreset outn outp_b 0 0 vdd vdd r_n sky130_fd_sc_hd__nand2_1
 xsr vdd 0 s_n r_n q qb sr_latch
 
-* load q as the phase generator does
+* load q as the phase generator does, with the BS pin's 50 fF
 xbs q 0 0 vdd vdd bs sky130_fd_sc_hd__buf_2
-xsel q 0 0 0 vdd vdd sel sky130_fd_sc_hd__xor2_1
-xseln q 0 0 0 vdd vdd sel_n sky130_fd_sc_hd__xnor2_1
-cbs bs 0 20f
+xsel_b q 0 0 0 vdd vdd sel_b sky130_fd_sc_hd__xnor2_1
+cbs bs 0 50f
 
 * tighten the tolerance because the default reltol is near the 1 mV input
 .option reltol=1e-5

@@ -516,3 +516,62 @@ against and is covered by the bench named beside it.
        figure beside each.
      - Rows reading_typical, reading_corners, reading_dc_agreement and model_agreement, with the
        linear figures in the sensor bench's log.
+
+Seventh review: trim ladder and quantizer drawn
+-----------------------------------------------
+
+These cases come from a review of the CI run of commit 4320394 before the trim ladder, the StrongARM
+latch, the input exchange and the SR latch were drawn. The review ran the whole sensor at 30 C with
+words 0, +16 and -16 on two mismatch seeds outside the CI's draw, and the sensor at ss, -40 C and
+1.98 V with seed 9604 at the bench's settings and at settings four times tighter. Cases 4 to 7 are the
+drawing's own, each held by a row of the drawn block's configuration.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 30 30 28
+
+   * - #
+     - severity
+     - failing case
+     - fix or status
+     - covered by
+   * - 1
+     - medium
+     - The +16 and -16 steps of a 256-clock reading differed by 27% at tt (1.68 against 2.14 C) and by
+       17% the other way at ss and 1.62 V (2.06 against 1.76 C), though both seeds gave 0.1193 C a
+       code over the 32 codes. The cause could be the reading's quantization, the polarity switch or
+       the sampling of cal_p and cal_n.
+     - Found, no change needed. The 256-clock reading's own quantization error makes it. At typical
+       the ratio of the steps went from 0.90 to 0.86 and then to 1.02 for steps of 0.05 C, because
+       the -16 reading jumped by 10 counts of 1/16384. Over 8,192 clocks the model's ratio holds at
+       1.052 to 1.055, the polarity switch's share: the closed segment switches leave 0.31 LSB of
+       V_CAL at word zero, which the sign turns over, so the step across zero is 1.6 LSB. The sampling
+       scales both signs alike. The trim counts 8,192 clocks and picks the nearest tested word, so a
+       trimmed part is not moved, and its 256-clock reading keeps a few counts of quantization error,
+       inside the budget's 0.3 C line.
+     - ``make trim-words`` (``runs/trim_words.txt``), ``make trim-symmetry``
+       (``runs/trim_symmetry.txt``), the trim_dnl row of ``signoff/trim_ladder.toml``.
+   * - 2
+     - medium
+     - trim_step read the V_CAL step at +-127 as 1.08 of its expected value with CHOP low and 1.01
+       with CHOP high at typical, and it was the last whole-sensor transient at reltol 3e-4 without
+       the sequence check.
+     - Fixed in the bench. Plain means of the trace's points, which crowd after each edge where the
+       sampling dips the nodes, read V_CAL 8% low and moved with the tolerance. Each clock's offset
+       charge adds to the BS = 1 steps in one chop state and takes from them in the other. The bench
+       now averages over time, prints the mean of both chop states' gains (1.0006 at typical against
+       1.0004 at reltol 2.5e-5 with a 5 ns limit), runs at the sensor's settings and voids a run whose
+       registers or decisions upset.
+     - Rows trim_polarity and trim_polarity_chopped; ``tests/test_measure.py``.
+   * - 3
+     - high
+     - At ss, -40 C and 1.98 V, word zero, seed 9604, the run at reltol 2.5e-5 with a 5 ns limit was
+       void: the decision changed twice in clock 205, with q at 1.87 V for 0.2 ns.
+     - Fixed in the circuit. Both StrongARM outputs rose together to 0.93 V before regeneration parted
+       them, above the threshold of the inverters that drove s_n and r_n, so set and reset were
+       asserted together (in four clocks of that run). Each side is now set by a NAND2 of its own output
+       and the other one inverted, so set and reset wait until the loser falls back. The same case at the
+       tighter setting passed the sequence check, and the higher of s_n and r_n stayed above 1.53 V.
+       The comparator's offset stays chopped at its inputs, and the sequence check is unchanged.
+     - latch_resolve, the sequence check of every whole-sensor run, and the SR latch's row
+       sr_latch_delay.
