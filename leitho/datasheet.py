@@ -15,7 +15,8 @@ from pathlib import Path
 from leitho import curves, fit, reader_fit
 
 CONFIGS = ("signoff/leitho.toml", "signoff/core.toml", "signoff/sc_network.toml", "signoff/folded_cascode.toml",
-           "signoff/ptat_bias.toml")
+           "signoff/ptat_bias.toml", "signoff/trim_ladder.toml", "signoff/strongarm_latch.toml",
+           "signoff/input_exchange.toml", "signoff/sr_latch.toml")
 TABLE_COLUMNS = ("Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "Status")
 VALUE_COLUMNS = ("row", "where", "value", "unit", "netlist")
 COMMIT = re.compile(r"^[0-9a-f]{7,40}$")
@@ -28,7 +29,11 @@ LARGEST_PLOT = 100_000
 DRAWN_PLOTS = (("doc/plots/bipolar_core.png", "drawn core"),
                ("doc/plots/sc_network.png", "drawn switched-capacitor network"),
                ("doc/plots/folded_cascode.png", "drawn OTA"),
-               ("doc/plots/ptat_bias.png", "drawn PTAT bias"))
+               ("doc/plots/ptat_bias.png", "drawn PTAT bias"),
+               ("doc/plots/trim_ladder.png", "drawn trim ladder"),
+               ("doc/plots/strongarm_latch.png", "drawn StrongARM latch"),
+               ("doc/plots/input_exchange.png", "drawn input exchange"),
+               ("doc/plots/sr_latch.png", "drawn SR latch"))
 
 INTRO = """\
 leitho is a trimmed BJT temperature sensor for a SKY130 radio transceiver. It is specified to read the

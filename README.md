@@ -439,6 +439,66 @@ sigma from 30 seeds scatters by about 13%. The row is judged at typical.
 
 ![drawn bias](doc/plots/ptat_bias.png)
 
+### Drawn trim ladder
+
+`layout/trim_ladder.py` draws the ladder's 127 res_high_po units (w=1, l=4) upright in three rows of 43
+sites at a 2 um pitch, with a shorted dummy at each end of every row and two spare sites drawn as
+dummies. The first row holds half of segments 6, 4, 2 and 1 from the left, the third is the first
+turned about the array's centre, and the middle row holds segments 5 and 3 in mirrored halves with
+segment 0 in the centre. Every unit then has a partner of its own segment at the point reflection,
+so a linear gradient in either direction moves every segment by the same fraction, and the script stops
+if a segment's count or centroid is wrong. Units in a run are joined head to head on li, and the runs
+meet on metal2 channel tracks with metal3 risers. One row under the array holds the seven segment
+switches, the polarity switch and the inverters' nfets, and an n-well beside it holds the inverters'
+pfets with the PTAT copy and its cascode at the right end.
+
+`signoff/trim_ladder.toml` holds the row trim_dnl: the worst step between neighbouring words of the
+255 from -127 to +127, in LSB of the end-to-end span over 254, on the extracted ladder fed by the PTAT
+bias with cal_p and cal_n loaded by the network's switches, over 30 mismatch samples at typical. The
+controller's search ends beside the target on a ladder whose every step is positive, so its nearest
+tested word is the nearest word or its neighbour while the error stays above -1 LSB, and a step under
+2 LSB keeps every target within one LSB of a word, so the limit is +-1 LSB. The step from -1 to 0 is
+the largest, because the closed switches leave 0.15 mV (0.31 LSB) of V_CAL at word zero, which the sign
+bit turns over with the rest. The bench also prints each bit's step as a fraction of its ideal.
+
+The planted fault `tests/faults/layout_ladder_switches_reversed.patch` takes the segment switches in
+drawing order, MSB first, against their nodes from the LSB, and LVS finds it.
+
+![drawn trim ladder](doc/plots/trim_ladder.png)
+
+### Drawn input exchange
+
+`layout/input_exchange.py` draws the four transmission gates in one row, each device on its own
+diffusion as in sc_network. Left to right the gates join a to p, p to b, a to n and n to b, so the n
+side mirrors the p side in its gate nets. The nfet gates drop to swap and swap_b tracks below a p-tap
+strip and the pfet gates rise to tracks above an n-tap strip, the two pairs of tracks join on metal3 at
+both edges, and a and b run as metal2 tracks at equal distances from the swap tracks. p and n then
+extract alike, with equal couplings from swap and swap_b.
+
+`signoff/input_exchange.toml` holds the row exchange_step: the step of p less n across one exchange,
+the worse of swap rising and falling, with a and b at vcm on 200 fF behind 1 MOhm, swap from a kit
+dfxtp_1, swap_b from an inv_1, and the StrongARM's gates on p and n. The step has the same sign in both
+directions, so it adds to the comparator's own offset, which the loop tolerates up to 20.7 mV with the
+inputs exchanged (`python3 -m leitho.tolerance`). The limit is a tenth of that, 2.07 mV. The planted
+fault `tests/faults/layout_exchange_pfet_on_wrong_swap.patch` puts one pfet's gate on swap, and LVS
+finds it.
+
+![drawn input exchange](doc/plots/input_exchange.png)
+
+### Drawn SR latch
+
+`layout/sr_latch.py` places two of the kit's nand2_1 cells between two tapvpwrvgnd_1 cells in one row
+and crosses q above their pins and qb below them on metal1, with metal1 rails over the cells' li
+rails. `signoff/sr_latch.toml` holds the row sr_latch_delay at slow_cold: the delay from outp or outn
+crossing vdd/2 to q crossing vdd/2, through the phase generator's inv_1 and nand2_1 gates, the worse of
+a 1 and a 0 on 1 mV from the schematic StrongARM, with q loaded as in the phase generator. latch_resolve
+holds the chain from the latch clock to q within 20 ns, and the StrongARM takes 0.67 ns of it to its
+output at slow_cold, so the limit is 19.3 ns. The planted fault
+`tests/faults/layout_sr_nand_input_on_own_output.patch` wires the reset gate's second input to its own
+output, and LVS finds it.
+
+![drawn SR latch](doc/plots/sr_latch.png)
+
 ### Corners, mismatch and crossings
 
 `runs/corners.txt` holds `make corners` of commit 6857212 (the figures in the table above).

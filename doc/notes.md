@@ -89,6 +89,19 @@ circuit departs from the architecture, and why.
 - **Fault that no longer reached the benches.** The bias_zero_shorted fault changed the schematic only, but the sensor's benches read the extracted layout once ptat_bias has its layout key. The fault now shortens the zero resistor in the layout and the schematic alike and rebuilds the layout, and the margins fall to 27 to 39 degrees.
 - **Unit current of the bench's load.** The unit current that bias_loop reads fell from 2.495 to 2.433 uA at typical, while the voltage across R stayed at 54.4 mV. The drawn source devices are w=8 fingers, like the core's, while the bench's load is one w=16 device, which the kit models with another bin. Drawn as two w=8 fingers, the load reads 1.764 uA at slow_cold, the schematic's 1.765 uA. The drawn core's source pair is in w=8 fingers too, so the core now runs at the bias's own current.
 
+## Trim ladder layout
+
+- **Implant gaps between islands.** KLayout's nsdm.1 and psdm.1 failed between MOS islands 0.5 um apart, because each island's implant reached 0.125 um past its diffusion and left a 0.25 um gap. Each island's implant now reaches halfway across the gap, so neighbours merge.
+- **Contact enclosure at the diffusion edge.** m1.5 failed where a column's metal1 stopped at the diffusion edge to clear the gate strip's metal1. The column's metal1 now starts 0.06 um below the diffusion and the gate strip ends 0.21 um below it, which leaves 0.15 um between them.
+- **Loop variables lost after each operating point.** In the trim_dnl deck a vector made by `let` belongs to the plot that is current when it is made, so after each `op` the loop's word counter was gone ("vector word is not available"). The loop state is kept in `set` variables filled with `"$&vector"`.
+- **Step at zero.** With all seven switches closed, word zero leaves V_CAL at 0.15 mV (0.31 LSB) at typical, so the step from -1 to 0 is 1.58 LSB and the whole of the nominal DNL (0.58 LSB at typical, 0.75 LSB at fast_hot, `signoff sim signoff/trim_ladder.toml trim_dnl --corner typical,slow_cold,fast_hot --samples 0`). It comes from the schematic, not the drawing. Wider switches would lower it.
+
+## Input exchange and SR latch layout
+
+- **li enclosure on the tap strips.** li.5 failed on the input exchange's tap strips, whose licon cuts ended 0.05 um from the end of the li. The cuts are now inset by 0.15 um.
+- **An exchange step of -0.16 mV.** p and n extracted alike, but the a track sat closer to the lower swap track than the b track did to the upper one, so a took 0.023 fF more from swap, and a and b hold that charge. With b moved over the pfets, as far from the upper swap track as a is from the lower one, the step is about -0.0035 mV.
+- **Flip-flop power-up in the exchange bench.** At slow_cold and fast_hot the bench's dfxtp_1 powered up with Q high, so swap's first fall came 2 us early. The bench now checks swap's state before each edge and measures the step a fixed time after it.
+
 ## Model
 
 - **dVBE steps of 36 uV between sweep points.** At ngspice's default reltol the DC temperature sweep left dVBE, the difference of two 0.7 V nodes, unconverged by up to 36 uV, and the dVBE fit missed by 20 to 35 uV. The block sweep now runs at reltol 1e-6 and vntol 1 nV, and the fit leaves 0.3 uV at typical.
