@@ -575,3 +575,42 @@ drawing's own, each held by a row of the drawn block's configuration.
        The comparator's offset stays chopped at its inputs, and the sequence check is unchanged.
      - latch_resolve, the sequence check of every whole-sensor run, and the SR latch's row
        sr_latch_delay.
+   * - 4
+     - medium
+     - The ladder's segment ratios are the trim's steps, so a gradient across an array that groups
+       each segment's units would move the segments by different fractions.
+     - Drawn as one array of 127 units in one orientation with a dummy at each end of every row, each
+       segment's units placed in point-symmetric pairs about the array's centre. The closed switches'
+       0.31 LSB at word zero stays as the largest step, under the +-1 LSB that keeps the search's
+       nearest word within one code.
+     - Row trim_dnl of ``signoff/trim_ladder.toml`` over 30 samples on the extracted ladder; the fault
+       ``tests/faults/layout_ladder_switches_reversed.patch``, caught by LVS.
+   * - 5
+     - high
+     - The first drawing of the StrongARM latch read an offset sigma of 9.03 and 10.33 mV at 1.8 and
+       1.98 V in its own configuration, and 6.14 and 6.92 mV in the sensor's, against 6.9 mV. The
+       extraction put about 11 fF on each output, which raised the share of xm3 and xm4, and the
+       schematic itself had little margin (8.1 and 6.7 mV sigma pooled over 120 and 90 samples).
+     - Fixed by resizing before the second drawing: input pair w=16 (four fingers a side), xm3 and
+       xm4 w=4 l=0.7, xm5 and xm6 w=2 l=0.5, reset switches w=1 l=0.3. On the same 30 samples at
+       1.98 V with estimated wiring the schematic went from 7.65 to 4.31 mV, and 1 mV resolves in
+       2.4 ns at slow_cold.
+     - Rows latch_offset and latch_resolve of ``signoff/strongarm_latch.toml``, comparator_offset and
+       latch_resolve of ``signoff/leitho.toml`` on the extracted latch; the fault
+       ``tests/faults/layout_latch_cross_gate_open.patch``, caught by LVS.
+   * - 6
+     - medium
+     - Unequal couplings from swap and swap_b onto p and n would leave a charge at each exchange that
+       acts as a comparator offset, since the exchange happens once in every reading.
+     - Drawn as four mirrored gates with the a and b tracks at equal distances from the swap lines. The
+       step is about 0.004 mV against a bound of 2.07 mV, a tenth of the 20.7 mV that the loop
+       tolerates.
+     - Row exchange_step of ``signoff/input_exchange.toml``; the fault
+       ``tests/faults/layout_exchange_pfet_on_wrong_swap.patch``, caught by LVS.
+   * - 7
+     - low
+     - The SR latch's wiring slows the decision that BS carries.
+     - Drawn from the kit's own nand2_1 and tap cells in one row. The delay through the set gates and
+       the latch is under 0.5 ns at slow_cold against the 19.3 ns that latch_resolve leaves.
+     - Row sr_latch_delay of ``signoff/sr_latch.toml``; the fault
+       ``tests/faults/layout_sr_nand_input_on_own_output.patch``, caught by LVS.
