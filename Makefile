@@ -3,7 +3,7 @@
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
 CONFIG := signoff/leitho.toml
-DRAWN := bipolar_core sc_network folded_cascode ptat_bias
+DRAWN := bipolar_core sc_network folded_cascode ptat_bias strongarm_latch
 LAYOUT := build/layout/bipolar_core.gds
 
 # benches and post scripts run python3 from PATH, so put the project's own first
@@ -211,6 +211,7 @@ layout-plot: layout-gds
 	$(PYTHON_EXE) layout/render.py build/layout/sc_network.gds doc/plots/sc_network.png 1400 700
 	$(PYTHON_EXE) layout/render.py build/layout/folded_cascode.gds doc/plots/folded_cascode.png 720 800
 	$(PYTHON_EXE) layout/render.py build/layout/ptat_bias.gds doc/plots/ptat_bias.png 900 440
+	$(PYTHON_EXE) layout/render.py build/layout/strongarm_latch.gds doc/plots/strongarm_latch.png 500 700
 
 # the sensor logic through the stock OpenROAD flow, outside signoff
 FLOW_RUN := build/flow

@@ -15,12 +15,11 @@ PAD = 0.33         # poly pad around a gate contact
 
 # metal2 tracks and metal3 verticals
 TRACK = 0.5
-PITCH = 0.8
 ROW_TRACK = 0.4
 VERTICAL = 0.4
 
-# rows, all centred on x = 0, left half mirrored into the right with x1, outn and inp
-# exchanged for x2, outp and inn; each island is (nets, gate nets, length)
+# Every row is centred on x = 0, and its right half mirrors its left half with x1, outn and inp
+# exchanged for x2, outp and inn. Each island is (nets, gate nets, length).
 NMOS = [
     (["vss", "vss"], ["vss"], 0.15),
     (["x1", "vss", "outn"], ["clk", "clk"], 0.15),
@@ -43,16 +42,16 @@ PAIR = [
     (["vdd", "vdd"], ["vdd"], 0.7),
 ]
 
-# heights
+# rows and metal2 tracks, bottom to top
 NMOS_Y, NMOS_W = 4.0, 0.5
 PMOS_Y, PMOS_W = 13.4, 2.0
 PAIR_Y, PAIR_W = 18.75, 2.0
-CHANNEL_B = {"clk": 1.1, "outp": 1.9, "outn": 1.9}   # outp left of the axis, outn right
-# x1 and x2 share a track height, x1 left of the axis and x2 right, between outn and outp
-CHANNEL_LOW = {"vss": 5.1, "outn": 5.9, "x1": 6.7, "x2": 6.7, "outp": 7.5, "shield": 8.3}
-CHANNEL_HIGH = {"outn": 9.1, "x1": 9.9, "x2": 9.9, "outp": 10.7, "shield": 11.5}
+NMOS_GATE_TRACKS = {"clk": 1.1, "outp": 1.9, "outn": 1.9}   # outp left of the axis, outn right
+# drain tracks under the PMOS row, with x1 and x2 at one height (x1 left of the axis, x2 right)
+LOW_TRACKS = {"vss": 5.1, "outn": 5.9, "x1": 6.7, "x2": 6.7, "outp": 7.5, "shield": 8.3}
+HIGH_TRACKS = {"outn": 9.1, "x1": 9.9, "x2": 9.9, "outp": 10.7, "shield": 11.5}
 PMOS_TRACKS = {"tail": PMOS_Y + 0.25, "vdd": PMOS_Y + 1.25}
-CHANNEL_C = {"clk": 16.2, "gate": 17.0}
+PMOS_GATE_TRACKS = {"clk": 16.2, "gate": 17.0}
 # The tail track sits 0.14 um from x2 and 0.41 um from x1, and x2 nearer its gate bus than x1 is
 # to its own, because the outer x1 drains couple more to the tail and to inp than the inner x2
 # drains do. These heights bring the extracted latch's systematic offset within 0.4 mV of zero.
@@ -62,7 +61,7 @@ PAIR_TRACKS = {"x2": PAIR_Y + 0.1, "tail": PAIR_Y + 0.64, "x1": PAIR_Y + 1.45}
 # outer ones and couple 0.13 fF more to the dummies, which the extraction shows as a systematic offset
 X2_REACH = 6.0
 
-# metal3 verticals, left of the axis; the right ones mirror them
+# metal3 verticals left of the axis, mirrored on the right
 VERTICALS = {"outp": -4.4, "clk": -3.6, "x1": -5.2}
 
 # wells and rings
@@ -127,11 +126,11 @@ def draw_row(drawing, y, width, islands, kind, below=(), lvt=(), flipped=()):
         x += GAP
     left_edge, right_edge = -row_width(islands) / 2, row_width(islands) / 2
 
-    # implant
+    # cover the row with its implant
     implant = "nsdm" if kind == "n" else "psdm"
     drawing.box(implant, left_edge - 0.125, y - 0.125, right_edge + 0.125, top + 0.125)
 
-    # gates with their poly pads and contacts
+    # draw the gates with their poly pads and contacts
     for net, centre, contact, length in gates:
         half = length / 2
         pad = max(length, PAD) / 2
@@ -157,12 +156,12 @@ def drop(drawing, centre, y0, y1, track_y, height=TRACK):
 
 
 def track(drawing, y, xs, height=TRACK):
-    # metal2 track over the given points, each widened by half a strip
+    # run a metal2 track over the given points, each widened by half a strip
     drawing.box("met2", min(xs) - STRIP / 2, y, max(xs) + STRIP / 2, y + height)
 
 
 def vertical(drawing, x, landings, span=()):
-    # metal3 strip centred on x with a via2 onto each metal2 track (y, height), at least over span
+    # run a metal3 strip centred on x with a via2 onto each metal2 track (y, height), at least over span
     low = min([y for y, _ in landings] + list(span[:1]))
     high = max([y + height for y, height in landings] + list(span[1:]))
     drawing.box("met3", x - VERTICAL / 2, low, x + VERTICAL / 2, high)
@@ -188,8 +187,7 @@ def ntap_ring(drawing):
         drawing.box("tap", x0, y0, x1, y1)
         drawing.box("nsdm", x0 - 0.125, y0 - 0.125, x1 + 0.125, y1 + 0.125)
         drawing.box("li", x0 + 0.05, y0 + 0.05, x1 - 0.05, y1 - 0.05)
-        metal = index < 3
-        if metal:
+        if index < 3:
             drawing.box("met1", x0, y0, x1, y1)
     cut_regions = [(-outer + 0.165, bottom + 0.6, -inner - 0.165, top + RING - 0.6),
                    (inner + 0.165, bottom + 0.6, outer - 0.165, top + RING - 0.6),
@@ -206,42 +204,44 @@ def main():
     library = gdstk.Library(unit=1e-6, precision=1e-9)
     drawing = Drawing(library.new_cell("strongarm_latch"))
 
-    # NMOS row: resets either side of the cross-coupled pair, gates contacted below
+    # draw the resets either side of the cross-coupled NMOS, gates contacted below
     print("drawing the NMOS row: resets and the cross-coupled pair")
     nmos_columns, nmos_gates = draw_row(drawing, NMOS_Y, NMOS_W, NMOS, "n",
                                         below=("clk", "outp", "outn", "vss"), lvt=(2,))
     for net, centre, contact in nmos_gates:
-        if net in CHANNEL_B:
-            drop(drawing, centre, CHANNEL_B[net], contact + 0.2, CHANNEL_B[net])
-    # Every drain strip runs over all the drain tracks, so that each crosses the others' tracks alike.
-    drains_top = max(CHANNEL_LOW[net] for net in ("x1", "x2", "outp", "outn")) + TRACK
-    for net, centre in nmos_columns:
-        end = CHANNEL_LOW[net] if net == "vss" else drains_top
-        drop(drawing, centre, end, NMOS_Y + NMOS_W, CHANNEL_LOW[net])
+        if net in NMOS_GATE_TRACKS:
+            drop(drawing, centre, NMOS_GATE_TRACKS[net], contact + 0.2, NMOS_GATE_TRACKS[net])
 
-    # PMOS row: cross-coupled PMOS either side of the tail switch, gates contacted above
+    # Run every drain strip over all the drain tracks, so that each crosses the others' tracks alike.
+    drains_top = max(LOW_TRACKS[net] for net in ("x1", "x2", "outp", "outn")) + TRACK
+    for net, centre in nmos_columns:
+        end = LOW_TRACKS[net] if net == "vss" else drains_top
+        drop(drawing, centre, end, NMOS_Y + NMOS_W, LOW_TRACKS[net])
+
+    # draw the cross-coupled PMOS either side of the tail switch, gates contacted above
     print("drawing the PMOS row: cross-coupled pair and tail switch")
     pmos_columns, pmos_gates = draw_row(drawing, PMOS_Y, PMOS_W, PMOS, "p", lvt=(0, 1, 3, 4))
     for net, centre in pmos_columns:
-        if net in CHANNEL_HIGH:
-            drop(drawing, centre, min(CHANNEL_HIGH.values()), PMOS_Y, CHANNEL_HIGH[net])
+        if net in HIGH_TRACKS:
+            drop(drawing, centre, min(HIGH_TRACKS.values()), PMOS_Y, HIGH_TRACKS[net])
         else:
             drawing.via1(centre - STRIP / 2, PMOS_TRACKS[net], centre + STRIP / 2, PMOS_TRACKS[net] + TRACK)
     for net, centre, contact in pmos_gates:
         if net == "clk":
-            drop(drawing, centre, contact - 0.03, CHANNEL_C["clk"] + TRACK, CHANNEL_C["clk"])
+            drop(drawing, centre, contact - 0.03, PMOS_GATE_TRACKS["clk"] + TRACK, PMOS_GATE_TRACKS["clk"])
         elif net in ("outp", "outn"):
-            drop(drawing, centre, contact - 0.03, CHANNEL_C["gate"] + TRACK, CHANNEL_C["gate"])
+            drop(drawing, centre, contact - 0.03, PMOS_GATE_TRACKS["gate"] + TRACK, PMOS_GATE_TRACKS["gate"])
 
-    # input pair: inp contacted above, inn below
+    # draw the input pair with inp contacted above and inn below
+    # Tie the left dummy above the row, next to x1's track, and the right one below, next to x2's.
     print("drawing the input pair as a common centroid, A A B B B B A A")
-    # The left dummy is tied above the row, next to x1's track, and the right one below, next to x2's.
     pair_columns, pair_gates = draw_row(drawing, PAIR_Y, PAIR_W, PAIR, "p", below=("inn",), lvt=(0, 1, 2),
                                         flipped=(2,))
     for net, centre in pair_columns:
         if net in PAIR_TRACKS:
             drawing.via1(centre - STRIP / 2, PAIR_TRACKS[net], centre + STRIP / 2, PAIR_TRACKS[net] + ROW_TRACK)
-    # Both gate buses run the whole pair, so that x1 beside inp sees as much bus as x2 beside inn.
+
+    # Run both gate buses along the whole pair, so that x1 beside inp sees as much bus as x2 beside inn.
     buses = {}
     span = [centre for gate_net, centre, _ in pair_gates if gate_net in ("inp", "inn")]
     for net in ("inp", "inn"):
@@ -250,7 +250,7 @@ def main():
         drawing.box("met1", min(span) - 0.145, low, max(span) + 0.145, low + 0.4)
         buses[net] = low + 0.2
 
-    # vdd shields on metal2 outside both gate buses, so that x1 and x2 see the same surroundings
+    # shield both gate buses from outside with vdd on metal2, so that x1 and x2 see the same surroundings
     for y in (PAIR_Y - 0.9, PAIR_Y + PAIR_W + 0.4):
         track(drawing, y, [-NTAP[0] - RING + STRIP / 2, NTAP[0] + RING - STRIP / 2])
         for sign in (-1, 1):
@@ -262,13 +262,13 @@ def main():
     for sign in (-1, 1):
         drawing.box("met1", sign * (outer_dummy - STRIP / 2), PAIR_Y + 0.3, sign * inner, PAIR_Y + 1.7)
 
-    # channel tracks, each as wide as its landings
+    # run the channel tracks, each as wide as its landings
     print("routing the channels and the verticals")
     mirrored = {swap(net): -x for net, x in VERTICALS.items()}
     reach = {**VERTICALS, **mirrored}
 
     def around(x):
-        # a track that a vertical lands on covers the whole vertical
+        # cover the whole vertical that lands on a track
         return [x - (VERTICAL - STRIP) / 2, x + (VERTICAL - STRIP) / 2]
 
     def spread(points, net):
@@ -279,35 +279,35 @@ def main():
     gate_points = {}
     for net, centre, _ in nmos_gates:
         gate_points.setdefault(net, []).append(centre)
-    for net, y in CHANNEL_B.items():
+    for net, y in NMOS_GATE_TRACKS.items():
         track(drawing, y, spread(gate_points[net], net))
-    # vss tracks, one under each group of drain tracks and one over it, reach the substrate ring
-    for y in (CHANNEL_LOW["vss"], CHANNEL_LOW["shield"], CHANNEL_HIGH["shield"]):
+    # tie a vss track under and over each group of drain tracks to the substrate ring
+    for y in (LOW_TRACKS["vss"], LOW_TRACKS["shield"], HIGH_TRACKS["shield"]):
         track(drawing, y, [-PTAP[0] - RING + STRIP / 2, PTAP[0] + RING - STRIP / 2])
         for sign in (-1, 1):
             drawing.via1(sign * (PTAP[0] + RING / 2) - 0.25, y, sign * (PTAP[0] + RING / 2) + 0.25, y + TRACK)
-    for net, y in CHANNEL_LOW.items():
+    for net, y in LOW_TRACKS.items():
         if net not in ("vss", "shield"):
             track(drawing, y, spread([c for n, c in nmos_columns if n == net], net))
-    for net, y in CHANNEL_HIGH.items():
+    for net, y in HIGH_TRACKS.items():
         if net != "shield":
             track(drawing, y, spread([c for n, c in pmos_columns if n == net], net))
 
-    # tracks over the PMOS row: the tail at the axis, vdd out to both sides of the ring
+    # run the tail over the PMOS row at the axis, and vdd out to both sides of the ring
     track(drawing, PMOS_TRACKS["tail"], [-0.1, 0.1])
     track(drawing, PMOS_TRACKS["vdd"], [-inner - RING + STRIP / 2, inner + RING - STRIP / 2])
     for sign in (-1, 1):
         drawing.via1(sign * (inner + RING / 2) - 0.25, PMOS_TRACKS["vdd"],
                      sign * (inner + RING / 2) + 0.25, PMOS_TRACKS["vdd"] + TRACK)
 
-    # channel above the PMOS row: clk across, and each cross-coupled gate out to its vertical
+    # run clk across above the PMOS row, and each cross-coupled gate out to its vertical
     clk_gates = [centre for net, centre, _ in pmos_gates if net == "clk"]
-    track(drawing, CHANNEL_C["clk"], spread(clk_gates, "clk"))
+    track(drawing, PMOS_GATE_TRACKS["clk"], spread(clk_gates, "clk"))
     for net, centre, _ in pmos_gates:
         if net in ("outp", "outn"):
-            track(drawing, CHANNEL_C["gate"], spread([centre], net))
+            track(drawing, PMOS_GATE_TRACKS["gate"], spread([centre], net))
 
-    # tracks over the pair
+    # run the tracks over the pair
     for net, y in PAIR_TRACKS.items():
         points = [c for n, c in pair_columns if n == net]
         if net == "tail":
@@ -315,21 +315,21 @@ def main():
         else:
             track(drawing, y, spread(points, net) + ([X2_REACH] if net == "x2" else []), ROW_TRACK)
 
-    # metal3 verticals, mirrored pairs and the tail on the axis
-    # Both verticals of a pair run over the same span, so that each side carries as much metal3.
-    output_span = (min(CHANNEL_B.values()), CHANNEL_C["gate"] + TRACK)
+    # join the tracks on metal3, in mirrored pairs and with the tail on the axis
+    # Run both verticals of a pair over the same span, so that each side carries as much metal3.
+    output_span = (min(NMOS_GATE_TRACKS.values()), PMOS_GATE_TRACKS["gate"] + TRACK)
     for net in ("outp", "outn"):
-        vertical(drawing, reach[net], [(CHANNEL_B[net], TRACK), (CHANNEL_LOW[net], TRACK),
-                                       (CHANNEL_HIGH[net], TRACK), (CHANNEL_C["gate"], TRACK)], output_span)
+        vertical(drawing, reach[net], [(NMOS_GATE_TRACKS[net], TRACK), (LOW_TRACKS[net], TRACK),
+                                       (HIGH_TRACKS[net], TRACK), (PMOS_GATE_TRACKS["gate"], TRACK)], output_span)
     for x in (reach["clk"], -reach["clk"]):
-        vertical(drawing, x, [(CHANNEL_B["clk"], TRACK), (CHANNEL_C["clk"], TRACK)])
-    drain_span = (min(CHANNEL_LOW["x1"], CHANNEL_LOW["x2"]), max(PAIR_TRACKS.values()) + ROW_TRACK)
+        vertical(drawing, x, [(NMOS_GATE_TRACKS["clk"], TRACK), (PMOS_GATE_TRACKS["clk"], TRACK)])
+    drain_span = (min(LOW_TRACKS["x1"], LOW_TRACKS["x2"]), max(PAIR_TRACKS.values()) + ROW_TRACK)
     for net in ("x1", "x2"):
-        vertical(drawing, reach[net], [(CHANNEL_LOW[net], TRACK), (CHANNEL_HIGH[net], TRACK),
+        vertical(drawing, reach[net], [(LOW_TRACKS[net], TRACK), (HIGH_TRACKS[net], TRACK),
                                        (PAIR_TRACKS[net], ROW_TRACK)], drain_span)
     vertical(drawing, 0, [(PMOS_TRACKS["tail"], TRACK), (PAIR_TRACKS["tail"], ROW_TRACK)])
 
-    # wells and taps
+    # draw the wells and taps
     ntap_ring(drawing)
     ptap_outer = PTAP[0] + RING
     drawing.tap_ring("p", -ptap_outer, PTAP[1], ptap_outer, PTAP[2] + RING)
@@ -337,11 +337,11 @@ def main():
     # label the ports
     drawing.label("met1", "vdd", 0, NTAP[2] + RING / 2)
     drawing.label("met1", "vss", 0, RING / 2)
-    drawing.label("met2", "clk", 0, CHANNEL_B["clk"] + TRACK / 2)
+    drawing.label("met2", "clk", 0, NMOS_GATE_TRACKS["clk"] + TRACK / 2)
     drawing.label("met1", "inp", 0, buses["inp"])
     drawing.label("met1", "inn", 0, buses["inn"])
     for net in ("outp", "outn"):
-        drawing.label("met2", net, reach[net] / 2, CHANNEL_LOW[net] + TRACK / 2)
+        drawing.label("met2", net, reach[net] / 2, LOW_TRACKS[net] + TRACK / 2)
     width, height = 2 * ptap_outer, PTAP[2] + RING
     print(f"block is {width:.2f} x {height:.2f} um")
 
