@@ -3,7 +3,7 @@
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
 CONFIG := signoff/leitho.toml
-DRAWN := bipolar_core sc_network folded_cascode ptat_bias strongarm_latch
+DRAWN := bipolar_core sc_network folded_cascode ptat_bias trim_ladder input_exchange sr_latch strongarm_latch
 LAYOUT := build/layout/bipolar_core.gds
 
 # benches and post scripts run python3 from PATH, so put the project's own first
@@ -14,7 +14,7 @@ CORNER_LIST := $(subst $(eval) ,$(comma),$(CORNERS))
 SEEDS ?= 20
 JOBS ?= 6
 
-.PHONY: all setup netlists tables sweeps alpha fit typ corners crossings mismatch settings network model-case model-curves curvature fast-mode loopgain test signoff pending check layout layout-gds layout-plot flow flow-plot trim datasheet clean tools
+.PHONY: all setup netlists tables sweeps alpha fit typ corners crossings mismatch settings trim-symmetry trim-words network model-case model-curves curvature fast-mode loopgain test signoff pending check layout layout-gds layout-plot flow flow-plot trim datasheet clean tools
 
 all: check
 
@@ -101,6 +101,39 @@ settings: tools layout-gds
 	  echo "== case $$case" | tee -a runs/settings.txt; \
 	  grep -E "^(sensor_settings|row) " build/settings/$$case.txt | tee -a runs/settings.txt; \
 	done
+
+# the model's trim steps about word zero over 256 and 8,192 clocks at 30 C, outside CI
+# A case is CORNER:SEED, where SEED draws the kit's mismatch by that seed.
+SYMMETRY_CASES ?= typical:9911 slow_cold:9912
+trim-symmetry: tools layout-gds
+	@mkdir -p runs build/trim_symmetry
+	@echo "make trim-symmetry of commit $$(git rev-parse --short HEAD)" > runs/trim_symmetry.txt
+	@for case in $(SYMMETRY_CASES); do \
+	  corner=$${case%%:*}; seed=$${case#*:}; \
+	  echo "== case $$case at 30 C" | tee -a runs/trim_symmetry.txt; \
+	  LEITHO_SEED=$$seed signoff sim benches/studies.toml trim_symmetry --corner $$corner --at temp=30 \
+	    --out build/trim_symmetry/$$corner > build/trim_symmetry/$$corner.txt 2>&1 || \
+	    { cat build/trim_symmetry/$$corner.txt; echo "error: the case $$case failed" | tee -a runs/trim_symmetry.txt; exit 1; }; \
+	  log=build/trim_symmetry/$$corner/spec/trim_symmetry/$${corner}_temp_30.0/command.log; \
+	  grep -q "^sweep_ratio_most_long = " $$log || { echo "error: $$log has no sweep figures" | tee -a runs/trim_symmetry.txt; exit 1; }; \
+	  tee -a runs/trim_symmetry.txt < $$log; \
+	done
+
+# the 256-clock sensor at typical with words 0, +16 and -16 (16 and 144) at three temperatures, outside CI
+WORDS ?= 0 16 144
+WORD_TEMPS ?= 30 30.05 30.1
+trim-words: tools layout-gds
+	@mkdir -p runs build/trim_words
+	@echo "make trim-words of commit $$(git rev-parse --short HEAD)" > runs/trim_words.txt
+	@for temp in $(WORD_TEMPS); do for word in $(WORDS); do \
+	  LEITHO_WORD=$$word signoff sim benches/studies.toml sensor --corner typical --at temp=$$temp --samples 0 \
+	    --out build/trim_words/$${word}_$$temp > build/trim_words/$${word}_$$temp.txt 2>&1 & \
+	done; done; wait
+	@for temp in $(WORD_TEMPS); do for word in $(WORDS); do \
+	  echo "== word $$word at $$temp C" | tee -a runs/trim_words.txt; \
+	  grep -E "^sensor " build/trim_words/$${word}_$$temp.txt | tee -a runs/trim_words.txt; \
+	  grep -q "counts=" build/trim_words/$${word}_$$temp.txt || { echo "error: no reading for word $$word at $$temp C" | tee -a runs/trim_words.txt; exit 1; }; \
+	done; done
 
 # the sensor at the three corners with sc_network from its schematic and from its layout, outside CI
 # The schematic's configuration is signoff/leitho.toml with the network's layout key taken out.
@@ -211,6 +244,9 @@ layout-plot: layout-gds
 	$(PYTHON_EXE) layout/render.py build/layout/sc_network.gds doc/plots/sc_network.png 1400 700
 	$(PYTHON_EXE) layout/render.py build/layout/folded_cascode.gds doc/plots/folded_cascode.png 720 800
 	$(PYTHON_EXE) layout/render.py build/layout/ptat_bias.gds doc/plots/ptat_bias.png 900 440
+	$(PYTHON_EXE) layout/render.py build/layout/trim_ladder.gds doc/plots/trim_ladder.png 900 700
+	$(PYTHON_EXE) layout/render.py build/layout/input_exchange.gds doc/plots/input_exchange.png 720 500
+	$(PYTHON_EXE) layout/render.py build/layout/sr_latch.gds doc/plots/sr_latch.png 540 400
 	$(PYTHON_EXE) layout/render.py build/layout/strongarm_latch.gds doc/plots/strongarm_latch.png 500 700
 
 # the sensor logic through the stock OpenROAD flow, outside signoff
