@@ -21,20 +21,22 @@ VERTICAL = 0.4
 # Every row is centred on x = 0, and its right half mirrors its left half with x1, outn and inp
 # exchanged for x2, outp and inn. Each island is (nets, gate nets, length).
 NMOS = [
-    (["vss", "vss"], ["vss"], 0.15),
-    (["x1", "vss", "outn"], ["clk", "clk"], 0.15),
-    (["outn", "vss", "outp"], ["outp", "outn"], 0.15),
-    (["outp", "vss", "x2"], ["clk", "clk"], 0.15),
-    (["vss", "vss"], ["vss"], 0.15),
+    (["vss", "vss"], ["vss"], 0.3),
+    (["x1", "vss", "outn"], ["clk", "clk"], 0.3),
+    (["vss", "outn", "vss", "outp", "vss"], ["outp", "outp", "outn", "outn"], 0.5),
+    (["outp", "vss", "x2"], ["clk", "clk"], 0.3),
+    (["vss", "vss"], ["vss"], 0.3),
 ]
+# Each cross-coupled PMOS is two fingers on one drain, with its source outside, because the
+# outputs' own capacitance raises the share of xm3 and xm4 in the offset.
 PMOS = [
-    (["vdd", "vdd"], ["vdd"], 0.35),
-    (["outn", "x1"], ["outp"], 0.35),
+    (["vdd", "vdd"], ["vdd"], 0.7),
+    (["x1", "outn", "x1"], ["outp", "outp"], 0.7),
     (["vdd", "tail", "vdd"], ["clk", "clk"], 0.15),
-    (["x2", "outp"], ["outn"], 0.35),
-    (["vdd", "vdd"], ["vdd"], 0.35),
+    (["x2", "outp", "x2"], ["outn", "outn"], 0.7),
+    (["vdd", "vdd"], ["vdd"], 0.7),
 ]
-# input pair: eight fingers of w=2 as A A B B B B A A, each pair of fingers on one drain
+# input pair: eight fingers of w=4 as A A B B B B A A, each pair of fingers on one drain
 PAIR = [
     (["vdd", "vdd"], ["vdd"], 0.7),
     (["tail", "x1", "tail", "x2", "tail", "x2", "tail", "x1", "tail"],
@@ -43,30 +45,26 @@ PAIR = [
 ]
 
 # rows and metal2 tracks, bottom to top
-NMOS_Y, NMOS_W = 4.0, 0.5
-PMOS_Y, PMOS_W = 13.4, 2.0
-PAIR_Y, PAIR_W = 18.75, 2.0
+NMOS_Y, NMOS_W = 4.0, 1.0
+PMOS_Y, PMOS_W = 13.9, 2.0
+PAIR_Y, PAIR_W = 19.25, 4.0
 NMOS_GATE_TRACKS = {"clk": 1.1, "outp": 1.9, "outn": 1.9}   # outp left of the axis, outn right
 # drain tracks under the PMOS row, with x1 and x2 at one height (x1 left of the axis, x2 right)
-LOW_TRACKS = {"vss": 5.1, "outn": 5.9, "x1": 6.7, "x2": 6.7, "outp": 7.5, "shield": 8.3}
-HIGH_TRACKS = {"outn": 9.1, "x1": 9.9, "x2": 9.9, "outp": 10.7, "shield": 11.5}
+LOW_TRACKS = {"vss": 5.6, "outn": 6.4, "x1": 7.2, "x2": 7.2, "outp": 8.0, "shield": 8.8}
+HIGH_TRACKS = {"outn": 9.6, "x1": 10.4, "x2": 10.4, "outp": 11.2, "shield": 12.0}
 PMOS_TRACKS = {"tail": PMOS_Y + 0.25, "vdd": PMOS_Y + 1.25}
-PMOS_GATE_TRACKS = {"clk": 16.2, "gate": 17.0}
-# The tail track sits 0.14 um from x2 and 0.41 um from x1, and x2 nearer its gate bus than x1 is
-# to its own, because the outer x1 drains couple more to the tail and to inp than the inner x2
-# drains do. These heights bring the extracted latch's systematic offset within 0.4 mV of zero.
-PAIR_TRACKS = {"x2": PAIR_Y + 0.1, "tail": PAIR_Y + 0.64, "x1": PAIR_Y + 1.45}
-
-# x2's track over the pair runs on over the right dummy's tie to vdd, because x1's drains are the
-# outer ones and couple 0.13 fF more to the dummies, which the extraction shows as a systematic offset
-X2_REACH = 6.0
+PMOS_GATE_TRACKS = {"clk": 16.7, "gate": 17.5}
+# Put x2's track at the bottom of the pair, next to the tail track, and x1's near the top, as far
+# from the inp bus as x2's is from the inn bus. The outer x1 drains couple more to the dummies, and
+# these heights bring the extracted latch's systematic offset within 0.2 mV of zero at slow_cold.
+PAIR_TRACKS = {"x2": PAIR_Y + 0.1, "tail": PAIR_Y + 0.64, "x1": PAIR_Y + 3.45}
 
 # metal3 verticals left of the axis, mirrored on the right
 VERTICALS = {"outp": -4.4, "clk": -3.6, "x1": -5.2}
 
 # wells and rings
-NTAP = (6.5, 12.3, 21.7)      # inner half width, bottom bar, top side
-PTAP = (7.7, 0.0, 22.9)       # inner half width, bottom, top side
+NTAP = (6.5, 12.8, 24.2)      # inner half width, bottom bar, top side
+PTAP = (7.7, 0.0, 25.4)       # inner half width, bottom, top side
 RING = 0.5
 
 
@@ -313,7 +311,7 @@ def main():
         if net == "tail":
             track(drawing, y, points, ROW_TRACK)
         else:
-            track(drawing, y, spread(points, net) + ([X2_REACH] if net == "x2" else []), ROW_TRACK)
+            track(drawing, y, spread(points, net), ROW_TRACK)
 
     # join the tracks on metal3, in mirrored pairs and with the tail on the axis
     # Run both verticals of a pair over the same span, so that each side carries as much metal3.
