@@ -3,7 +3,7 @@
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
 CONFIG := signoff/leitho.toml
-DRAWN := bipolar_core sc_network folded_cascode ptat_bias trim_ladder input_exchange sr_latch
+DRAWN := bipolar_core sc_network folded_cascode ptat_bias trim_ladder input_exchange sr_latch strongarm_latch
 LAYOUT := build/layout/bipolar_core.gds
 
 # benches and post scripts run python3 from PATH, so put the project's own first
@@ -247,6 +247,7 @@ layout-plot: layout-gds
 	$(PYTHON_EXE) layout/render.py build/layout/trim_ladder.gds doc/plots/trim_ladder.png 900 700
 	$(PYTHON_EXE) layout/render.py build/layout/input_exchange.gds doc/plots/input_exchange.png 720 500
 	$(PYTHON_EXE) layout/render.py build/layout/sr_latch.gds doc/plots/sr_latch.png 540 400
+	$(PYTHON_EXE) layout/render.py build/layout/strongarm_latch.gds doc/plots/strongarm_latch.png 500 700
 
 # the sensor logic through the stock OpenROAD flow, outside signoff
 FLOW_RUN := build/flow
