@@ -466,6 +466,24 @@ drawing order, MSB first, against their nodes from the LSB, and LVS finds it.
 
 ![drawn trim ladder](doc/plots/trim_ladder.png)
 
+### Drawn StrongARM latch
+
+`layout/strongarm_latch.py` draws the comparator in three rows mirrored about one axis, with x1, outn
+and inp on one side and x2, outp and inn on the other. The input pair is eight LVT fingers of w=4 l=0.7
+in the order A A B B B B A A between dummies, with inp contacted above the row and inn below it. The
+PMOS row holds xm3, the two tail fingers and xm4, each cross-coupled device as two fingers of w=2 with
+its output drain between its sources, and the NMOS row holds the reset switches and the cross-coupled
+NMOS as one island (vss, outn, vss, outp, vss). The nets meet on metal2 channel tracks and mirrored
+metal3 verticals, and x1's track is placed so that x1 and x2 see the same capacitance to vdd.
+
+`signoff/strongarm_latch.toml` holds two rows on the extracted latch: latch_offset, the offset sigma over
+30 samples at typical at 1.8 and 1.98 V against the 6.9 mV of comparator_offset, and latch_resolve at
+slow_cold against 20 ns. The latch was resized before this drawing, because the first drawing read 9 to
+10 mV (`doc/notes.md`). The planted fault `tests/faults/layout_latch_cross_gate_open.patch` leaves xm3's
+gates off outp, and LVS finds it.
+
+![drawn StrongARM latch](doc/plots/strongarm_latch.png)
+
 ### Drawn input exchange
 
 `layout/input_exchange.py` draws the four transmission gates in one row, each device on its own

@@ -96,6 +96,12 @@ circuit departs from the architecture, and why.
 - **Loop variables lost after each operating point.** In the trim_dnl deck a vector made by `let` belongs to the plot that is current when it is made, so after each `op` the loop's word counter was gone ("vector word is not available"). The loop state is kept in `set` variables filled with `"$&vector"`.
 - **Step at zero.** With all seven switches closed, word zero leaves V_CAL at 0.15 mV (0.31 LSB) at typical, so the step from -1 to 0 is 1.58 LSB and the whole of the nominal DNL (0.58 LSB at typical, 0.75 LSB at fast_hot, `signoff sim signoff/trim_ladder.toml trim_dnl --corner typical,slow_cold,fast_hot --samples 0`). It comes from the schematic, not the drawing. Wider switches would lower it.
 
+## StrongARM latch layout
+
+- **Offset raised by the extraction.** The first drawing kept the schematic's sizes and read an offset sigma of 9.03 and 10.33 mV at 1.8 and 1.98 V over 30 samples at typical (`signoff run signoff/strongarm_latch.toml` on the first drawing, not kept), against 6.9 mV. A 10 mV shift on one device's gate gave xm3 and xm4 a gain to the input of 0.352 extracted against 0.264 on the schematic, most of it from the 11 fF of wiring on each output, while the pair's fingers stayed at 0.244. The schematic itself had little margin, 6.7 mV pooled over 90 samples. On one draw of 30 samples at 1.98 V with 11 fF on each output and 9 fF on x1 and x2 (runs of the latch_offset bench on candidate netlists, not kept), larger xm3 and xm4 (w=4 l=0.7) took the sigma from 7.65 to 6.19 mV, a larger pair (w=12) to 5.66 mV, larger cross-coupled NMOS (w=2 l=0.5) to 4.92 mV, larger reset switches (w=1 l=0.3) to 4.74 mV and a w=16 pair to 4.31 mV, which resolves 1 mV in 2.4 ns at slow_cold. The latch has those sizes now, and the drawing reads 3.76 and 4.00 mV at 1.8 and 1.98 V.
+- **Systematic offset from the pair's wiring.** In a one-row common centroid x1 takes the outer drains and x2 the inner ones, so their wiring can't mirror each other, and about 0.1 fF of imbalance on x1 and x2 moves the offset by about 1 mV. The first drawing read -1.0 mV at slow_cold, and the resized one +2.2 mV, so that 1 mV never flipped the latch. Taking out the extracted capacitors one group at a time showed that x2 had 0.23 to 0.37 fF more to vdd than x1, because x1's track sat 2.95 um from its vdd shield and x2's 1.0 um. x1's track now sits 3.45 um above the pair row's base, which leaves -0.15 mV at slow_cold.
+- **Row heights.** The resized cross-coupled devices are split into two fingers a side (PMOS w=2, NMOS w=1) so that they share a row height with the tail and the reset switches.
+
 ## Input exchange and SR latch layout
 
 - **li enclosure on the tap strips.** li.5 failed on the input exchange's tap strips, whose licon cuts ended 0.05 um from the end of the li. The cuts are now inset by 0.15 um.
