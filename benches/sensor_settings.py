@@ -29,14 +29,10 @@ def main():
     netlist = env("SIGNOFF_NETLIST")
 
     # draw the review's mismatch samples by their own seed, outside signoff's numbering
-    seed = os.environ.get("LEITHO_SEED")
-    if seed:
-        try:
-            seeded = kit.with_mismatch(header.read_text(), int(seed))
-        except ValueError as problem:
-            sys.exit(f"sensor_settings: LEITHO_SEED={seed}: {problem}")
-        header = folder / "header_seeded.spice"
-        header.write_text(seeded)
+    try:
+        header, seed = kit.seeded_header(header, folder)
+    except (OSError, ValueError) as problem:
+        sys.exit(f"sensor_settings: {problem}")
     print(f"reading {CLOCKS} clocks at {env('SIGNOFF_CORNER')}, {vdd:g} V, seed {seed or 'none (no mismatch)'}, "
           "at " + " and at ".join(f"reltol {reltol:g} with a {step * 1e9:g} ns step limit"
                                   for reltol, step in SETTINGS.values()))

@@ -1,6 +1,5 @@
 # Trim steps about word zero
 
-import os
 import sys
 from pathlib import Path
 
@@ -26,14 +25,10 @@ def main():
     header = Path(env("SIGNOFF_HEADER"))
 
     # draw a mismatch sample by its own seed, as make settings does
-    seed = os.environ.get("LEITHO_SEED")
-    if seed:
-        try:
-            header_text = kit.with_mismatch(header.read_text(), int(seed))
-        except ValueError as problem:
-            sys.exit(f"trim_symmetry: LEITHO_SEED={seed}: {problem}")
-        header = folder / "header_seeded.spice"
-        header.write_text(header_text)
+    try:
+        header, seed = kit.seeded_header(header, folder)
+    except (OSError, ValueError) as problem:
+        sys.exit(f"trim_symmetry: {problem}")
     reading = fit.load_reading()
 
     try:

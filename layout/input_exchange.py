@@ -5,7 +5,7 @@ from pathlib import Path
 
 import gdstk
 
-from parts import SD, Drawing
+from parts import SD, Drawing, save
 
 # transmission gates as in sc_network: nfet below, LVT pfet above, columns joined on metal1
 N_WIDTH, N_LENGTH = 1, 0.15
@@ -150,10 +150,7 @@ def main():
 
     width = row_right - row_left + 2 * EDGE["swap_b"]
     height = upper_y["swap_b"] + TRACK - lower_y["swap_b"]
-    print(f"block is {width:.2f} x {height:.2f} um")
-    output.parent.mkdir(parents=True, exist_ok=True)
-    library.write_gds(str(output))
-    print(f"wrote {output}")
+    save(library, output, width, height)
 
 
 if __name__ == "__main__":

@@ -62,6 +62,14 @@ def read_pnp(pdk_root):
     return units[0]
 
 
+def save(library, output, width, height):
+    # write the block and report its size
+    print(f"block is {width:.2f} x {height:.2f} um")
+    output.parent.mkdir(parents=True, exist_ok=True)
+    library.write_gds(str(output))
+    print(f"wrote {output}")
+
+
 def snap(value):
     return round(value / GRID) * GRID
 

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import gdstk
 
-from parts import Drawing
+from parts import Drawing, save
 
 LIBRARY = "libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds"
 NAND = "sky130_fd_sc_hd__nand2_1"
@@ -91,10 +91,7 @@ def main():
     for net in ("s_n", "r_n"):
         drawing.label("met1", net, pins[net][0], PIN_Y)
 
-    print(f"block is {width:.2f} x {ROW_HEIGHT:.2f} um")
-    output.parent.mkdir(parents=True, exist_ok=True)
-    library.write_gds(str(output))
-    print(f"wrote {output}")
+    save(library, output, width, ROW_HEIGHT)
 
 
 if __name__ == "__main__":

@@ -5,7 +5,7 @@ from pathlib import Path
 
 import gdstk
 
-from parts import STRIP, Drawing
+from parts import STRIP, Drawing, save
 
 # contacted source or drain beside a gate
 SD_LONG = 0.29
@@ -341,11 +341,7 @@ def main():
     for net in ("outp", "outn"):
         drawing.label("met2", net, reach[net] / 2, LOW_TRACKS[net] + TRACK / 2)
     width, height = 2 * ptap_outer, PTAP[2] + RING
-    print(f"block is {width:.2f} x {height:.2f} um")
-
-    output.parent.mkdir(parents=True, exist_ok=True)
-    library.write_gds(str(output))
-    print(f"wrote {output}")
+    save(library, output, width, height)
 
 
 if __name__ == "__main__":

@@ -106,6 +106,21 @@ def with_mismatch(header_text, seed):
     return "\n".join(lines) + "\n"
 
 
+def seeded_header(header, folder):
+    """The header with the mismatch drawn by LEITHO_SEED, written into folder, or the header as it
+    is when no seed is given; returns its path and the seed."""
+    seed = os.environ.get("LEITHO_SEED")
+    if not seed:
+        return Path(header), None
+    try:
+        seeded = with_mismatch(Path(header).read_text(), int(seed))
+    except ValueError as problem:
+        raise ValueError(f"LEITHO_SEED={seed}: {problem}") from None
+    path = Path(folder) / "header_seeded.spice"
+    path.write_text(seeded)
+    return path, int(seed)
+
+
 class SimulationError(RuntimeError):
     pass
 

@@ -93,3 +93,18 @@ def test_runner_fails_loudly(tmp_path, body):
 def test_runner_fails_without_a_deck(tmp_path):
     with pytest.raises(kit.SimulationError):
         kit.run_ngspice(tmp_path)
+
+
+def test_seeded_header_follows_leitho_seed(tmp_path, monkeypatch):
+    header = tmp_path / "header.spice"
+    header.write_text(kit.header(kit.corners()["typical"]))
+    monkeypatch.delenv("LEITHO_SEED", raising=False)
+    assert kit.seeded_header(header, tmp_path) == (header, None)
+    monkeypatch.setenv("LEITHO_SEED", "9604")
+    path, seed = kit.seeded_header(header, tmp_path)
+    assert seed == 9604 and path == tmp_path / "header_seeded.spice"
+    assert ".option seed=9604" in path.read_text().splitlines()
+    assert ".param MC_MM_SWITCH=1" in path.read_text().splitlines()
+    monkeypatch.setenv("LEITHO_SEED", "many")
+    with pytest.raises(ValueError):
+        kit.seeded_header(header, tmp_path)
