@@ -55,7 +55,7 @@ circuit departs from the architecture, and why.
 ## Trim ladder
 
 - **LSB of 0.65 mV.** With a 0.31 uA ladder current, the four-square unit of 2.1 kOhm (body and head) gave 0.65 mV a code. The ladder now runs at 0.2 uA (source w=1.25 l=16), which gives 0.47 mV at typical.
-- **Unequal steps of +16 and -16 codes in 256-clock readings.** Whole-sensor runs at 30 C with words 0, +16 and -16 read steps of 1.68 and 2.14 C at typical with one mismatch seed and 2.06 and 1.76 C at ss and 1.62 V with another, though the mean over the 32 codes was 0.1193 C a code in both. The cause is the 256-clock reading's own quantization error. At typical with no mismatch, the same three words read 7524, 7476 and 7567 counts of 1/16384 at 30 C, 7525, 7476 and 7567 at 30.05 C and 7527, 7478 and 7577 at 30.1 C (`runs/trim_words.txt`). The ratio of the two steps went from 0.90 to 0.86 and then to 1.02, because the -16 reading jumped by 10 counts for a 0.05 C step that moves the reading by 1.2 counts. The model shows the same over both windows (`make trim-symmetry`, `runs/trim_symmetry.txt`). Over 256 clocks the ratio ranges from 1.00 to 1.14 between 29.5 and 30.5 C, and the reading departs from the 8,192-clock one by up to 0.19 C at ss. Over 8,192 clocks the ratio holds at 1.052 to 1.055. That fixed 5% is the polarity switch's share: the seven closed segment switches leave 0.15 mV (0.31 LSB) of V_CAL at word zero, which the sign bit turns over with the rest, so the step across zero is 1.6 LSB (the trim_dnl row's 0.58 LSB). The sampling of cal_p and cal_n scales both signs alike, so it can't part the two steps. trim_step's V_CAL, read from the integrator's steps as the mean of both chop states, is 1.000, 0.970 and 1.013 of the time-averaged node difference at typical, slow_cold and fast_hot, with the node difference equal at +127 and -127 within 0.2% (`signoff sim signoff/leitho.toml trim_step` on the drawn ladder, not kept). A trimmed part is not moved by any of this, because the trim counts 8,192 clocks, whose steps are smooth to 0.0003 in the ratio, and the nearest-word search absorbs the 0.6 LSB step at zero. Its 256-clock reading carries the same few counts of quantization error as any other, which the error budget's 0.3 C line for count quantization covers.
+- **Unequal steps of +16 and -16 codes in 256-clock readings.** Whole-sensor runs at 30 C with words 0, +16 and -16 read steps of 1.68 and 2.14 C at typical with one mismatch seed and 2.06 and 1.76 C at ss and 1.62 V with another, though the mean over the 32 codes was 0.1193 C a code in both. The cause is the 256-clock reading's own quantization error. At typical with no mismatch, the same three words read 7524, 7476 and 7567 counts of 1/16384 at 30 C, 7525, 7476 and 7567 at 30.05 C and 7527, 7478 and 7577 at 30.1 C (`runs/trim_words.txt`). The ratio of the two steps went from 0.90 to 0.86 and then to 1.02, because the -16 reading jumped by 10 counts for a 0.05 C step that moves the reading by 1.2 counts. The model shows the same over both windows (`make trim-symmetry`, `runs/trim_symmetry.txt`). Over 256 clocks the ratio ranges from 1.00 to 1.14 at typical and from 1.00 to 1.17 at ss between 29.5 and 30.5 C, and the reading departs from the 8,192-clock one by up to 0.08 C from -24 to +24 codes at 30 C. Over 8,192 clocks the ratio holds at 1.052 to 1.055. That fixed 5% is the polarity switch's share: the seven closed segment switches leave 0.15 mV (0.31 LSB) of V_CAL at word zero, which the sign bit turns over with the rest, so the step across zero is 1.6 LSB (the trim_dnl row's 0.58 LSB). The sampling of cal_p and cal_n scales both signs alike, so it can't part the two steps. trim_step's V_CAL, read from the integrator's steps as the mean of both chop states, is 1.000, 0.970 and 1.013 of the time-averaged node difference at typical, slow_cold and fast_hot, with the node difference equal at +127 and -127 within 0.2% (`signoff sim signoff/leitho.toml trim_step` on the drawn ladder, not kept). A trimmed part is not moved by any of this, because the trim counts 8,192 clocks, whose steps are smooth to 0.0003 in the ratio, and the nearest-word search absorbs the 0.6 LSB step at zero. Its 256-clock reading carries the same few counts of quantization error as any other, which the error budget's 0.3 C line for count quantization covers.
 - **trim_step's gain moved with the chop state and the tolerance.** At typical the V_CAL step at +-127 read 1.08 with CHOP low and 1.01 with CHOP high at reltol 3e-4, and 1.10 and 1.04 at the sensor's reltol 1e-4 with a 20 ns limit. Two parts of the measurement, not of the circuit, made it. VBE and V_CAL were plain means of the trace's points, which crowd into the nanoseconds after each edge, where the sampling dips ve1 and the ladder's top. That read V_CAL as 55.6 mV against 60.4 mV averaged over time, and the crowding moves with the tolerance. The other part is each clock's offset charge, about -2.5 mV on x1 (the BS = 0 steps are -66.1 mV with CHOP low and +60.8 mV with CHOP high), which adds to the BS = 1 steps in one chop state and takes from them in the other. The bench now averages over time and prints the mean of the two chop states' gains, which the offset charge leaves alone to first order. At typical it reads 1.032 and 0.970, mean 1.0006, against 1.032 and 0.969, mean 1.0004, at reltol 2.5e-5 with a 5 ns limit, and V_CAL is +60.41 and -60.30 mV at +-127 (`signoff sim signoff/leitho.toml trim_step` and a copy of the deck at the tighter setting, not kept). The deck now runs at the sensor's settings and voids a run whose registers or decisions upset.
 
 ## Bipolar core layout
