@@ -540,7 +540,7 @@ bias_phase_margin_high_supply. The OTA gain rows name only slow_cold; at ff and 
 
 ### Simulator settings
 
-The whole-sensor benches (sensor, supply_current and core_loading) run ngspice's Gear method at reltol
+The whole-sensor benches (sensor, supply_current, core_loading and trim_step) run ngspice's Gear method at reltol
 1e-4 with a 20 ns step limit. At the former reltol of 3e-4 with a 5 ns limit, the slave latch of the kit
 flip-flop that registers RESET_N could flip in a single time step while its clock held, and each flip
 put a 1.3 ns pulse on rst that reset both integrators. At ss, -40 C and 1.98 V with the kit's mismatch
@@ -553,7 +553,15 @@ circuit only settles.
 Every run of these benches also checks its own trace. rst_b, chop_r and swap must each rise exactly
 once, in the clock in which they are due, and the SR latch may change at most once a clock and only in
 the first tenth of it. A run that fails the check is void, and the bench stops with the times of the
-upset.
+upset. In trim_step, whose CHOP pin is held from the start, chop_r and swap must hold their state
+instead.
+
+The check also found a fault of the circuit. At ss, -40 C and 1.98 V with seed 9604, a run at reltol
+2.5e-5 with a 5 ns limit was void, because q changed twice in one clock. Both comparator outputs had
+risen together to 0.93 V before regeneration parted them, and the inverters that then drove the SR
+latch asserted set and reset together. The phase generator now sets each side of the latch through a
+NAND2 of its own output and the other output inverted, so neither line falls until the loser has fallen
+back, and the same case passes the check at the tighter setting (`doc/notes.md`).
 
 `make settings` of commit 02f133e ran each reading again at reltol 2.5e-5 with a 5 ns step limit
 (counts of 1/16384, each case's two runs side by side, ten runs on eight cores).
@@ -695,6 +703,8 @@ and calls `make check`.
 | `make mismatch` | the same at the typical corner over 20 mismatch seeds, with a table of the seeds, written to `runs/mismatch.txt` |
 | `make settings` | the 256-clock sensor at the bench's simulator settings and at settings four times tighter, at the three corners and at ss, -40 C and 1.98 V with mismatch seeds 9602 and 9603, written to `runs/settings.txt` (`SETTINGS_CASES="fast_hot::12"` runs another corner, supply or seed) |
 | `make crossings` | each block's shortest bench and a 16-clock sensor at ss, -40 C and 1.98 V, at ff, 105 C and 1.62 V, and with the passives against the transistors, written to `runs/crossings.txt` |
+| `make trim-symmetry` | the model's readings at codes -24 to +24 and its steps of 16 codes about word zero over 256 and 8,192 clocks at 30 C, at typical with mismatch seed 9911 and at slow_cold with seed 9912, written to `runs/trim_symmetry.txt` |
+| `make trim-words` | the 256-clock sensor at typical with words 0, +16 and -16 at 30, 30.05 and 30.1 C, written to `runs/trim_words.txt` |
 | `make layout` | draws every drawn block into `build/layout/` and runs each one's configuration (`signoff/core.toml` for the core, `signoff/BLOCK.toml` for every other block), with its DRC, LVS and wiring lines |
 | `make layout-plot` | renders the drawn blocks to `doc/plots/` with the klayout module of `$PYTHON_EXE` |
 | `make sweeps`, `make alpha`, `make fit` | temperature sweeps of bias, core and ladder, the alpha sizing, and the reading fit `leitho/reading_fit.toml` |
@@ -725,6 +735,6 @@ commit.
 | `benches/` | ngspice decks, the sensor's command bench `sensor.py`, and `studies.toml`, the configuration of the crossing and mismatch studies |
 | `leitho/` | Python: kit headers, tables, sizing, behavioural loop, measurements, alpha sizing, reading fit, netlist writers, recorded curves and the datasheet |
 | `tests/` | pytest tests of the Python; `tests/faults/` holds the planted faults |
-| `signoff/` | the locked limits, `leitho.toml` (the sensor), `core.toml` (the drawn core), `sc_network.toml`, `folded_cascode.toml` and `ptat_bias.toml` (the other drawn blocks) and `pending` |
+| `signoff/` | the locked limits, `leitho.toml` (the sensor), `core.toml` (the drawn core), `sc_network.toml`, `folded_cascode.toml`, `ptat_bias.toml`, `trim_ladder.toml`, `strongarm_latch.toml`, `input_exchange.toml` and `sr_latch.toml` (the other drawn blocks) and `pending` |
 | `doc/` | `design_review.rst` and `notes.md` |
-| `runs/` | recorded results of `make corners`, `make mismatch`, `make crossings`, `make settings`, `make network`, `make model-curves`, `make curvature`, `make fast-mode` and `make loopgain`, and the fast mode's check at a tighter tolerance |
+| `runs/` | recorded results of `make corners`, `make mismatch`, `make crossings`, `make settings`, `make network`, `make model-curves`, `make curvature`, `make fast-mode`, `make loopgain`, `make trim-symmetry` and `make trim-words`, and the fast mode's check at a tighter tolerance |
