@@ -163,6 +163,7 @@ OTA2's offset is not inverted by the plate swap, so at the chop the first integr
 - **The plate swap has its own break-before-make lines** (swap0, swap1) in place of chop_r and its complement, so that neither integrating capacitor is shorted while it turns over.
 - **vcm is an LVT NMOS diode at 2.5 uA** (0.55 to 0.60 V over the corners) with 3.3 pF of decoupling, not a fixed 0.6 V.
 - **The chop exchanges the comparator's inputs, not its outputs.** A new leaf cell, input_exchange, crosses the sum and the reference into the StrongARM under the swap register, and the phase generator passes swap and swap_b out in place of its output multiplexers. sc_network gains a ref port, a matched copy of the sum network, so that the comparator compares two equal nodes.
+- **The SR latch is set through NAND2 gates.** Each side is set by a NAND2 of its own StrongARM output and the other output inverted, in place of a plain inverter, so that the common-mode rise of a marginal decision can't assert set and reset together (see the quantizer notes).
 - **C2s and Cint2 are 3 and 12 units**, twice the first sizes, with c2 still 0.25, to halve the switch charge that acts as an offset of OTA2.
 - **The model runs in Icarus Verilog, not Verilator.** Icarus also runs the controller's reset test, so one simulator serves the model, the controller and their benches.
 - **The model's block simulations are three ngspice sessions:** one sweep deck that holds the bias, core, ladder and both OTAs, one that reads the sampling network's capacitors, and the latch bisection. The OTAs share the sweep deck, because their gain and offset are DC figures of the same temperature sweep.
