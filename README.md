@@ -461,6 +461,14 @@ tested word is the nearest word or its neighbour while the error stays above -1 
 the largest, because the closed switches leave 0.15 mV (0.31 LSB) of V_CAL at word zero, which the sign
 bit turns over with the rest. The bench also prints each bit's step as a fraction of its ideal.
 
+The layout stage of the `.ci/run` of commit 6af78b2 ends `SIGNOFF PASS` for `signoff/trim_ladder.toml`:
+no DRC error in either deck, an LVS match of 156 devices and 14 ports, 437.6 fF of extracted wiring and
+6747 um2. trim_dnl read 0.556 to 0.611 LSB over the 30 samples, and the worst sample (8) gave bits 0 to
+6 steps of 0.988, 0.969, 1.005, 0.994, 0.996, 0.999 and 0.998 of their ideal. The nominal ladder reads
+0.579, 0.517 and 0.752 LSB at typical, slow_cold and fast_hot, with an LSB of 0.487, 0.397 and 0.583 mV
+(`signoff sim signoff/trim_ladder.toml trim_dnl --corner typical,slow_cold,fast_hot --samples 0` of
+commit 7bd2d0f).
+
 The planted fault `tests/faults/layout_ladder_switches_reversed.patch` takes the segment switches in
 drawing order, MSB first, against their nodes from the LSB, and LVS finds it.
 
@@ -482,6 +490,11 @@ slow_cold against 20 ns. The latch was resized before this drawing, because the 
 10 mV (`doc/notes.md`). The planted fault `tests/faults/layout_latch_cross_gate_open.patch` leaves xm3's
 gates off outp, and LVS finds it.
 
+The layout stage of the `.ci/run` of commit 6af78b2 ends `SIGNOFF PASS` for
+`signoff/strongarm_latch.toml`: no DRC error, an LVS match of 22 devices and 7 ports, 79.1 fF of
+extracted wiring and 435 um2. latch_offset read 3.76 and 4.00 mV at 1.8 and 1.98 V, and latch_resolve
+2.57 ns at slow_cold.
+
 ![drawn StrongARM latch](doc/plots/strongarm_latch.png)
 
 ### Drawn input exchange
@@ -499,7 +512,9 @@ dfxtp_1, swap_b from an inv_1, and the StrongARM's gates on p and n. The step ha
 directions, so it adds to the comparator's own offset, which the loop tolerates up to 20.7 mV with the
 inputs exchanged (`python3 -m leitho.tolerance`). The limit is a tenth of that, 2.07 mV. The planted
 fault `tests/faults/layout_exchange_pfet_on_wrong_swap.patch` puts one pfet's gate on swap, and LVS
-finds it.
+finds it. The layout stage of the `.ci/run` of commit 6af78b2 ends `SIGNOFF PASS` for
+`signoff/input_exchange.toml`: no DRC error, an LVS match of 8 devices and 8 ports, 25.5 fF of extracted
+wiring, 145 um2, and a step of -0.0047 to -0.0055 mV at the three corners.
 
 ![drawn input exchange](doc/plots/input_exchange.png)
 
@@ -513,7 +528,9 @@ a 1 and a 0 on 1 mV from the schematic StrongARM, with q loaded as in the phase 
 holds the chain from the latch clock to q within 20 ns, and the StrongARM takes 0.67 ns of it to its
 output at slow_cold, so the limit is 19.3 ns. The planted fault
 `tests/faults/layout_sr_nand_input_on_own_output.patch` wires the reset gate's second input to its own
-output, and LVS finds it.
+output, and LVS finds it. The layout stage of the `.ci/run` of commit 6af78b2 ends `SIGNOFF PASS` for
+`signoff/sr_latch.toml`: no DRC error, an LVS match of 8 devices and 6 ports, 4.4 fF of extracted
+wiring, 13 um2, and a delay of 0.494 ns at slow_cold.
 
 ![drawn SR latch](doc/plots/sr_latch.png)
 
