@@ -234,56 +234,62 @@ count = 3759 of target 3759
 
 ## Results
 
-Each figure comes from the `signoff run signoff/leitho.toml` of one `.ci/run` on commit 2d710dd, in a
-fresh clone with an empty HOME, which ended `SIGNOFF PASS`: 33 of 33 spec items were met, and all four
-planted faults were caught. The ladder fault moved supply_shift to 61.2 to 63.0 C, at word -127. The bipolar core, the PTAT bias, both OTAs and the switched-capacitor network are simulated from
-their extracted layouts. The trim ladder, the quantizer and the phase generator are simulated as
-transistors from their schematics with junction areas and estimated wire loads. Model
-rows take their parameters from block simulations of the same corner and seed. "Not judged" marks a
-corner that the row does not judge. `doc/datasheet.md`, which `make datasheet` builds from the same
-run's tables, has every row with its source.
+Each figure comes from the `signoff run signoff/leitho.toml` of one `.ci/run` on commit 6af78b2, in a
+fresh clone with an empty HOME: 33 of 33 spec items were met, and three of the four planted faults were
+caught. The fourth, the ladder fault, was a fault of the schematic alone, which the drawn ladder no
+longer reads, so that run ended `SIGNOFF FAIL`. It is now drawn in the layout as well (commit cffd47a,
+`doc/notes.md`), which changes no circuit and no row. The bipolar core, the PTAT bias, both OTAs, the
+switched-capacitor network, the trim ladder, the StrongARM latch, the input exchange and the SR latch are
+simulated from their extracted layouts. The phase generator is simulated as transistors from its
+schematic with junction areas and estimated wire loads. Model rows take their parameters from block
+simulations of the same corner and seed. "Not judged" marks a corner that the row does not judge.
+`doc/datasheet.md` was built from the run of commit 2d710dd, on four drawn blocks, and has not been
+built again since.
 
 | row | limit | typical | slow_cold | fast_hot | bench |
 |---|---|---|---|---|---|
-| trim_error: error after the 30 C trim, -40 to 105 C, over 20 seeds, linear reading (model) | -3.0 to 3.0 C | -0.28 to +1.24 | -0.27 to +1.11 | -0.30 to +1.15 | model_trim |
-| trim_error_corrected: the same read with the corrected reading (stretch, printed, listed as missed) | -1.0 to 1.0 C | -0.91 to +1.04 | -0.79 to +0.92 | -0.91 to +0.96 | model_trim |
-| trim_error_before: the same with word zero (printed) | none | -1.17 to +1.06 | -1.34 to +1.11 | -1.13 to +1.07 | model_trim |
-| trim_code_margin: codes left to the nearer end code, least of 20 seeds (model) | 1 code | 119 | 117 | 121 | model_trim |
-| supply_shift: reading at 27 C over 8,192 clocks, 1.98 V less 1.62 V, the largest of the trimmed word and both end words held (model) | -0.3 to 0.3 C | +0.0047 | -0.0056 | +0.0013 | model_supply |
-| model_agreement: model less transistors over the same 256-clock window | -1.0 to 1.0 C | -0.13 | +0.08 | -0.38 | sensor |
+| trim_error: error after the 30 C trim, -40 to 105 C, over 20 seeds, linear reading (model) | -3.0 to 3.0 C | -0.25 to +1.07 | +0.23 to +1.03 | -0.23 to +1.24 | model_trim |
+| trim_error_corrected: the same read with the corrected reading (stretch, printed, listed as missed) | -1.0 to 1.0 C | -0.91 to +0.87 | -0.87 to +0.83 | -1.04 to +1.04 | model_trim |
+| trim_error_before: the same with word zero (printed) | none | -1.22 to +1.10 | -1.25 to +1.10 | -1.24 to +1.11 | model_trim |
+| trim_code_margin: codes left to the nearer end code, least of 20 seeds (model) | 1 code | 119 | 117 | 120 | model_trim |
+| supply_shift: reading at 27 C over 8,192 clocks, 1.98 V less 1.62 V, the largest of the trimmed word and both end words held (model) | -0.3 to 0.3 C | -0.0044 | -0.0056 | +0.0014 | model_supply |
+| model_agreement: model less transistors over the same 256-clock window | -1.0 to 1.0 C | -0.34 | -0.08 | -0.17 | sensor |
 | logic_bench and logic_reset: failures and unknown outputs of the controller's benches | 0 | 0, 0 | not judged | not judged | trim_logic |
 | flow_violations, flow_slack_slow, flow_slack_fast: the sensor logic's routed block, the trim controller in it | 0, 0 ns, 0 ns | 0, 0.921, 0.252 | not judged | not judged | trim_flow |
 | read_logic_bench and read_logic_reset: failures and unknown outputs of the reader's benches (project rows) | 0 | 0, 0 | not judged | not judged | read_logic |
-| core_loading_dvbe: sampled dVBE, transistors less model (project row) | -50 to 50 uV | 22.6 | 14.0 | 18.6 | core_loading |
-| core_loading_vbe: sampled VBE, transistors less model (project row) | -200 to 200 uV | -18.7 | 16.0 | -33.3 | core_loading |
-| reading_typical: reading less die temperature, trim word zero, corrected reading | -3.0 to 3.0 C at typical | 0.04 | not judged | not judged | sensor |
+| core_loading_dvbe: sampled dVBE, transistors less model (project row) | -50 to 50 uV | 38.2 | 22.9 | 33.3 | core_loading |
+| core_loading_vbe: sampled VBE, transistors less model (project row) | -200 to 200 uV | -35.3 | 16.1 | -45.6 | core_loading |
+| reading_typical: reading less die temperature, trim word zero, corrected reading | -3.0 to 3.0 C at typical | 0.25 | not judged | not judged | sensor |
 | fast_reading_error: the same over a 64-clock window (project row) | -2.0 to 2.0 C at typical | -0.25 | not judged | not judged | sensor_fast |
-| reading_corners: the same before trim | -5.0 to 5.0 C | 0.04 | -0.24 | 0.67 | sensor |
-| supply_current | 40 uA at typical | 37.3 | not judged | not judged | sensor |
-| supply_current_mismatch: worst of 20 seeds, eight clocks (project row) | 40 uA at typical | 35.7 to 38.6 | not judged | not judged | supply_current |
-| reading_dc_agreement: transient reading less the DC prediction (project row) | -0.5 to 0.5 C | 0.08 | -0.02 | 0.28 | sensor |
+| reading_corners: the same before trim | -5.0 to 5.0 C | 0.25 | -0.11 | 0.46 | sensor |
+| supply_current | 40 uA at typical | 37.5 | not judged | not judged | sensor |
+| supply_current_mismatch: worst of 20 seeds, eight clocks (project row) | 40 uA at typical | 36.0 to 38.8 | not judged | not judged | supply_current |
+| reading_dc_agreement: transient reading less the DC prediction (project row) | -0.5 to 0.5 C | 0.29 | 0.11 | 0.07 | sensor |
 | dvbe_mismatch: sigma of 30 seeds at 27 C, extracted core and bias | 0.1666 mV | 0.131 | not judged | not judged | core_dvbe |
 | ota1_gain, extracted OTA | 60 dB at slow_cold | not judged | 62.9 | not judged | ota1_ac |
-| ota1_phase_margin, worse phase setup | 55 deg | 66.3 | 65.6 | 66.3 | ota1_ac |
+| ota1_phase_margin, worse phase setup | 55 deg | 66.3 | 65.6 | 66.4 | ota1_ac |
 | ota2_gain, extracted OTA | 60 dB at slow_cold | not judged | 69.7 | not judged | ota2_ac |
-| ota2_phase_margin, worse phase setup | 55 deg | 57.5 | 56.1 | 57.0 | ota2_ac |
-| latch_resolve, 1 mV of either sign | 20 ns at slow_cold | not judged | 1.28 | not judged | latch |
+| ota2_phase_margin, worse phase setup | 55 deg | 57.4 | 56.1 | 57.0 | ota2_ac |
+| latch_resolve, 1 mV of either sign, extracted latch | 20 ns at slow_cold | not judged | 2.52 | not judged | latch |
 | bias_phase_margin, extracted bias | 55 deg | 83.1 | 59.4 | 85.0 | bias_loop |
 | bias_phase_margin_high_supply: at 1.98 V (project row) | 55 deg | not judged | 87.5 | not judged | bias_loop |
 | bias_startup, worse of a ramp and a zero-current start | 50 us | 16.7 | 16.4 | 17.4 | bias_startup |
-| trim_polarity: V_CAL step at +127 and -127, CHOP low (project row) | 0.8 to 1.2 | 1.08 | 0.98 | 1.05 | trim_step |
-| trim_polarity_chopped: the same, CHOP high (project row) | 0.8 to 1.2 | 1.01 | 1.01 | 1.02 | trim_step |
+| trim_polarity: V_CAL step at +127 and -127, CHOP low (project row) | 0.8 to 1.2 | 1.05 | 1.03 | 1.03 | trim_step |
+| trim_polarity_chopped: the same, CHOP high (project row) | 0.8 to 1.2 | 0.96 | 0.98 | 0.96 | trim_step |
 | chop_decision: first inverted decision after CHOP at clock 6 (project row) | clock 6 | 6 | 6 | 6 | phase_generator |
-| comparator_offset: sigma of 30 seeds at 1.8 and 1.98 V (project row) | 6.9 mV | 5.49, 5.92 | not judged | not judged | latch_offset |
+| comparator_offset: sigma of 30 seeds at 1.8 and 1.98 V, extracted latch (project row) | 6.9 mV | 3.93, 4.21 | not judged | not judged | latch_offset |
 | ota2_offset: sigma of 30 seeds, extracted OTA (project row) | 1.33 mV | 1.16 | not judged | not judged | ota_offset |
 | reading_noise_estimate: rms noise of one reading, an estimate from .noise (stretch, no limit) | none | 0.126 C | not judged | not judged | noise |
 
-The bitstream means were 0.454529 (typical), 0.356995 (slow_cold, -40 C) and 0.569214 (fast_hot, 105 C),
-7447, 5849 and 9326 counts of 1/16384.
+The bitstream means were 0.454834 (typical), 0.357178 (slow_cold, -40 C) and 0.568909 (fast_hot, 105 C),
+7452, 5852 and 9321 counts of 1/16384, against 7447, 5849 and 9326 in the CI run of 2d710dd, before the
+ladder and the quantizer were drawn. A reading moves by a few counts for a change of 0.05 C
+(`runs/trim_words.txt`), so these shifts are within the reading's own quantization. trim_step's two
+chop states average to 1.003, 1.003 and 0.997 of the V_CAL step at the three corners.
 The transistor rows read with the curvature-corrected reading, which moves them from the linear one
 (printed beside each in the sensor bench's log) as the correction s (mu - mu_t) + c (mu - mu_t)^2 sets at
-each corner's temperature: reading_typical from 0.045 to 0.043 C at 27 C, near the trim point, and
-reading_corners by -0.25 C at -40 C (0.016 to -0.238 C) and by -0.20 C at 105 C (0.861 to 0.665 C).
+each corner's temperature: reading_typical from 0.255 to 0.253 C at 27 C, near the trim point, and
+reading_corners by -0.25 C at -40 C (0.142 to -0.112 C) and by -0.19 C at 105 C (0.651 to 0.457 C).
 reading_dc_agreement and model_agreement take the difference of two readings a few counts apart, so they
 move by the correction's slope alone, under 0.003 C at every corner.
 The noise estimate takes the noise charge of each clock as white. The chopped sinc2 window passes OTA1's
@@ -619,14 +625,17 @@ so slow_cold sits at the plan's figure and the load of the other benches decides
 and 811 s for 599,467, 642,621 and 569,238 iterations. The `.ci/run` of commit 2d710dd took 3355, 3702
 and 3172 s for the same iterations, and 943 s for the 152,487 of the 65-clock sensor_fast run, so each
 iteration cost nearly four times as much, and the whole run took 5076 s. The sensor bench has 90 minutes
-before it times out, because the `.ci/run` of commit a06c0e3 ran past the former 45.
+before it times out, because the `.ci/run` of commit a06c0e3 ran past the former 45. With the trim
+ladder and the quantizer drawn, the `.ci/run` of commit 6af78b2 took 1438, 1544 and 1455 s (typical,
+slow_cold, fast_hot) for 602,059, 639,404 and 584,165 iterations, and 371 s for the 152,892 of
+sensor_fast. Its layout stage took 405 s and its spec rows 1986 s.
 
 Pending (see `signoff/pending`): no row or cell of the specification. Listed there:
 - sensor_settings_typical: at typical the reading at four times tighter settings is 2 counts of 1/16384
   from the bench's own, against one count asked (see Simulator settings).
-- sensor_cpu_time: slow_cold took 3702 s of CPU in the CI of 2d710dd, against the plan's 900 s, for the same
-  iterations that took 914 s in the CI of 50515c0.
-- trim_error_corrected_stretch: the stretch row trim_error_corrected reads +1.040 C at typical against 1.0 C.
+- sensor_cpu_time: slow_cold took 1544 s of CPU in the CI of 6af78b2, against the plan's 900 s.
+- trim_error_corrected_stretch: the stretch row trim_error_corrected reads -1.040 and +1.040 C at fast_hot
+  against 1.0 C in the CI of 6af78b2.
 - the project finds loop_offset_case, unchanged.
 
 ## Logic flow
