@@ -238,7 +238,7 @@ Each figure comes from the `signoff run signoff/leitho.toml` of one `.ci/run` on
 fresh clone with an empty HOME: 33 of 33 spec items were met, and three of the four planted faults were
 caught. The fourth, the ladder fault, was a fault of the schematic alone, which the drawn ladder no
 longer reads, so that run ended `SIGNOFF FAIL`. It is now drawn in the layout as well (commit cffd47a,
-`doc/notes.md`), which changes no circuit and no row. The bipolar core, the PTAT bias, both OTAs, the
+`doc/notes.md`), which changes no circuit and no row, and it moves supply_shift to 61.2 to 63.0 C. The bipolar core, the PTAT bias, both OTAs, the
 switched-capacitor network, the trim ladder, the StrongARM latch, the input exchange and the SR latch are
 simulated from their extracted layouts. The phase generator is simulated as transistors from its
 schematic with junction areas and estimated wire loads. Model rows take their parameters from block

@@ -170,5 +170,5 @@ OTA2's offset is not inverted by the plate swap, so at the chop the first integr
 
 ## Planted faults
 
-- **Ladder fault lost with the drawn ladder.** With the ladder's layout key in `signoff/leitho.toml`, the sensor's benches read the extracted ladder, so the fault that put the PTAT copy's gate on vss in the schematic alone no longer reached model_supply, and the `.ci/run` of commit 6af78b2 failed with "no item of spec:supply_shift went from pass to fail". The fault now draws the same slip in the layout script too, as a designer who drew from the wrong schematic would, so LVS matches and the extracted ladder carries it, and it is rebuilt with `make layout-gds`.
+- **Ladder fault lost with the drawn ladder.** With the ladder's layout key in `signoff/leitho.toml`, the sensor's benches read the extracted ladder, so the fault that put the PTAT copy's gate on vss in the schematic alone no longer reached model_supply, and the `.ci/run` of commit 6af78b2 failed with "no item of spec:supply_shift went from pass to fail". The fault now draws the same slip in the layout script too, as a designer who drew from the wrong schematic would, so LVS matches and the extracted ladder carries it, and it is rebuilt with `make layout-gds`. It moves supply_shift to 61.2 to 63.0 C (`signoff run signoff/leitho.toml --only faults` in a fresh clone of commit cffd47a).
 - **Ladder fault no longer caught.** The fault that puts the ladder source's gate on vss was caught by supply_shift only through a nonzero trim word (+0.35 C at slow_cold with word 129 on commit e16627c). With the drawn bias the trim at 30 C ended on word 0 at every corner, and the shift was -0.06 to -0.09 C (`.ci/run` of commit a18588a), so the fault became a listed miss. The cause was in the bench, not the fault. With its gate on vss the ladder source is set by the supply, and word +127 moves the reading 3.1 times as far as on a clean part at 1.62 V and 4.9 times at 1.98 V, so V_CAL moves with the supply by far too much. A part that needs no trim holds word 0, where no segment is in the path, and hides it. A trimmed part can hold any word, so model_supply now reads the shift with the trimmed word and with each end word held (+127 and -127) and gives the largest, with its sign. At typical the fault gives -0.072 C at word 0, -25.4 C at +127 and +63.0 C at -127, against +0.0046, -0.0011 and +0.0008 C clean (`signoff sim signoff/leitho.toml model_supply --corner typical`, on a copy with the fault applied and on the project).
