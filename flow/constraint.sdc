@@ -32,8 +32,10 @@ set_input_delay -clock clk -min 2.0 $radio_inputs
 set_input_delay -clock clk -max 20.0 $macro_inputs
 set_input_delay -clock clk -min 3.0 $macro_inputs
 
-# The macro samples CHOP, RESET_N and TRIM 2 to 5 ns after the rising edge.
-# FUSED reaches TRIM through the pin select alone, so the flow must delay it past that window.
+# The macro registers CHOP and RESET_N on the rising edge delayed through its phase generator,
+# by several nanoseconds and most at the slow corner. TRIM drives the ladder directly and is not
+# registered. The 5 ns hold budget is not that delay. The pins stay clear of the macro's
+# registers because the logic changes them on the falling edge, half a period away.
 set_output_delay -clock clk -max 20.0 $macro_outputs
 set_output_delay -clock clk -min -5.0 $macro_outputs
 

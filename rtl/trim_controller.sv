@@ -69,8 +69,8 @@ module trim_controller (
   end
 
   // sequence the trials
-  // CHOP, RESET_N and TRIM change on the falling edge because the macro registers them
-  // 2 to 5 ns after the rising edge.
+  // CHOP, RESET_N and TRIM change on the falling edge because the macro registers CHOP and
+  // RESET_N on the rising edge, delayed through its phase generator by several nanoseconds.
   always_ff @(negedge clk or negedge rst_n) begin
     if (!rst_n) begin
       state <= IDLE;

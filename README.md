@@ -61,8 +61,10 @@ done, leaves the nearest word (the first one on a tie) on FUSE and on TRIM. A tr
 clocks, 65.6 ms at 1 MHz. A target above 8192 is refused at start with error and done asserted and both
 words at zero.
 
-CHOP, RESET_N and TRIM change on the falling edge of clk, because the macro registers CHOP and RESET_N 2 to
-5 ns after the rising edge. BS is sampled on the rising edge, which takes the bit of the clock before it.
+CHOP, RESET_N and TRIM change on the falling edge of clk, because the macro registers CHOP and RESET_N on
+the rising edge delayed through its phase generator, by several nanoseconds and most at the slow corner.
+TRIM drives the ladder directly and is not registered. BS is sampled on the rising edge, which takes the
+bit of the clock before it.
 
 | port | direction | function |
 |---|---|---|
@@ -684,10 +686,10 @@ The ORFS variables that `flow/config.mk` sets beyond the design's name and files
 `flow/constraint.sdc` sets a 1000 ns clock on clk with 0.2 ns of setup and 0.05 ns of hold uncertainty.
 Inputs arrive 2 to 10 ns after the rising edge, and BS 3 to 20 ns after it, because the latch resolves
 within 20 ns at the slow corner. The radio's register inputs (select, fused, fast, threshold, hysteresis)
-are driven by a register's output. The macro samples CHOP, RESET_N and TRIM 2 to 5 ns after the rising
-edge, so those outputs get a 20 ns setup and a 5 ns hold budget, and the outputs to the tester and the
-radio a 20 ns setup budget. The logic changes the macro's pins on the falling edge, which leaves them half
-a period.
+are driven by a register's output. The outputs to the macro get a 20 ns setup and a 5 ns hold budget, and
+the outputs to the tester and the radio a 20 ns setup budget. The hold budget is not the delay with which
+the macro registers its pins (see Trim controller). The logic changes the macro's pins on the falling
+edge, half a period from the rising one, and that keeps them clear of the macro's registers.
 
 `make flow-plot` renders the routed block from the GDS of `make flow`, because the flow's own pictures in
 `reports/` are over 1 MB.
