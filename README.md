@@ -168,7 +168,7 @@ select passes two falling-edge flops, and the pins move only while no search run
 for the reader during a search takes effect when the search ends. When the reader loses the pins, the
 reading in progress is dropped with no word, and the next reading after it gets them back starts with its
 own reset clock. Every pin source is a falling-edge register, so CHOP, RESET_N and TRIM change on the
-falling edge, half a clock before the macro registers them. The reader takes BS on the falling edge, in
+falling edge, half a clock before the macro registers CHOP and RESET_N. The reader takes BS on the falling edge, in
 the middle of the clock that made the decision, and the trim controller on the rising edge after it.
 
 The command bench read_logic (`benches/read_logic.py`) compiles two Icarus benches from `rtl/tb/`
