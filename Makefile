@@ -14,7 +14,7 @@ CORNER_LIST := $(subst $(eval) ,$(comma),$(CORNERS))
 SEEDS ?= 20
 JOBS ?= 6
 
-.PHONY: all setup netlists tables sweeps alpha fit typ corners crossings mismatch settings trim-symmetry trim-words network model-case model-curves curvature fast-mode loopgain test signoff pending check layout layout-gds layout-plot flow flow-plot trim datasheet clean tools
+.PHONY: all setup netlists tables sweeps alpha fit typ corners crossings mismatch settings trim-symmetry trim-words network model-case model-curves curvature fast-mode loopgain test signoff pending check layout layout-gds kit-rules layout-plot flow flow-plot trim datasheet clean tools
 
 all: check
 
@@ -211,7 +211,7 @@ pending:
 
 # every stage in order, each timed
 check: $(PYTHON)
-	@for stage in tools netlists test layout signoff pending; do \
+	@for stage in tools netlists test layout kit-rules signoff pending; do \
 	  start=$$(date +%s); \
 	  $(MAKE) --no-print-directory $$stage || exit 1; \
 	  echo "stage $$stage took $$(( $$(date +%s) - start )) s"; \
@@ -236,6 +236,10 @@ layout: tools layout-gds
 	  grep -E "^(PASS|FAIL) +(drc|lvs|pex) |^ +(pass|fail) $$block" build/layout/$$config.txt; \
 	done; \
 	exit $$status
+
+# judge the poly contact rules that the sign-off deck leaves out
+kit-rules: layout-gds
+	$(PYTHON) -m leitho.kit_rules $(DRAWN:%=build/layout/%.gds) --out build/kit_rules
 
 # render the drawn blocks for the docs
 layout-plot: layout-gds

@@ -247,8 +247,9 @@ def draw_resistor(drawing, width, length, segments, first, last):
         x = index * pitch
         drawing.box("poly", x, 0, x + width, height)
         drawing.box("polyres", x, HEAD, x + width, HEAD + length)
-        for bottom in (0, HEAD + length):
-            drawing.box("licon", x + width / 2 - 0.095, bottom + 0.08, x + width / 2 + 0.095, bottom + 2.08)
+        # 2 um slotted contacts that meet the body and keep 0.08 um of poly at the far end
+        for bottom, top in ((0.08, HEAD), (HEAD + length, height - 0.08)):
+            drawing.box("licon", x + width / 2 - 0.095, bottom, x + width / 2 + 0.095, top)
         drawing.box("li", x, 0, x + width, HEAD + 0.08)
         drawing.box("li", x, HEAD + length - 0.08, x + width, height)
         for bottom, top in ((0.095, 2.065), (HEAD + length + 0.015, height - 0.095)):

@@ -248,8 +248,9 @@ def draw_unit(drawing, x, y):
     width, length = UNIT_WIDTH, UNIT_LENGTH
     drawing.box("poly", x, y, x + width, y + UNIT_HEIGHT)
     drawing.box("polyres", x, y + HEAD, x + width, y + HEAD + length)
-    for bottom in (0, HEAD + length):
-        drawing.box("licon", x + width / 2 - 0.095, y + bottom + 0.08, x + width / 2 + 0.095, y + bottom + 2.08)
+    # 2 um slotted contacts that meet the body and keep 0.08 um of poly at the far end
+    for bottom, top in ((0.08, HEAD), (HEAD + length, UNIT_HEIGHT - 0.08)):
+        drawing.box("licon", x + width / 2 - 0.095, y + bottom, x + width / 2 + 0.095, y + top)
     drawing.box("li", x, y, x + width, y + HEAD + 0.08)
     drawing.box("li", x, y + HEAD + length - 0.08, x + width, y + UNIT_HEIGHT)
     for bottom, top in ((0.095, 2.065), (HEAD + length + 0.015, UNIT_HEIGHT - 0.095)):

@@ -719,9 +719,9 @@ The first make target that needs Python builds `build/venv` with numpy, pytest a
 `requirements.txt`, so no separate set-up step is needed. `make setup` builds it alone.
 
 `make check` rebuilds the generated netlists, runs pytest, draws every drawn block and runs
-`signoff run` whole on each one's configuration, runs `signoff run signoff/leitho.toml` whole and prints
-`signoff/pending`, with the time of each stage. CI runs `.ci/run`, which installs what it needs
-and calls `make check`.
+`signoff run` whole on each one's configuration, judges the kit's poly contact rules on every drawn
+block, runs `signoff run signoff/leitho.toml` whole and prints `signoff/pending`, with the time of
+each stage. CI runs `.ci/run`, which installs what it needs and calls `make check`.
 
 | target | what it does |
 |---|---|
@@ -734,6 +734,7 @@ and calls `make check`.
 | `make trim-symmetry` | the model's readings at codes -24 to +24 and its steps of 16 codes about word zero over 256 and 8,192 clocks at 30 C, at typical with mismatch seed 9911 and at slow_cold with seed 9912, written to `runs/trim_symmetry.txt` |
 | `make trim-words` | the 256-clock sensor at typical with words 0, +16 and -16 at 30, 30.05 and 30.1 C, written to `runs/trim_words.txt` |
 | `make layout` | draws every drawn block into `build/layout/` and runs each one's configuration (`signoff/core.toml` for the core, `signoff/BLOCK.toml` for every other block), with its DRC, LVS and wiring lines |
+| `make kit-rules` | runs the kit's full KLayout deck with its front-end rules on over every drawn block, and fails on a marker of licon.8 or licon.15, with the reports in `build/kit_rules/` |
 | `make layout-plot` | renders the drawn blocks to `doc/plots/` with the klayout module of `$PYTHON_EXE` |
 | `make sweeps`, `make alpha`, `make fit` | temperature sweeps of bias, core and ladder, the alpha sizing, and the reading fit `leitho/reading_fit.toml` |
 | `make model-curves` | the model's trim sweep at every corner over 20 seeds (the model_trim bench), collected into `runs/model_trim.csv` |
@@ -761,7 +762,7 @@ commit.
 | `flow/` | the sensor logic's ORFS configuration and constraints, the bench script `run.sh` and `timing.tcl` |
 | `layout/` | one gdstk script a drawn block, their shared drawing parts, and the script that renders them |
 | `benches/` | ngspice decks, the sensor's command bench `sensor.py`, and `studies.toml`, the configuration of the crossing and mismatch studies |
-| `leitho/` | Python: kit headers, tables, sizing, behavioural loop, measurements, alpha sizing, reading fit, netlist writers, recorded curves and the datasheet |
+| `leitho/` | Python: kit headers, tables, sizing, behavioural loop, measurements, alpha sizing, reading fit, netlist writers, recorded curves, the kit's poly contact rules and the datasheet |
 | `tests/` | pytest tests of the Python; `tests/faults/` holds the planted faults |
 | `signoff/` | the locked limits, `leitho.toml` (the sensor), `core.toml` (the drawn core), `sc_network.toml`, `folded_cascode.toml`, `ptat_bias.toml`, `trim_ladder.toml`, `strongarm_latch.toml`, `input_exchange.toml` and `sr_latch.toml` (the other drawn blocks) and `pending` |
 | `doc/` | `design_review.rst` and `notes.md` |
