@@ -542,6 +542,31 @@ wiring, 13 um2, and a delay of 0.494 ns at slow_cold.
 
 ![drawn SR latch](doc/plots/sr_latch.png)
 
+### Poly contact rules
+
+The sign-off judges every drawn block in the kit's sign-off KLayout deck and in Magic's full rules.
+The sign-off deck does not run licon.8 (poly around a poly contact, 0.05 um) or licon.15 (npc around
+it, 0.1 um). Both are front-end rules of the kit's full KLayout deck, which leaves its front-end rules
+off by default. `make kit-rules` runs the full deck with them on over every drawn block, and fails on
+a marker of either rule, on a failed KLayout run or on a report that can't be read. Each resistor head
+of the bias and the ladder holds a 2 um slotted contact that runs from the body to 0.08 um short of
+the poly end, as in the kit's own res_high_po. In `make kit-rules` of commit 739f2b7 neither rule has a marker
+in any of the eight blocks. The planted fault `tests/faults/layout_ladder_head_contact_on_poly_end.patch`
+runs each ladder unit's top contact to the poly end, and the check finds 135 markers of each rule.
+
+The check stands in for these two rules only. It prints the markers of the deck's other rules without
+judging them, and in the same run they were these.
+
+| block | markers not judged |
+|---|---|
+| bipolar_core | licon.12 3, m2.3ab 1, m3.3ab 1 |
+| sc_network | capm.11 2, capm.2b 48 |
+| folded_cascode | licon.12 7, m3.3ab 1, m4.5ab 1 |
+| ptat_bias | licon.12 7, licon.7 40, m2.3ab 1, m3.3ab 2, m4.5ab 1 |
+| trim_ladder | licon.7 270 |
+| input_exchange, sr_latch | none |
+| strongarm_latch | lvtn.3b 2 |
+
 ### Corners, mismatch and crossings
 
 `runs/corners.txt` holds `make corners` of commit 6857212 (the figures in the table above).
