@@ -46,6 +46,9 @@ ISLAND_GAP = 0.5
 GATE_CONTACT = 0.25   # poly contact above the diffusion, clear of p+ by 0.235
 STRIP = 0.26       # metal1 over a source or drain column
 
+# res_high_po head, a 2 um slotted contact with 0.08 um of poly beyond it
+HEAD = 2.08
+
 
 def read_pnp(pdk_root):
     # read the kit's pnp unit
@@ -126,6 +129,22 @@ class Drawing:
         bottom = y0 - 0.06 if met1_bottom is None else met1_bottom
         top = y1 + 0.06 if met1_top is None else met1_top
         self.box("met1", centre - STRIP / 2, bottom, centre + STRIP / 2, top)
+
+    def res_high_po(self, x, y, width, length):
+        # draw one res_high_po with its heads contacted to li and metal1
+        height = length + 2 * HEAD
+        self.box("poly", x, y, x + width, y + height)
+        self.box("polyres", x, y + HEAD, x + width, y + HEAD + length)
+
+        # slotted contacts that meet the body and keep 0.08 um of poly at the far end
+        for bottom, top in ((0.08, HEAD), (HEAD + length, height - 0.08)):
+            self.box("licon", x + width / 2 - 0.095, y + bottom, x + width / 2 + 0.095, y + top)
+        self.box("li", x, y, x + width, y + HEAD + 0.08)
+        self.box("li", x, y + HEAD + length - 0.08, x + width, y + height)
+        for bottom, top in ((0.095, 2.065), (HEAD + length + 0.015, height - 0.095)):
+            self.cuts("mcon", x + 0.08, y + bottom, x + width - 0.08, y + top, 0.17, 0.19)
+        self.box("met1", x + 0.05, y + 0.03, x + width - 0.05, y + HEAD + 0.055)
+        self.box("met1", x + 0.05, y + HEAD + length - 0.055, x + width - 0.05, y + height - 0.03)
 
     def tap_ring(self, kind, x0, y0, x1, y1, width=0.5):
         # draw a contacted tap ring on li and metal1

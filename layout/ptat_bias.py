@@ -6,7 +6,7 @@ from pathlib import Path
 
 import gdstk
 
-from parts import EMITTER, PNP_PITCH, STRIP, Drawing, draw_pnp_array, island_sizes, mos_row, \
+from parts import EMITTER, HEAD, PNP_PITCH, STRIP, Drawing, draw_pnp_array, island_sizes, mos_row, \
     read_pnp, row_length, snap
 
 PORTS = ["vdd", "vss", "pbias", "pcasc", "nbias", "ncasc", "vcm", "loop_o", "loop_i"]
@@ -21,7 +21,6 @@ SPINE_PITCH = 1.6
 # resistance, because every segment brings its own head
 R_WIDTH, R_LENGTH, R_SEGMENTS = 1.0, 10.025, 6
 RZ_WIDTH, RZ_LENGTH, RZ_SEGMENTS = 0.5, 24.05, 10
-HEAD = 2.08
 RESISTOR_GAP = 1.0
 
 # vcm capacitor
@@ -245,17 +244,7 @@ def draw_resistor(drawing, width, length, segments, first, last):
     print(f"drawing {segments} res_high_po segments of w={width} l={length} between {first} and {last}")
     for index in range(count):
         x = index * pitch
-        drawing.box("poly", x, 0, x + width, height)
-        drawing.box("polyres", x, HEAD, x + width, HEAD + length)
-        # 2 um slotted contacts that meet the body and keep 0.08 um of poly at the far end
-        for bottom, top in ((0.08, HEAD), (HEAD + length, height - 0.08)):
-            drawing.box("licon", x + width / 2 - 0.095, bottom, x + width / 2 + 0.095, top)
-        drawing.box("li", x, 0, x + width, HEAD + 0.08)
-        drawing.box("li", x, HEAD + length - 0.08, x + width, height)
-        for bottom, top in ((0.095, 2.065), (HEAD + length + 0.015, height - 0.095)):
-            drawing.cuts("mcon", x + 0.08, bottom, x + width - 0.08, top, 0.17, 0.19)
-        drawing.box("met1", x + 0.05, 0.03, x + width - 0.05, HEAD + 0.055)
-        drawing.box("met1", x + 0.05, HEAD + length - 0.055, x + width - 0.05, height - 0.03)
+        drawing.res_high_po(x, 0, width, length)
 
     # implants over the whole array
     right = (count - 1) * pitch + width

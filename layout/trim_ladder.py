@@ -5,7 +5,7 @@ from pathlib import Path
 
 import gdstk
 
-from parts import SD, STRIP, Drawing, snap
+from parts import HEAD, SD, STRIP, Drawing, snap
 
 PORTS = ["vdd", "vss", "pbias", "pcasc", "trim0", "trim1", "trim2", "trim3", "trim4", "trim5", "trim6",
          "sign", "cal_p", "cal_n"]
@@ -13,7 +13,6 @@ PORTS = ["vdd", "vss", "pbias", "pcasc", "trim0", "trim1", "trim2", "trim3", "tr
 # res_high_po unit, drawn as in the bias, with a shorted dummy at each end of every row
 UNIT_WIDTH = 1.0
 UNIT_LENGTH = 4.0
-HEAD = 2.08
 UNIT_HEIGHT = UNIT_LENGTH + 2 * HEAD
 PITCH = 2.0
 COLUMNS = 43
@@ -243,29 +242,13 @@ def assign_tracks(plan, ring_x):
     return tracks, counts
 
 
-def draw_unit(drawing, x, y):
-    # res_high_po body with its heads contacted to li and metal1
-    width, length = UNIT_WIDTH, UNIT_LENGTH
-    drawing.box("poly", x, y, x + width, y + UNIT_HEIGHT)
-    drawing.box("polyres", x, y + HEAD, x + width, y + HEAD + length)
-    # 2 um slotted contacts that meet the body and keep 0.08 um of poly at the far end
-    for bottom, top in ((0.08, HEAD), (HEAD + length, UNIT_HEIGHT - 0.08)):
-        drawing.box("licon", x + width / 2 - 0.095, y + bottom, x + width / 2 + 0.095, y + top)
-    drawing.box("li", x, y, x + width, y + HEAD + 0.08)
-    drawing.box("li", x, y + HEAD + length - 0.08, x + width, y + UNIT_HEIGHT)
-    for bottom, top in ((0.095, 2.065), (HEAD + length + 0.015, UNIT_HEIGHT - 0.095)):
-        drawing.cuts("mcon", x + 0.08, y + bottom, x + width - 0.08, y + top, 0.17, 0.19)
-    drawing.box("met1", x + 0.05, y + 0.03, x + width - 0.05, y + HEAD + 0.055)
-    drawing.box("met1", x + 0.05, y + HEAD + length - 0.055, x + width - 0.05, y + UNIT_HEIGHT - 0.03)
-
-
 def draw_array(drawing, rows, joins, array_x, row_y, ring_x):
     print(f"drawing 127 res_high_po units of w={UNIT_WIDTH} l={UNIT_LENGTH} in {len(rows)} rows of {COLUMNS}")
     for row, units in enumerate(rows):
         y = row_y[row]
         slots = COLUMNS + 2
         for slot in range(slots):
-            draw_unit(drawing, array_x + slot * PITCH, y)
+            drawing.res_high_po(array_x + slot * PITCH, y, UNIT_WIDTH, UNIT_LENGTH)
 
         # implants over the row
         right = array_x + (slots - 1) * PITCH + UNIT_WIDTH

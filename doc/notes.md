@@ -88,7 +88,7 @@ circuit departs from the architecture, and why.
 - **Phase margin lost to wiring.** The first extracted bias gave 58.1 degrees at slow_cold against 61.1 on the schematic, and removing the wiring capacitance of single nets from the extracted deck showed why. The mirror node am ran about 200 um to a spine beside the output tracks, with 116 fF in all, 31 fF of it to loop_o and 16 fF to loop_i. am now rises on its own metal3 strap between the load and the pair, and every channel keeps am first and the loop's nets last. am has 33 fF, and the margin is 59.4 degrees (`signoff sim signoff/ptat_bias.toml bias_loop`). The rest of the loss is spread over loop_o, lz, ea, eb and the tail.
 - **Fault that no longer reached the benches.** The bias_zero_shorted fault changed the schematic only, but the sensor's benches read the extracted layout once ptat_bias has its layout key. The fault now shortens the zero resistor in the layout and the schematic alike and rebuilds the layout, and the margins fall to 27 to 39 degrees.
 - **Unit current of the bench's load.** The unit current that bias_loop reads fell from 2.495 to 2.433 uA at typical, while the voltage across R stayed at 54.4 mV. The drawn source devices are w=8 fingers, like the core's, while the bench's load is one w=16 device, which the kit models with another bin. Drawn as two w=8 fingers, the load reads 1.764 uA at slow_cold, the schematic's 1.765 uA. The drawn core's source pair is in w=8 fingers too, so the core now runs at the bias's own current.
-- **Top head contact on the poly end.** Each segment's top contact started 0.08 um into the head instead of at the body, so it ran to the end of the poly. The poly did not enclose it, and the npc enclosed it by 0.095 um, where the kit's full KLayout deck asks for 0.05 um (licon.8) and 0.1 um (licon.15). The sign-off deck does not run these rules, and Magic's rules did not report it. The contact now meets the body and stops 0.08 um short of the poly end, as in the kit's own res_high_po, and `make kit-rules` judges both rules on every drawn block.
+- **Top head contact on the poly end.** Each segment's top contact started 0.08 um into the head instead of at the body, so it ran to the end of the poly. The poly did not enclose it, and the npc enclosed it by 0.095 um, where the kit's full KLayout deck asks for 0.05 um (licon.8) and 0.1 um (licon.15). The sign-off deck does not run these rules, and Magic's rules did not report it. The contact now meets the body and stops 0.08 um short of the poly end, as in the kit's own res_high_po. The bias and the ladder draw their heads with one shared part, and `make kit-rules` judges both rules on every drawn block.
 
 ## Trim ladder layout
 
@@ -96,7 +96,7 @@ circuit departs from the architecture, and why.
 - **Contact enclosure at the diffusion edge.** m1.5 failed where a column's metal1 stopped at the diffusion edge to clear the gate strip's metal1. The column's metal1 now starts 0.06 um below the diffusion and the gate strip ends 0.21 um below it, which leaves 0.15 um between them.
 - **Loop variables lost after each operating point.** In the trim_dnl deck a vector made by `let` belongs to the plot that is current when it is made, so after each `op` the loop's word counter was gone ("vector word is not available"). The loop state is kept in `set` variables filled with `"$&vector"`.
 - **Step at zero.** With all seven switches closed, word zero leaves V_CAL at 0.15 mV (0.31 LSB) at typical, so the step from -1 to 0 is 1.58 LSB and the whole of the nominal DNL (0.58 LSB at typical, 0.75 LSB at fast_hot, `signoff sim signoff/trim_ladder.toml trim_dnl --corner typical,slow_cold,fast_hot --samples 0`). It comes from the schematic, not the drawing. Wider switches would lower it.
-- **Top head contact on the poly end.** The units drew their heads as the bias did, with the same fault at all 135 sites (licon.8 and licon.15), and the same fix.
+- **Top head contact on the poly end.** The units drew their heads as the bias did, with the same fault at all 135 sites (licon.8 and licon.15 in the kit's full KLayout deck with FEOL on, over the ladder of commit cc11673), and the same fix.
 
 ## StrongARM latch layout
 
