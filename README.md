@@ -552,7 +552,8 @@ a marker of either rule, on a failed KLayout run or on a report that can't be re
 of the bias and the ladder holds a 2 um slotted contact that runs from the body to 0.08 um short of
 the poly end, as in the kit's own res_high_po. In `make kit-rules` of commit 739f2b7 neither rule has a marker
 in any of the eight blocks. The planted fault `tests/faults/layout_ladder_head_contact_on_poly_end.patch`
-runs each ladder unit's top contact to the poly end, and the check finds 135 markers of each rule.
+runs each resistor's top contact to the poly end, and on the ladder drawn with it the check finds 135
+markers of each rule (`tests/test_kit_rules.py` in `make test` of commit 61722ad).
 
 The check stands in for these two rules only. It prints the markers of the deck's other rules without
 judging them, and in the same run they were these.
